@@ -1,0 +1,40 @@
+* calibration replica integrator
+
+.subckt replica pre integ outp outn vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5625p
+
+* integrating capacitor, C_R less the unit, switch, comparator and wire loads
+.param cpar = 60f
+.func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
+XCRP outp vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
+XCRN outn vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
+CWP outp vss 5f   ; estimated wire load
+CWN outn vss 5f
+
+* integrating unit
+XU inp inn outp outn cm cm vbn vbnc vbpc vcm vdd vss ota_unit
+
+* control inverters
+XPIP preb pre vdd vdd sg13_hv_pmos w=2u l=0.5u
+XPIN preb pre vss vss sg13_hv_nmos w=1u l=0.5u
+XIIP integb integ vdd vdd sg13_hv_pmos w=2u l=0.5u
+XIIN integb integ vss vss sg13_hv_nmos w=1u l=0.5u
+
+* input zeroed outside the window
+XZPN inp integb vcm vss sg13_hv_nmos w=1u l=0.5u
+XZPP inp integ vcm vdd sg13_hv_pmos w=2u l=0.5u
+XZNN inn integb vcm vss sg13_hv_nmos w=1u l=0.5u
+XZNP inn integ vcm vdd sg13_hv_pmos w=2u l=0.5u
+
+* V_R applied in the window
+XVPN inp integ vrp1 vss sg13_hv_nmos w=1u l=0.5u
+XVPP inp integb vrp1 vdd sg13_hv_pmos w=2u l=0.5u
+XVNN inn integ vrm1 vss sg13_hv_nmos w=1u l=0.5u
+XVNP inn integb vrm1 vdd sg13_hv_pmos w=2u l=0.5u
+
+* precharge to -2 V_R
+XPPN outp pre vrm2 vss sg13_hv_nmos w=4u l=0.5u   ; about 1 kOhm, settles 1.5 pF well inside nine cycles
+XPPP outp preb vrm2 vdd sg13_hv_pmos w=8u l=0.5u
+XPNN outn pre vrp2 vss sg13_hv_nmos w=4u l=0.5u
+XPNP outn preb vrp2 vdd sg13_hv_pmos w=8u l=0.5u
+
+.ends replica
