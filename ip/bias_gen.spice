@@ -6,17 +6,18 @@
 XENP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XENN enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* reference input, opened and its mirrors grounded when disabled
-XSWI iref en ni vss sg13_hv_nmos w=4u l=0.5u        ; 20 mV drop at 20 uA
-XMN0 ni ni vss vss sg13_hv_nmos w=4u l=2u          ; master, 20 uA, long L for mirror accuracy
-XOFFN ni enb vss vss sg13_hv_nmos w=1u l=0.5u
+* reference input
+* When disabled the reference current is dumped to vss, which also grounds every
+* nmos mirror, so iref keeps a path at any supply level.
+XMN0 iref iref vss vss sg13_hv_nmos w=4u l=2u      ; master, 20 uA, long L for mirror accuracy
+XOFFN iref enb vss vss sg13_hv_nmos w=2u l=0.5u
 
 * nmos mirror legs
-XMN1 iref_dac ni vss vss sg13_hv_nmos w=4u l=2u    ; 20 uA into the DAC reference
-XMN2 pg ni vss vss sg13_hv_nmos w=4u l=2u          ; 20 uA, pmos master
-XMN3 vbpc ni vss vss sg13_hv_nmos w=4u l=2u        ; 20 uA, pmos cascode replica
-XMN4 tb ni vss vss sg13_hv_nmos w=12u l=2u ng=3    ; 60 uA, vcm buffer tail
-XMN5 strb ni vss vss sg13_hv_nmos w=10u l=2u ng=2  ; 50 uA, V_R string bottom
+XMN1 iref_dac iref vss vss sg13_hv_nmos w=4u l=2u    ; 20 uA into the DAC reference
+XMN2 pg iref vss vss sg13_hv_nmos w=4u l=2u          ; 20 uA, pmos master
+XMN3 vbpc iref vss vss sg13_hv_nmos w=4u l=2u        ; 20 uA, pmos cascode replica
+XMN4 tb iref vss vss sg13_hv_nmos w=12u l=2u ng=3    ; 60 uA, vcm buffer tail
+XMN5 strb iref vss vss sg13_hv_nmos w=10u l=2u ng=2  ; 50 uA, V_R string bottom
 
 * pmos master and legs
 XMP0 pg pg vdd vdd sg13_hv_pmos w=8u l=2u ng=2

@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""System bench: power-up, calibration by cal_sar, then the filter at the found code."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from leapfrog import bench, measure  # noqa: E402
+
+RAMP = 0.5e-6
+ENABLE_AT = 1.0e-6
+CAL_END = 4.6e-6
+PERIOD = 25e-9
+TONE = 5e6
+TONE_END = 2.0e-6
+
+
+def logic_drivers(vdd_dig):
+    """cal_sar through d_cosim, with the kit's buffers between the bridges and the analog top."""
+    outputs = ["cal_err", "done"] + ["bias_on", "strobe", "integ", "pre", "half"] + [f"code{bit}" for bit in range(5, -1, -1)]
+    digital = " ".join("d_" + name for name in outputs)
+    buffers = "\n".join(f"XBUF_{name} {name} l_{name} vdd_dig 0 sg13g2_buf_1"
+                        for name in outputs if name not in ("cal_err", "done"))
+    return f"""
+* calibration logic, co-simulated
+.model sar d_cosim simulation="{bench.COSIM_LIBRARY}" delay=0.2n
+.model sample adc_bridge in_low={{vdd_dig/2}} in_high={{vdd_dig/2}} rise_delay=0.1n fall_delay=0.1n
+.model drive dac_bridge out_low=0 out_high={{vdd_dig}} t_rise=0.2n t_fall=0.2n
+ain [clk_b en_b bias_ok comp] [d_clk d_en d_bias_ok d_comp] sample
+asar [d_comp d_bias_ok d_en d_clk] [{digital}] sar
+aout [{digital}] [{' '.join('l_' + name for name in outputs)}] drive
+{buffers}
+Rdone l_done done 1k
+Cdone done 0 5f
+Rerr l_cal_err cal_err 1k
+Cerr cal_err 0 5f
+
+* clock and enable, each from a 50 Ohm source into a kit buffer
+Vclk clk_s 0 pulse(0 {{vdd_dig}} 0 0.5n 0.5n 12n 25n)
+Rclk clk_s clk_r 50
+XCLK clk_b clk_r vdd_dig 0 sg13g2_buf_1
+Ven en_s 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 1e-9} {{vdd_dig}})
+Ren en_s en_r 50
+XEN en_b en_r vdd_dig 0 sg13g2_buf_1
+"""
+
+
+def top_instance():
+    logic = " ".join("l_" + name for name in bench.LOGIC_PINS)
+    return f"""
+* filter top, input held at vcm through the source resistance of the TGA
+XTOP inp inn outp outn vcm iref {logic} comp bias_ok vdd vdd_dig 0 molar_leapfrog
+Iref vdd iref 20u
+Esp sp 0 vcm 0 1
+Esn sn 0 vcm 0 1
+Rsp sp inp 100
+Rsn sn inn 100
+Clp outp 0 1p
+Cln outn 0 1p
+"""
+
+
+def calibration_deck(corner):
+    return f"""system calibration at {corner['corner']}
+{bench.includes(corner)}
+.option method=gear reltol=1e-4
+
+* supplies ramp from zero
+Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
+{logic_drivers(corner['vdd_dig'])}
+{top_instance()}
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_cal_err)
++ v(xtop.rep_p) v(xtop.rep_n) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(vdd) v(vdd_dig) i(vdd) i(vdig)
+tran 0.1n {CAL_END} 0 0.5n
+let vrep = v(xtop.rep_p)-v(xtop.rep_n)
+let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
+wrdata calibration.txt v(en_b) v(l_done) v(l_cal_err) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) vrep power v(l_pre) v(l_integ) v(l_strobe) v(comp)
+.endc
+.end
+"""
+
+
+def filter_deck(corner, code):
+    levels = {"bias_on": 1, "half": 1, "pre": 0, "integ": 0, "strobe": 0}
+    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(6)})
+    sources = "\n".join(f"V_{pin} s_{pin} 0 {{vdd_dig*{levels[pin]}}}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
+                        for pin in bench.LOGIC_PINS)
+    return f"""system filter at code {code}, {corner['corner']}
+{bench.includes(corner)}
+.option method=gear reltol=1e-4
+Vdd vdd 0 {{vdd}}
+Vdig vdd_dig 0 {{vdd_dig}}
+
+* logic held at the calibrated code
+{sources}
+XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
++ comp bias_ok vdd vdd_dig 0 molar_leapfrog
+Iref vdd iref 20u
+
+* differential input, 200 mV peak, 100 Ohm a side
+Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})
+Esp sp vcm sig 0 0.5
+Esn sn vcm sig 0 -0.5
+Rsp sp inp 100
+Rsn sn inn 100
+Clp outp 0 1p
+Cln outn 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 600 0.05meg 60meg
+let h = v(outp)-v(outn)
+wrdata response.txt h
+alter clp c=1e-18
+alter cln c=1e-18
+ac lin 600 0.05meg 60meg
+let h = v(outp)-v(outn)
+wrdata response_noload.txt h
+alter clp c=1p
+alter cln c=1p
+tran 0.2n {TONE_END} 0 0.5n
+let vout = v(outp)-v(outn)
+wrdata tone.txt vout
+.endc
+.end
+"""
+
+
+def read_calibration(path, vdd_dig):
+    record = measure.read_wrdata(path)
+    time = record.scale
+    high = vdd_dig / 2
+
+    def column(name):
+        return record.vector(name)
+
+    enable = column("v(en_b)")
+    done = column("v(l_done)")
+    if not np.any(enable > high):
+        raise bench.BenchError("enable never rose")
+    if not np.any(done > high):
+        raise bench.BenchError("done never rose: calibration did not finish")
+    t_enable = time[np.argmax(enable > high)]
+    t_done = time[np.argmax(done > high)]
+    end = time[-1]
+    bits = [column(f"v(l_code{bit})")[-1] > high for bit in range(6)]
+    code = sum(1 << bit for bit, on in enumerate(bits) if on)
+    window = time >= end - 200e-9
+    power = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])
+    return {
+        "cal_time_us": (t_done - t_enable) * 1e6,
+        "code": code,
+        "cal_err": int(column("v(l_cal_err)")[-1] > high),
+        "power_mw": power * 1e3,
+    }
+
+
+def run_system():
+    corner = bench.environment()
+    folder = corner["dir"]
+    if not bench.COSIM_LIBRARY.exists():
+        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
+
+    bench.run(calibration_deck(corner), folder, "calibration")
+    found = read_calibration(folder / "calibration.txt", corner["vdd_dig"])
+    print(f"system: calibrated to code {found['code']}", file=sys.stderr, flush=True)
+
+    bench.run(filter_deck(corner, found["code"]), folder, "filter")
+    frequency, response = measure.ac_response(measure.read_wrdata(folder / "response.txt"))
+    figures = dict(found)
+    figures.update(measure.measure_ac(frequency, response))
+    frequency, response = measure.ac_response(measure.read_wrdata(folder / "response_noload.txt"))
+    figures["fc_error_noload_pct"] = measure.measure_ac(frequency, response)["fc_error_pct"]
+    time, value = measure.transient_signal(measure.read_wrdata(folder / "tone.txt"))
+    figures["thd_dbc"] = measure.thd_dbc(time, value, TONE)
+
+    for name, value in figures.items():
+        bench.figure(name, value)
+
+
+if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    bench.main(run_system)

@@ -1,0 +1,31 @@
+* molar-leapfrog analog top
+
+.subckt molar_leapfrog inp inn outp outn vcm iref bias_on code0 code1 code2 code3 code4 code5 half pre integ strobe
++ comp bias_ok vdd vdd_dig vss
+
+* logic into the 3.3 V domain
+XLEN bias_on en_hv vdd vdd_dig vss level_up
+XL0 code0 c0 vdd vdd_dig vss level_up
+XL1 code1 c1 vdd vdd_dig vss level_up
+XL2 code2 c2 vdd vdd_dig vss level_up
+XL3 code3 c3 vdd vdd_dig vss level_up
+XL4 code4 c4 vdd vdd_dig vss level_up
+XL5 code5 c5 vdd vdd_dig vss level_up
+XLH half half_hv vdd vdd_dig vss level_up
+XLP pre pre_hv vdd vdd_dig vss level_up
+* integ and strobe bound the integration window with their rising edges, so they pass identical shifters
+XLI integ integ_hv vdd vdd_dig vss level_up
+XLS strobe strobe_hv vdd vdd_dig vss level_up
+
+* bias and tuning
+XBIAS iref en_hv vbn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig vss bias_gen
+XDAC c0 c1 c2 c3 c4 c5 half_hv iref_dac vbn vdd vss tune_dac
+
+* replica and comparator
+XREP pre_hv integ_hv rep_p rep_n vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss replica
+XCMP rep_p rep_n vrp2 vrm2 strobe_hv comp vdd vdd_dig vss strongarm
+
+* filter
+XCORE inp inn outp outn vbn vbnc vbpc vcm vdd vss filter_core
+
+.ends molar_leapfrog

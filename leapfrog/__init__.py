@@ -1,0 +1,1 @@
+"""molar-leapfrog measurement scripts."""
