@@ -17,6 +17,7 @@ CAL_END = 4.6e-6
 PERIOD = 25e-9
 TONE = 5e6
 TONE_END = 2.0e-6
+TONE_PERIODS = 4    # read at the end, after the filter and its loops have settled
 
 
 def logic_drivers(vdd_dig):
@@ -182,7 +183,8 @@ def run_system():
     frequency, response = measure.ac_response(measure.read_wrdata(folder / "response_noload.txt"))
     figures["fc_error_noload_pct"] = measure.measure_ac(frequency, response)["fc_error_pct"]
     time, value = measure.transient_signal(measure.read_wrdata(folder / "tone.txt"))
-    figures["thd_dbc"] = measure.thd_dbc(time, value, TONE)
+    settled = time >= TONE_END - TONE_PERIODS / TONE - 1e-9
+    figures["thd_dbc"] = measure.thd_dbc(time[settled], value[settled], TONE)
 
     for name, value in figures.items():
         bench.figure(name, value)

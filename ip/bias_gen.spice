@@ -15,7 +15,6 @@ XOFFN iref enb vss vss sg13_hv_nmos w=2u l=0.5u
 * nmos mirror legs
 XMN1 iref_dac iref vss vss sg13_hv_nmos w=4u l=2u    ; 20 uA into the DAC reference
 XMN2 pg iref vss vss sg13_hv_nmos w=4u l=2u          ; 20 uA, pmos master
-XMN3 vbpc iref vss vss sg13_hv_nmos w=4u l=2u        ; 20 uA, pmos cascode replica
 XMN4 tb iref vss vss sg13_hv_nmos w=12u l=2u ng=3    ; 60 uA, vcm buffer tail
 XMN5 strb iref vss vss sg13_hv_nmos w=10u l=2u ng=2  ; 50 uA, V_R string bottom
 
@@ -42,12 +41,19 @@ XBL1 ba ba vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XBL2 vcm ba vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XBOFF ba en vdd vdd sg13_hv_pmos w=1u l=0.5u
 
+* decoupling of the shared lines, which carry the gate and tail kick of 25 units
+XCVCM vcm vss cap_cmim w=36u l=36u                 ; 2 pF
+XCVBNC vbnc vss cap_cmim w=36u l=36u
+XCVBPC vbpc vdd cap_cmim w=36u l=36u
+
 * nmos cascode bias, vcm plus 0.4 V
 XRX vbnc vcm vss rppd w=0.5u l=38u                 ; 20 kOhm at 20 uA
 
-* pmos cascode bias, vdd less 0.45 V less one cascode Vsg
-XRY vdd qy vss rppd w=0.5u l=43u                   ; 22.5 kOhm at 20 uA
-XMPCR vbpc vbpc qy vdd sg13_hv_pmos w=4.8u l=0.5u  ; cascode density at 100 uA
+* pmos cascode bias, wide swing
+* The diode runs at six times the cascode's current density, I1/8 from vbn,
+* so the load below the cascode keeps about 1.3 Vdsat over the whole code range.
+XMN3 vbpc vbn vss vss sg13_hv_nmos w=4u l=1u         ; I1/8, one tail finger
+XMPCR vbpc vbpc vdd vdd sg13_hv_pmos w=0.5u l=0.5u   ; cascode W/L over 8, then over 6
 
 * V_R string, 50 mV a segment, centred on vcm
 XS1 strt vrp2 vss rppd w=1u l=3.7u                 ; 1 kOhm each

@@ -1,11 +1,13 @@
 * leap-frog filter core
 
-.subckt filter_core inp inn outp outn vbn vbnc vbpc vcm vdd vss cr=1.5625p delta=0
+.subckt filter_core inp inn outp outn vbn vbnc vbpc vcm vdd vss cr=1.5625p delta=-0.011
 
 * node capacitance
 * Every node's total per side is 1.0186*tau_k*C_R*(1-delta); the cmim is that
-* total less the estimated unit and wire parasitics. delta folds in the output
-* node's delay, taken from the schematic at tt.
+* total less the estimated unit and wire parasitics. delta is read from the
+* schematic at tt with the 1 pF ADC load. It folds in the output node's delay
+* (the fitted cut-off reads 6.3% lower with the load than without) together
+* with the error of the parasitic estimates, and is renewed after extraction.
 .param kc = '1.0186*cr*(1-delta)'
 .param cunit_out = 21.8f cunit_in = 38f
 .param cp1 = '3*cunit_out+2*cunit_in+cw1' cw1 = 15f
@@ -16,9 +18,9 @@
 .param cp6 = '2*cunit_out+2*cunit_in+cw6' cw6 = 13f
 .param cp7 = '1*cunit_out+6*cunit_in+cw7' cw7 = 19f
 .param cwo = 31f
-.param cm1 = 'kc*0.19106-cp1' cm2 = 'kc*0.47905-cp2' cm3 = 'kc*0.64409-cp3'
-.param cm4 = 'kc*0.74214-cp4' cm5 = 'kc*0.84224-cp5' cm6 = 'kc*1.00706-cp6'
-.param cm7 = 'kc*1.49877-cp7'
+.param cmim1 = 'kc*0.19106-cp1' cmim2 = 'kc*0.47905-cp2' cmim3 = 'kc*0.64409-cp3'
+.param cmim4 = 'kc*0.74214-cp4' cmim5 = 'kc*0.84224-cp5' cmim6 = 'kc*1.00706-cp6'
+.param cmim7 = 'kc*1.49877-cp7'
 
 * square cmim side in um for a given capacitance, 1.5 fF/um2 and 40 aF/um edge
 .func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
@@ -57,20 +59,20 @@ XOLB outp outn outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
 XOLC outp outn outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
 
 * node capacitors, one per side
-XC1P n1p vss cap_cmim w={side(cm1)} l={side(cm1)}
-XC1N n1n vss cap_cmim w={side(cm1)} l={side(cm1)}
-XC2P n2p vss cap_cmim w={side(cm2)} l={side(cm2)}
-XC2N n2n vss cap_cmim w={side(cm2)} l={side(cm2)}
-XC3P n3p vss cap_cmim w={side(cm3)} l={side(cm3)}
-XC3N n3n vss cap_cmim w={side(cm3)} l={side(cm3)}
-XC4P n4p vss cap_cmim w={side(cm4)} l={side(cm4)}
-XC4N n4n vss cap_cmim w={side(cm4)} l={side(cm4)}
-XC5P n5p vss cap_cmim w={side(cm5)} l={side(cm5)}
-XC5N n5n vss cap_cmim w={side(cm5)} l={side(cm5)}
-XC6P n6p vss cap_cmim w={side(cm6)} l={side(cm6)}
-XC6N n6n vss cap_cmim w={side(cm6)} l={side(cm6)}
-XC7P n7p vss cap_cmim w={side(cm7)} l={side(cm7)}
-XC7N n7n vss cap_cmim w={side(cm7)} l={side(cm7)}
+XC1P n1p vss cap_cmim w={side(cmim1)} l={side(cmim1)}
+XC1N n1n vss cap_cmim w={side(cmim1)} l={side(cmim1)}
+XC2P n2p vss cap_cmim w={side(cmim2)} l={side(cmim2)}
+XC2N n2n vss cap_cmim w={side(cmim2)} l={side(cmim2)}
+XC3P n3p vss cap_cmim w={side(cmim3)} l={side(cmim3)}
+XC3N n3n vss cap_cmim w={side(cmim3)} l={side(cmim3)}
+XC4P n4p vss cap_cmim w={side(cmim4)} l={side(cmim4)}
+XC4N n4n vss cap_cmim w={side(cmim4)} l={side(cmim4)}
+XC5P n5p vss cap_cmim w={side(cmim5)} l={side(cmim5)}
+XC5N n5n vss cap_cmim w={side(cmim5)} l={side(cmim5)}
+XC6P n6p vss cap_cmim w={side(cmim6)} l={side(cmim6)}
+XC6N n6n vss cap_cmim w={side(cmim6)} l={side(cmim6)}
+XC7P n7p vss cap_cmim w={side(cmim7)} l={side(cmim7)}
+XC7N n7n vss cap_cmim w={side(cmim7)} l={side(cmim7)}
 
 * estimated wire loads
 CW1P n1p vss {cw1}

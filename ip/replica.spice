@@ -3,7 +3,10 @@
 .subckt replica pre integ outp outn vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5625p
 
 * integrating capacitor, C_R less the unit, switch, comparator and wire loads
-.param cpar = 60f
+* The known loads add up to 240 fF (unit 22, comparator input 200, switches and
+* wire 18). The further 105 fF was read from the schematic at tt as the gap
+* between the calibrated g and the g that C_R asks for; it is renewed with layout.
+.param cpar = 345f
 .func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
 XCRP outp vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
 XCRN outn vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}

@@ -247,18 +247,32 @@ def thd_dbc(time, value, f0):
     return float(10 * np.log10(harmonics / fundamental))
 
 
-def pm_deg(frequency, loop):
-    """Least phase margin over every unity crossing of the loop gain T(f)."""
+def pm_deg(frequency, loop, start=None):
+    """Least phase margin over every unity crossing of the loop gain T(f).
+
+    With start, only the record from that frequency on is read, and it must begin
+    above unity gain with a phase between -180 and 0 degrees. This serves a loop
+    whose phase below start is set by slower couplings outside it.
+    """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
+    if start is not None:
+        keep = frequency >= start
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"fewer than two points from {start:.4g} Hz")
+        frequency, loop = frequency[keep], loop[keep]
     if np.any(loop == 0):
         raise MeasureError("loop gain is zero at some point")
     magnitude = np.log(np.abs(loop))
     phase = np.degrees(np.unwrap(np.angle(loop)))
 
     # a negative loop gain at low frequency means the record has the wrong sign
-    if magnitude[0] <= 0 or abs(phase[0]) >= 90:
+    if start is None and (magnitude[0] <= 0 or abs(phase[0]) >= 90):
         raise MeasureError(f"loop gain at {frequency[0]:.4g} Hz is not large and positive")
+    if start is not None:
+        if magnitude[0] <= 0 or not -180 < phase[0] < 0:
+            raise MeasureError(f"loop gain at {frequency[0]:.4g} Hz is not above unity with a lagging phase")
+        phase = phase - 360 * np.floor((phase[0] + 180) / 360)
 
     # interpolate phase at each crossing of |T| = 1 on log |T|
     margins = []

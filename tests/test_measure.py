@@ -239,6 +239,29 @@ def test_pm_picks_worst_crossing(first, last):
     assert measure.pm_deg(10**log_frequency, loop) == pytest.approx(30.0, abs=0.05)
 
 
+def test_pm_from_start_reads_local_loop():
+    # a slow coupling puts the phase at -180 below 10 kHz; the local loop has a known margin
+    frequency = np.logspace(0, 9, 181)
+    local = 1000 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 5e6))
+    slow = (1j * frequency / 100 - 1) / (1j * frequency / 100 + 1)
+    def gain(f):
+        return abs(1000 / ((1 + 1j * f / 1e4) * (1 + 1j * f / 5e6))) - 1
+
+    crossing = brentq(gain, 1e5, 1e9)
+    expected = 180 - np.degrees(np.arctan(crossing / 1e4)) - np.degrees(np.arctan(crossing / 5e6))
+    assert 30 < expected < 45
+    with pytest.raises(MeasureError):
+        measure.pm_deg(frequency, local * slow)
+    assert measure.pm_deg(frequency, local * slow, start=1e5) == pytest.approx(expected, abs=1.0)
+
+
+def test_pm_from_start_needs_gain_above_unity():
+    frequency = np.logspace(2, 9, 141)
+    loop = 10 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 5e6))
+    with pytest.raises(MeasureError):
+        measure.pm_deg(frequency, loop, start=1e6)
+
+
 @pytest.mark.parametrize("gain", [0.5, -1000.0])
 def test_pm_rejects_bad_loop(gain):
     frequency = np.logspace(2, 9, 141)

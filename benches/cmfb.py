@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Common-mode loop gain of every node, by voltage and current injection on its line.
+
+A series source alone reads the loop wrongly above a few MHz, where the load
+gates on cmi are no longer a far higher impedance than the diode on cmo. With
+a voltage run (v1 at the cmo side) and a current run into cmo (I2 through the
+series source towards cmi), the loop gain is T = -(v1 + I2)/(1 + v1 + I2).
+
+The replica's own loop is not opened here: outside precharge its integrator has
+no DC operating point, so an AC run has nothing to linearise around.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from leapfrog import bench, measure  # noqa: E402
+
+NODES = ("cm1", "cm2", "cm3", "cm4", "cm5", "cm6", "cm7", "cmo")
+CODES = (0, 63)
+
+# Below about 100 kHz a node's common mode also couples through its neighbours'
+# inputs; with its own line open that slower loop can carry the phase to -180.
+# The margin is read on the node's own loop, from 1 MHz on.
+LOCAL_FROM = 1e6
+
+
+def opened(path, lines, instance):
+    """Copy a parent with each named line split into a driven side and a sensed side."""
+    text = (bench.ROOT / path).read_text()
+    sources = []
+    for line in lines:
+        text, count = re.subn(rf"^(X\S+ .*) {line} {line} (vbn .*ota_unit)$", rf"\1 {line} {line}_i \2",
+                              text, flags=re.M)
+        if count == 0:
+            raise bench.BenchError(f"{path}: no unit on line {line}")
+        sources.append(f"VINJ_{line} {line}_i {line} dc 0 ac 0")
+        sources.append(f"IINJ_{line} 0 {line} dc 0 ac 0")
+    text = text.replace(f".ends {instance}", "\n".join(sources) + f"\n.ends {instance}")
+    return text
+
+
+def deck(corner, folder):
+    core = folder / "filter_core_open.spice"
+    core.write_text(opened("ip/filter_core.spice", NODES, "filter_core"))
+    includes = bench.includes(corner, parents=("ip/replica.spice",)) + f"\n.include {core}\n" \
+        + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
+    sources = "\n".join(f"V_{pin} s_{pin} 0 {{vdd_dig*{1 if pin in ('bias_on', 'half') else 0}}}\n"
+                        f"XB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1" for pin in bench.LOGIC_PINS)
+    runs = []
+    for code in CODES:
+        runs.append("\n".join(f"alter v_code{bit} dc={corner['vdd_dig'] * ((code >> bit) & 1)}" for bit in range(6)))
+        for line in NODES:
+            where = "xtop.xcore"
+            runs.append(f"""alter @v.{where}.vinj_{line}[acmag]=1
+ac dec 20 1 3g
+let v1 = v({where}.{line})
+wrdata v1_{line}_{code}.txt v1
+alter @v.{where}.vinj_{line}[acmag]=0
+alter @i.{where}.iinj_{line}[acmag]=1
+ac dec 20 1 3g
+let i2 = -i(v.{where}.vinj_{line})
+wrdata i2_{line}_{code}.txt i2
+alter @i.{where}.iinj_{line}[acmag]=0""")
+    body = "\n".join(runs)
+    return f"""cmfb loops at {corner['corner']}
+{includes}
+Vdd vdd 0 {{vdd}}
+Vdig vdd_dig 0 {{vdd_dig}}
+{sources}
+XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
++ comp bias_ok vdd vdd_dig 0 molar_leapfrog
+Iref vdd iref 20u
+Esp inp 0 vcm 0 1
+Esn inn 0 vcm 0 1
+Clp outp 0 1p
+Cln outn 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def run_cmfb():
+    corner = bench.environment()
+    folder = corner["dir"]
+    bench.run(deck(corner, folder), folder, "cmfb")
+    margins = {}
+    for line in NODES:
+        worst = []
+        for code in CODES:
+            frequency, v1 = measure.ac_response(measure.read_wrdata(folder / f"v1_{line}_{code}.txt"))
+            check, i2 = measure.ac_response(measure.read_wrdata(folder / f"i2_{line}_{code}.txt"))
+            if not np.array_equal(frequency, check):
+                raise bench.BenchError(f"{line}: the two injection runs have different sweeps")
+            worst.append(measure.pm_deg(frequency, -(v1 + i2) / (1 + v1 + i2), start=LOCAL_FROM))
+        margins[line] = min(worst)
+    for line, margin in margins.items():
+        name = "out" if line == "cmo" else "node" + line[2:]
+        bench.figure(f"pm_{name}_deg", margin)
+    bench.figure("pm_min_deg", min(margins.values()))
+
+
+if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    bench.main(run_cmfb)
