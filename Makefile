@@ -3,7 +3,7 @@
 CONFIG := signoff/leapfrog.toml
 CORNER ?= tt
 
-.PHONY: all system test pytest signoff clean
+.PHONY: all system plots test clean
 
 all: cosim
 
@@ -12,6 +12,12 @@ include mk/logic.mk
 # Whole circuit at one corner
 system: cosim
 	signoff sim $(CONFIG) system --corner $(CORNER)
+
+# Plots of the calibration and the response at tt, for doc/
+plots: cosim
+	signoff sim $(CONFIG) system --corner tt --out build/plots
+	python3 -m leapfrog.plots calibration build/plots/spec/system/tt/calibration_trace.txt doc/calibration_tt.png --replica vrep
+	python3 -m leapfrog.plots response build/plots/spec/system/tt/response.txt doc/response_tt.png
 
 # Everything CI runs
 test: cosim

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Common-mode loop gain of every node, by voltage and current injection on its line.
+"""Common-mode loop gain of every node at the calibrated code, by voltage and current injection.
 
 A series source alone reads the loop wrongly above a few MHz, where the load
 gates on cmi are no longer a far higher impedance than the diode on cmo. With
@@ -22,7 +22,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leapfrog import bench, measure  # noqa: E402
 
 NODES = ("cm1", "cm2", "cm3", "cm4", "cm5", "cm6", "cm7", "cmo")
-CODES = (0, 63)
 
 # Below about 100 kHz a node's common mode also couples through its neighbours'
 # inputs; with its own line open that slower loop can carry the phase to -180.
@@ -41,8 +40,7 @@ def opened(path, lines, instance):
             raise bench.BenchError(f"{path}: no unit on line {line}")
         sources.append(f"VINJ_{line} {line}_i {line} dc 0 ac 0")
         sources.append(f"IINJ_{line} 0 {line} dc 0 ac 0")
-    text = text.replace(f".ends {instance}", "\n".join(sources) + f"\n.ends {instance}")
-    return text
+    return text.replace(f".ends {instance}", "\n".join(sources) + f"\n.ends {instance}")
 
 
 def deck(corner, folder):
@@ -50,39 +48,30 @@ def deck(corner, folder):
     core.write_text(opened("ip/filter_core.spice", NODES, "filter_core"))
     includes = bench.includes(corner, parents=("ip/replica.spice",)) + f"\n.include {core}\n" \
         + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
-    sources = "\n".join(f"V_{pin} s_{pin} 0 {{vdd_dig*{1 if pin in ('bias_on', 'half') else 0}}}\n"
-                        f"XB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1" for pin in bench.LOGIC_PINS)
     runs = []
-    for code in CODES:
-        runs.append("\n".join(f"alter v_code{bit} dc={corner['vdd_dig'] * ((code >> bit) & 1)}" for bit in range(6)))
-        for line in NODES:
-            where = "xtop.xcore"
-            runs.append(f"""alter @v.{where}.vinj_{line}[acmag]=1
+    for line in NODES:
+        where = "xtop.xcore"
+        runs.append(f"""alter @v.{where}.vinj_{line}[acmag]=1
 ac dec 20 1 3g
 let v1 = v({where}.{line})
-wrdata v1_{line}_{code}.txt v1
+wrdata v1_{line}.txt v1
 alter @v.{where}.vinj_{line}[acmag]=0
 alter @i.{where}.iinj_{line}[acmag]=1
 ac dec 20 1 3g
 let i2 = -i(v.{where}.vinj_{line})
-wrdata i2_{line}_{code}.txt i2
+wrdata i2_{line}.txt i2
 alter @i.{where}.iinj_{line}[acmag]=0""")
     body = "\n".join(runs)
     return f"""cmfb loops at {corner['corner']}
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{sources}
-XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
-+ comp bias_ok vdd vdd_dig 0 molar_leapfrog
-Iref vdd iref 20u
-Esp inp 0 vcm 0 1
-Esn inn 0 vcm 0 1
-Clp outp 0 1p
-Cln outn 0 1p
+{bench.search_sources()}
+{bench.top_instance("Vsig sig 0 dc 0")}
 .control
 set wr_singlescale
 set wr_vecnames
+{bench.search_control(corner['vdd_dig'])}
 {body}
 .endc
 .end
@@ -92,20 +81,20 @@ set wr_vecnames
 def run_cmfb():
     corner = bench.environment()
     folder = corner["dir"]
-    bench.run(deck(corner, folder), folder, "cmfb")
+    log = bench.run(deck(corner, folder), folder, "cmfb")
+    _, code = bench.search_result(log)
+    print(f"cmfb: loops opened at the calibrated code {code}", file=sys.stderr)
     margins = {}
     for line in NODES:
-        worst = []
-        for code in CODES:
-            frequency, v1 = measure.ac_response(measure.read_wrdata(folder / f"v1_{line}_{code}.txt"))
-            check, i2 = measure.ac_response(measure.read_wrdata(folder / f"i2_{line}_{code}.txt"))
-            if not np.array_equal(frequency, check):
-                raise bench.BenchError(f"{line}: the two injection runs have different sweeps")
-            worst.append(measure.pm_deg(frequency, -(v1 + i2) / (1 + v1 + i2), start=LOCAL_FROM))
-        margins[line] = min(worst)
+        frequency, v1 = measure.ac_response(measure.read_wrdata(folder / f"v1_{line}.txt"))
+        check, i2 = measure.ac_response(measure.read_wrdata(folder / f"i2_{line}.txt"))
+        if not np.array_equal(frequency, check):
+            raise bench.BenchError(f"{line}: the two injection runs have different sweeps")
+        margins[line] = measure.pm_deg(frequency, -(v1 + i2) / (1 + v1 + i2), start=LOCAL_FROM)
     for line, margin in margins.items():
         name = "out" if line == "cmo" else "node" + line[2:]
         bench.figure(f"pm_{name}_deg", margin)
+    bench.figure("code", code)
     bench.figure("pm_min_deg", min(margins.values()))
 
 

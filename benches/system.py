@@ -84,6 +84,13 @@ tran 0.1n {CAL_END} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
 wrdata calibration.txt v(en_b) v(l_done) v(l_cal_err) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) vrep power v(l_pre) v(l_integ) v(l_strobe) v(comp)
+let code0 = v(l_code0)
+let code1 = v(l_code1)
+let code2 = v(l_code2)
+let code3 = v(l_code3)
+let code4 = v(l_code4)
+let code5 = v(l_code5)
+wrdata calibration_trace.txt code0 code1 code2 code3 code4 code5 vrep
 .endc
 .end
 """

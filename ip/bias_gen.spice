@@ -41,11 +41,6 @@ XBL1 ba ba vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XBL2 vcm ba vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 XBOFF ba en vdd vdd sg13_hv_pmos w=1u l=0.5u
 
-* decoupling of the shared lines, which carry the gate and tail kick of 25 units
-XCVCM vcm vss cap_cmim w=36u l=36u                 ; 2 pF
-XCVBNC vbnc vss cap_cmim w=36u l=36u
-XCVBPC vbpc vdd cap_cmim w=36u l=36u
-
 * nmos cascode bias, vcm plus 0.4 V
 XRX vbnc vcm vss rppd w=0.5u l=38u                 ; 20 kOhm at 20 uA
 

@@ -1,6 +1,7 @@
 """Shared pieces of the command benches."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -48,13 +49,14 @@ def run(deck_text, folder, name, minutes=12):
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice took over {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in done.stdout.splitlines()
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation interrupted" in line.lower()]
+           or "simulation interrupted" in line.lower() or line.rstrip().endswith("failed!")]
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return done.stdout
+    return text
 
 
 def figure(name, value):
@@ -70,3 +72,103 @@ def main(body):
     except (BenchError, MeasureError, ValueError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# calibration search replayed in .control, one operating point a trial
+PERIOD = 25e-9
+# Each trial's operating point is taken with the replica idle, its outputs at
+# rest near a rail: with the precharge switches closed the DC solution was lost
+# at ss_cold. The precharge then starts 1 ns in and pulls them from there.
+PRE_FROM = 1e-9
+PRE_END = 9 * PERIOD
+INTEG_AT = 10 * PERIOD
+STROBE_AT = 11 * PERIOD
+DECIDE_AT = 12 * PERIOD + 20e-9
+BIT_END = 13 * PERIOD
+EDGE = 0.5e-9
+
+
+def _pulse(at, until):
+    return f"pwl(0 0 {at} 0 {at + EDGE} {{vdd_dig}} {until} {{vdd_dig}} {until + EDGE} 0)"
+
+
+def search_sources():
+    """Bench drivers of the logic pins for one trial of the search, through kit buffers."""
+    waves = {
+        "bias_on": "{vdd_dig}",
+        "half": "0",
+        "pre": f"pwl(0 0 {PRE_FROM} 0 {PRE_FROM + EDGE} {{vdd_dig}} {PRE_END} {{vdd_dig}} {PRE_END + EDGE} 0)",
+        "integ": _pulse(INTEG_AT, 12 * PERIOD),
+        "strobe": _pulse(STROBE_AT, 12 * PERIOD),
+    }
+    waves.update({f"code{bit}": "0" for bit in range(6)})
+    return "\n".join(f"V_{pin} s_{pin} 0 {waves[pin]}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
+                     for pin in LOGIC_PINS)
+
+
+def top_instance(source="Vsig sig 0 dc 0 ac 1"):
+    """The analog top with its reference, a 100 Ohm differential source around vcm and the ADC load."""
+    return f"""XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in LOGIC_PINS)}
++ comp bias_ok vdd vdd_dig 0 molar_leapfrog
+Iref vdd iref 20u
+{source}
+Esp sp vcm sig 0 0.5
+Esn sn vcm sig 0 -0.5
+Rsp sp inp 100
+Rsn sn inn 100
+Clp outp 0 1p
+Cln outn 0 1p"""
+
+
+def set_code(variable, vdd_dig, indent=""):
+    return "\n".join(
+        f"{indent}let const.level = {vdd_dig}*(floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit}))\n"
+        f"{indent}alter v_code{bit} dc = $&const.level" for bit in range(6))
+
+
+def search_control(vdd_dig):
+    """Control lines that replay the search, MSB first, and leave the filter at the found code.
+
+    The log gets one 'trial' line a bit and a 'search ended on code N' line.
+    """
+    return f"""* search state, made in the const plot so that every analysis sees it
+let code = 0
+let trial = 32
+let test = 0
+let level = 0
+while const.trial >= 1
+  let const.test = const.code + const.trial
+{set_code("test", vdd_dig, "  ")}
+  tran 0.2n {BIT_END} 0 0.5n
+  let vrep = v(xtop.rep_p)-v(xtop.rep_n)
+  let vref = v(xtop.vrp2)-v(xtop.vrm2)
+  meas tran vprecharge find vrep at={PRE_END - 1e-9}
+  meas tran vthreshold find vref at={PRE_END - 1e-9}
+  meas tran vcomp find v(comp) at={DECIDE_AT}
+  echo "trial $&const.test precharge $&vprecharge threshold $&vthreshold comp $&vcomp"
+  if vcomp < {vdd_dig / 2}
+    let const.code = const.test
+  end
+  let const.trial = const.trial/2
+end
+echo "search ended on code $&const.code"
+
+* filter at the found code, half-LSB on, replica idle
+{set_code("code", vdd_dig)}
+alter v_half dc = {vdd_dig}
+alter v_pre dc = 0
+alter v_integ dc = 0
+alter v_strobe dc = 0"""
+
+
+TRIAL = re.compile(r"^trial (\d+) precharge (\S+) threshold (\S+) comp (\S+)$", re.M)
+ENDED = re.compile(r"^search ended on code (\d+)$", re.M)
+
+
+def search_result(log):
+    """The trials and the found code from a log of search_control, or fail."""
+    trials = TRIAL.findall(log)
+    ended = ENDED.search(log)
+    if len(trials) != 6 or not ended:
+        raise BenchError(f"search: {len(trials)} trials and {'a' if ended else 'no'} final code in the log")
+    return [(int(code), float(pre), float(ref), float(comp)) for code, pre, ref, comp in trials], int(ended.group(1))

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Start-up bench: bias and common-mode loops from 0 V and from the rail."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from leapfrog import bench, measure  # noqa: E402
+
+BIAS_ON = 0.2e-6
+END = 2.2e-6
+CODE = 32          # the code cal_sar holds during bias-up
+TOLERANCE = 0.005  # volts around the final value
+
+# lines of every bias and common-mode loop
+SIGNALS = {
+    "vcm": "v(vcm)",
+    "vbn": "v(xtop.vbn)",
+    "vbnc": "v(xtop.vbnc)",
+    "vbpc": "v(xtop.vbpc)",
+    "vr": "v(xtop.vrp2)-v(xtop.vrm2)",
+    "cm_node1": "(v(xtop.xcore.n1p)+v(xtop.xcore.n1n))/2",
+    "cm_node4": "(v(xtop.xcore.n4p)+v(xtop.xcore.n4n))/2",
+    "cm_node7": "(v(xtop.xcore.n7p)+v(xtop.xcore.n7n))/2",
+    "cm_out": "(v(outp)+v(outn))/2",
+    "replica": "v(xtop.rep_p)-v(xtop.rep_n)",
+}
+NODES = ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "n5p", "n5n", "n6p", "n6n", "n7p", "n7n"]
+
+
+def deck(corner, start):
+    levels = {"bias_on": None, "half": 0, "pre": 1, "integ": 0, "strobe": 0}
+    levels.update({f"code{bit}": (CODE >> bit) & 1 for bit in range(6)})
+    sources = []
+    for pin in bench.LOGIC_PINS:
+        if levels[pin] is None:
+            wave = f"pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.5e-9} {{vdd_dig}})"
+        else:
+            wave = f"{{vdd_dig*{levels[pin]}}}"
+        sources.append(f"V_{pin} s_{pin} 0 {wave}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1")
+    if start == "zero":
+        supplies = "Vdd vdd 0 pwl(0 0 0.1u {vdd})\nVdig vdd_dig 0 pwl(0 0 0.1u {vdd_dig})"
+        initial = ""
+    else:
+        supplies = "Vdd vdd 0 {vdd}\nVdig vdd_dig 0 {vdd_dig}"
+        nodes = [f"v(xtop.xcore.{node})={{vdd}}" for node in NODES] + ["v(outp)={vdd}", "v(outn)={vdd}"]
+        initial = ".ic " + " ".join(nodes)
+    names = []
+    lets = []
+    for name, expression in SIGNALS.items():
+        lets.append(f"let {name} = {expression}")
+        names.append(name)
+    let_lines = "\n".join(lets)
+    return f"""startup from {start} at {corner['corner']}
+{bench.includes(corner)}
+{supplies}
+{chr(10).join(sources)}
+XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
++ comp bias_ok vdd vdd_dig 0 molar_leapfrog
+Iref vdd iref 20u
+Esp sp 0 vcm 0 1
+Esn sn 0 vcm 0 1
+Rsp sp inp 100
+Rsn sn inn 100
+Clp outp 0 1p
+Cln outn 0 1p
+{initial}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5n {END} 0 1n
+{let_lines}
+wrdata startup_{start}.txt {" ".join(names)}
+.endc
+.end
+"""
+
+
+def run_startup():
+    corner = bench.environment()
+    folder = corner["dir"]
+    worst = {}
+    for start in ("zero", "rail"):
+        bench.run(deck(corner, start), folder, f"startup_{start}")
+        record = measure.read_wrdata(folder / f"startup_{start}.txt")
+        for name in SIGNALS:
+            settle = measure.settle_us(record.scale, record.vector(name), BIAS_ON, TOLERANCE)
+            worst[name] = max(settle, worst.get(name, 0.0))
+            print(f"startup: from {start}, {name} settles {settle:.3f} us after bias on", file=sys.stderr)
+    for name, value in worst.items():
+        bench.figure(f"settle_{name}_us", value)
+    bench.figure("settle_us", max(worst.values()))
+
+
+if __name__ == "__main__":
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    bench.main(run_startup)

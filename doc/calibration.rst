@@ -1,0 +1,70 @@
+Calibration
+===========
+
+The filter's cut-off is set by the ratio of its node capacitors to the
+replica's integrating capacitor C_R and by the period T of the 40 MHz clock.
+At enable, cal_sar searches for the DAC code at which one replica unit,
+integrating V_R onto C_R for exactly one period, just reaches the comparator's
+threshold. Every unit of the filter shares the replica's tail current, so the
+filter then has tau_k = (C_k/C_R) * T/4.
+
+Sequence
+--------
+
+cal_sar is held in reset while en or bias_ok is low. In reset code is 32, and
+bias_on and every other output are low, so the analog bias is off. bias_ok
+comes from a supply detector in bias_gen that works with the bias off. It trips
+near 2.4 V, so en must stay low until vdd has reached 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles after en and bias_ok
+     - Phase
+     - Outputs
+   * - 0 to 1
+     - reset release, two synchroniser flip-flops
+     - code 32, all else low
+   * - 2 to 41
+     - bias-up
+     - bias_on, pre
+   * - 42 + 13 j + 0 to 8
+     - bit 5 - j: DAC settles at the trial code, replica precharged to -2 V_R
+     - trial code, pre
+   * - 42 + 13 j + 9
+     - hold, replica outputs floating with the input zeroed
+     - trial code
+   * - 42 + 13 j + 10
+     - integration of V_R opens on the rising edge of integ
+     - integ
+   * - 42 + 13 j + 11
+     - the rising edge of strobe closes the window and fires the StrongARM
+     - integ, strobe
+   * - 42 + 13 j + 12
+     - the decision is stored at the clock edge that ends the cycle
+     - trial code
+   * - 120
+     - done, with the half-LSB cell on
+     - code, done, half, cal_err
+
+comp high means the replica's g/C_R is too high, and the trial bit is cleared.
+The search ends on the highest code whose g is not too high, and the half-LSB
+cell then centres the error within half a step. cal_err is set with done when
+the result is 0 or 63. The window is bounded by two rising edges through
+identical level shifters, one clock period apart, so their rise delays cancel.
+The precharge ends one cycle before the window to keep pre's fall delay out of
+it.
+
+Replica
+-------
+
+During precharge the replica unit's inputs are shorted to vcm and its outputs
+are switched to the string taps vcm - 0.1 V and vcm + 0.1 V, that is -2 V_R
+differential with V_R = 100 mV (50 mV a string segment at 50 uA). In the window
+its inputs see +V_R, and the output swings by 2 g V_R T / C_R. The comparator
+decides whether the output passed +2 V_R. The decision settles where
+C_R/(2g) = T/4, so with C_R = 1.5625 pF (total, per side) the calibrated g is
+0.125 mS.
+
+The DAC gives I1 = 40 uA + code * 4 uA, from 40 to 292 uA, plus 2 uA once the
+half-LSB cell is on. At tt the search ends on code 20 (I1 near 122 uA).

@@ -1,0 +1,95 @@
+Design failures
+===============
+
+Each failure met while the circuit was built, with its cause and its fix. Open
+failures are listed in ``signoff/pending`` as well.
+
+Fixed
+-----
+
+No DAC current
+   vbn sat at 0.13 V. The reference diode of ``tune_dac`` had its drain on an
+   internal net instead of the ``iref_dac`` port, so the 20 uA from
+   ``bias_gen`` found no path. The diode now sits on the port.
+
+vcm 0.3 V too high
+   The pair replica in ``bias_gen`` was drawn at L = 4 um to scale its W/L,
+   and its threshold differed from the 1 um pair's. The replica now has the
+   pair's L and takes I1/10, and the tail replica resistor was cut to 6 kOhm,
+   which puts vcm at 1.76 V at tt.
+
+Reference current with no path
+   A series switch on ``iref`` opened the only path of an external current
+   source when the bias was off. The disable now dumps ``iref`` to vss through
+   a shunt nmos, which also grounds every nmos mirror.
+
+Operating point lost at some codes
+   From a fresh reset, ngspice found no DC solution at code 15 at tt, nor at
+   code 32 with the replica precharged at ss_cold. The
+   configuration adds ``rshunt=1e10`` (0.1 nA/V on every node), which converges
+   at every code tried.
+
+CMFB phase margin of 6 degrees at node 1
+   The load master carried only I1/8, so the mirror pole on cmo sat near
+   30 MHz at the lowest code, close to the loop's crossover on the 0.3 pF of
+   node 1. The master now carries I1/4 (load ratio 4), and each DDA pair is
+   split into two tails with 110 kOhm of rhigh between the sources. Node 1
+   reads 68.6 degrees at the calibrated code at tt.
+
+Long DDA devices pulled the node common modes
+   Devices of 1 um by 4 um cut the DDA's gain but left its tails in triode,
+   and node common modes moved up to 0.34 V from vcm. The DDA went back to
+   2 um by 2 um with the resistive degeneration above.
+
+Common-mode loop dead at high codes
+   With a fixed pmos cascode bias the loads went into triode above code 40 at
+   tt, and the loop gain fell below unity. The cascode bias is now a
+   wide-swing diode at six times the cascode's current density, fed with
+   I1/8 from vbn.
+
+Loop gain misread above a few MHz
+   A series voltage source between cmo and cmi reads the loop correctly only
+   while the load gates are a far higher impedance than the diode. Above a
+   few MHz they are not, and the reading turned back up. The cmfb bench now
+   injects voltage and current and combines the two runs.
+
+Precharge released with the window opening
+   pre fell on the same clock edge as integ rose, so the fall delay of one
+   level shifter against the rise delay of another set the window's start.
+   pre now falls one cycle earlier, and the window is bounded by the rising
+   edges of integ and strobe alone.
+
+Calibrated g 6.7% high at tt
+   The replica's parasitic estimate of 240 fF left out part of the
+   comparator's load. 345 fF, read from the schematic at tt, brings the
+   calibrated code to 20 and the cut-off to within 1%.
+
+THD read 7 dB worse than it was
+   The first THD figure took every whole period of the record, including the
+   start of the tone. The system bench now reads the last four periods, which
+   gives -45.1 dBc at tt.
+
+Open
+----
+
+ss_hot calibrates to code 63 with the filter dead
+   At 3.0 V and 125 C the unit cannot reach the target g within the DAC's
+   range, and at 294 uA the stack leaves saturation (DC gain -38 dB). The
+   unit's g saturates with I1 through mobility degradation and the
+   self-linearising degeneration, so the corner needs more g per current, a
+   lower target g, or more headroom.
+
+THD of -37.0 dBc at ff_cold
+   At ff_cold the calibration settles on code 7 (I1 near 68 uA), and the
+   pair runs closer to the end of its linear range.
+
+Startup of 1.9 us at ss_cold
+   The node common modes follow the pmos cascode bias, which settles slowly
+   at -40 C.
+
+Replica offset moves the cut-off under mismatch
+   See S1 in the design review. Two draws at tt landed 14% and 25% high.
+
+StrongARM offset of 2.95 mV
+   Sixteen draws at tt against a 1 mV target. A 1% gain difference between
+   the two pairs gives 2 mV, because the reference is 200 mV.

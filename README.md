@@ -1,0 +1,94 @@
+# molar-leapfrog
+
+molar-leapfrog is a self-tuning, seventh-order, 0.05° equiripple linear-phase
+low-pass filter with a 25 MHz cut-off, for the receive channel of an ultrasound
+chip in IHP SG13G2, between the time-gain amplifier and the ADC. It is a fully
+balanced leap-frog of identical OTA units on grounded cap_cmim capacitors, with
+a real zero pair that lifts the gain by about 3 dB at cut-off without bending
+the phase. At enable, a successive-approximation search in SystemVerilog
+compares a replica integrator's C/g with the period of a 40 MHz clock and sets
+the tail current of every unit through a 6-bit DAC. The analog part runs on
+sg13_hv devices from 3.3 V (3.0 to 3.6 V), the logic from 1.2 V.
+
+```
+inp/inn ─▶ n1 ⇄ n2 ⇄ n3 ⇄ n4 ⇄ n5 ⇄ n6 ⇄ n7          (14 integrating units)
+           (loss)            │              │
+                             └─ 2 units ──┐ └─ 5 units (−) ─┐
+                                          ▼                 ▼
+                             output node, 3 unit loads ─▶ outp/outn ─▶ ADC
+iref ─▶ bias_gen ─▶ tune_dac ─▶ vbn (I1 of all 25 units), vcm, V_R taps, bias_ok
+clk, en ─▶ cal_sar ─▶ level_up ×11 ─▶ code[5:0], half, pre, integ, strobe, bias_on
+            ▲                       replica (1 unit + C_R) ─▶ strongarm ─┘ comp
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/leapfrog.toml` on the
+schematic (no layout is drawn yet), with the benches named in the first
+column. Cut-off, ripple and shape are measured after the circuit has calibrated
+itself. A figure in bold misses its limit; such rows stand in `signoff/pending`.
+
+RESULTS_TABLE
+
+The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
+gives RESPONSE_SUMMARY.
+
+![Calibration at tt](doc/calibration_tt.png)
+
+![Response at tt](doc/response_tt.png)
+
+The two plots are made by `make plots` (bench `system` at tt, then
+`python3 -m leapfrog.plots`), and are committed as generated files.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make system` | builds the co-simulation library and runs the whole circuit at tt (`CORNER=ss_hot` for another corner), printing its figures |
+| `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/`, with the open items and each check's duration; `.ci/run` installs the Python packages and calls it |
+
+## Tools
+
+The project needs the sign-off tool `signoff`, which judges every figure
+against the locked limits in `signoff/leapfrog.limits.toml`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Until then the last line is
+`SIGNOFF OPEN`, and every item that fails stands in `signoff/pending` with its
+reason. It also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy,
+scipy, matplotlib and pytest (`requirements.txt`).
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| inp, inn | in | vcm ± 0.1 V common mode | signal from the TGA, 200 mV peak differential nominal |
+| outp, outn | out | vcm common mode | signal to the ADC, 1 pF load per side |
+| vcm | out | 1.5 to 2.3 V | common-mode reference, tracks the pair's Vgs over code and corner |
+| iref | in | 20 µA | reference current into the IP |
+| en | in | 1.2 V | enable; must stay low until vdd has reached 3.0 V |
+| clk | in | 1.2 V | 40 MHz calibration clock; the cut-off scales with its period |
+| done, cal_err, code[5:0] | out | 1.2 V | calibration finished, code at either end, calibrated code |
+| vdd, vdd_dig, vss | supply | 3.3 V, 1.2 V, 0 V | analog, logic and shifter low side, ground |
+
+The analog top `ip/molar_leapfrog.spice` takes cal_sar's outputs (bias_on,
+code0 to code5, half, pre, integ, strobe) at 1.2 V and gives comp and bias_ok
+at 1.2 V. cal_sar (`rtl/cal_sar.sv`) sits beside it; benches run it through
+d_cosim and Verilator, with the kit's sg13g2_buf_1 between the bridges and the
+level shifters.
+
+## Blocks
+
+| File | Contents |
+|---|---|
+| `ip/ota_unit.spice` | nmos pair with triode degeneration gated by the inputs, cascodes, pmos loads, degenerated DDA common-mode feedback |
+| `ip/bias_gen.spice` | mirrors from iref, vcm from a replica of the pair and tail, cascode biases, V_R string at 50 µA, supply detector for bias_ok |
+| `ip/tune_dac.spice` | I1 = 40 µA + code × 4 µA, half-LSB cell on with done, vbn master |
+| `ip/strongarm.spice` | two-pair StrongARM, SR latch, level-down to 1.2 V |
+| `ip/level_up.spice` | 1.2 V to 3.3 V shifter |
+| `ip/filter_core.spice` | 24 units, 14 node capacitors, estimated wire loads |
+| `ip/replica.spice` | one unit, C_R, precharge and input switches |
+| `ip/molar_leapfrog.spice` | the analog top |
+| `rtl/cal_sar.sv` | the search: reset until en and bias_ok, 40 cycles of bias-up, 13 cycles a bit |
+
+The calibration sequence, the design failures met so far and the design review
+are in `doc/calibration.rst`, `doc/failures.rst` and `doc/design_review.rst`.
