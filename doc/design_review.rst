@@ -42,18 +42,19 @@ README's table of results.
      - high
      - The pair is sized for I1/g near 0.9 V at tt; THD is judged at every
        corner.
-     - The system bench's ``thd_dbc`` at ff_cold. The DC sweep of the unit
-       alone that prints peak current over I1 is not built yet and is listed
-       in ``signoff/pending``.
+     - The unit bench sweeps one unit at each corner's calibrated code and
+       prints ``peak_current_ratio`` (0.37 at ff_cold, row unit_linearity).
+       The system bench's ``thd_dbc`` at ff_cold still misses (-37.0 dBc).
    * - R4
      - At ss_hot the calibrated I1 doubles and the tail sinks leave
        saturation with vcm at vdd/2.
      - high
      - vcm comes from a replica of the pair and tail, the pmos cascode bias
        is a wide-swing diode that follows I1.
-     - Not yet shown: the headroom print of every device of the unit is
-       listed in ``signoff/pending``. The system bench at ss_hot ends on code
-       63 with the filter dead, so this case still fails.
+     - The unit bench prints ``headroom_min_v`` over every saturated device
+       at the calibrated code with 250 mV swing (row unit_headroom). It fails:
+       0.059 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
+       63 with the filter dead. The ff, 125 C, 3.0 V crossing was not run.
    * - R5
      - A weak resistor string leaves the replica short of its precharge
        level after two cycles.
@@ -101,10 +102,10 @@ README's table of results.
      - The replica unit's input offset adds directly to the 100 mV
        reference, about 1% of cut-off per mV.
      - high
-     - None yet. The response bench confirms the case: two fixed-seed draws
-       at tt calibrated 12 and 23 codes above the nominal one, 14% and 25%
-       high in cut-off. Offset storage on series input capacitors during
-       precharge is the planned fix.
+     - None yet. The response bench confirms the case: eight fixed-seed
+       draws at tt end on codes 19 to 48 against 20 without mismatch, up to
+       29.4% high in cut-off. Offset storage on series input capacitors
+       during precharge is the planned fix.
      - ``fc_mismatch`` on the response bench, listed as unmet.
    * - S2
      - With en high, a slow supply ramp calibrates near the detector's trip

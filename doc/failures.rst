@@ -84,11 +84,16 @@ THD of -37.0 dBc at ff_cold
    pair runs closer to the end of its linear range.
 
 Startup of 1.9 us at ss_cold
-   The node common modes follow the pmos cascode bias, which settles slowly
-   at -40 C.
+   During bias-up cal_sar holds code 32 (I1 near 168 uA). At 3.0 V and -40 C
+   the unit is out of headroom at that code, so the output common mode sits
+   near 2.5 V, 0.6 V above vcm, and wanders with the pmos cascode bias.
 
-Replica offset moves the cut-off under mismatch
-   See S1 in the design review. Two draws at tt landed 14% and 25% high.
+Calibration moves under mismatch
+   Eight fixed-seed draws at tt end the search on codes 19 to 48, against 20
+   without mismatch, and the cut-off lands 1.0% low to 29.4% high. The replica
+   unit's input offset adds to V_R (S1 in the design review), but seven of the
+   eight draws land high, so a systematic term is at work as well. It is not
+   found yet.
 
 StrongARM offset of 2.95 mV
    Sixteen draws at tt against a 1 mV target. A 1% gain difference between

@@ -3,9 +3,9 @@
 molar-leapfrog is a self-tuning, seventh-order, 0.05° equiripple linear-phase
 low-pass filter with a 25 MHz cut-off, for the receive channel of an ultrasound
 chip in IHP SG13G2, between the time-gain amplifier and the ADC. It is a fully
-balanced leap-frog of identical OTA units on grounded cap_cmim capacitors, with
-a real zero pair that lifts the gain by about 3 dB at cut-off without bending
-the phase. At enable, a successive-approximation search in SystemVerilog
+balanced leap-frog of identical OTA units on grounded cap_cmim capacitors. A
+real zero pair puts the gain at cut-off 3 dB above the DC gain, about 6 dB over
+the all-pole response, without bending the phase. At enable, a successive-approximation search in SystemVerilog
 compares a replica integrator's C/g with the period of a 40 MHz clock and sets
 the tail current of every unit through a 6-bit DAC. The analog part runs on
 sg13_hv devices from 3.3 V (3.0 to 3.6 V), the logic from 1.2 V.
@@ -24,14 +24,36 @@ clk, en ─▶ cal_sar ─▶ level_up ×11 ─▶ code[5:0], half, pre, integ, 
 ## Results
 
 Every figure below comes from `signoff run signoff/leapfrog.toml` on the
-schematic (no layout is drawn yet), with the benches named in the first
+schematic (no layout is drawn yet), with the bench named in the second
 column. Cut-off, ripple and shape are measured after the circuit has calibrated
 itself. A figure in bold misses its limit; such rows stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | 0.53 |  |  |  |
+| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.39 | **37.8** | 0.41 |
+| Cut-off error after calibration (fc) | system | ±5 % | +0.06 | +2.10 | **−18.4** | +2.74 |
+| Cut-off error without the ADC load | system |  | +6.26 | +7.99 | −16.7 | +9.70 |
+| Calibrated code / cal_err | system | 1 to 62 | 20 / 0 | 17 / 0 | **63 / 1** | 7 / 0 |
+| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.44 | 1.59 | **61.9** | 1.16 |
+| DC gain | system |  | −0.29 dB | −0.19 dB | −37.8 dB | −0.12 dB |
+| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −45.1 | −41.4 | −65.5 (dead) | **−37.0** |
+| Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
+| Supply power | system | ≤ 28 mW at tt | 26.4 | 21.3 | 51.9 | 17.4 |
+| CMFB phase margin, least node | cmfb | ≥ 45° | 68.6 | 73.7 | **no crossing** | 53.8 |
+| Start-up of every loop | startup | ≤ 1 µs | 0.89 | **1.93** | 0.80 | 0.76 |
+| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.28 | 0.10 | 0.37 |
+| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.029 | **0.059** | **−0.88** | 0.045 |
 
 The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-gives RESPONSE_SUMMARY.
+ends on codes 19 to 48 against 20 without mismatch, so the cut-off misses
+its ±5% in 7 of 8 draws (−1.0% to **+29.4%**), and one draw's group delay
+ripple reaches **14.3%**. The untrimmed output offset spans −15.6 to
++45.8 mV. The replica unit's input offset adds to V_R, and the shift is
+mostly one-sided, so a systematic term is at work as well (see
+`doc/failures.rst`). The logic bench and the Icarus reset test pass (0
+failures, 0 unknown outputs). The model, the drawn unit and the logic's flow
+are not built yet; their rows stand in `signoff/pending`.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
