@@ -57,15 +57,7 @@ def deck(corner, start):
 {bench.includes(corner)}
 {supplies}
 {chr(10).join(sources)}
-XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
-+ comp bias_ok vdd vdd_dig 0 molar_leapfrog
-Iref vdd iref 20u
-Esp sp 0 vcm 0 1
-Esn sn 0 vcm 0 1
-Rsp sp inp 100
-Rsn sn inn 100
-Clp outp 0 1p
-Cln outn 0 1p
+{bench.top_instance("Vsig sig 0 dc 0")}
 {initial}
 .control
 set wr_singlescale

@@ -50,21 +50,6 @@ XEN en_b en_r vdd_dig 0 sg13g2_buf_1
 """
 
 
-def top_instance():
-    logic = " ".join("l_" + name for name in bench.LOGIC_PINS)
-    return f"""
-* filter top, input held at vcm through the source resistance of the TGA
-XTOP inp inn outp outn vcm iref {logic} comp bias_ok vdd vdd_dig 0 molar_leapfrog
-Iref vdd iref 20u
-Esp sp 0 vcm 0 1
-Esn sn 0 vcm 0 1
-Rsp sp inp 100
-Rsn sn inn 100
-Clp outp 0 1p
-Cln outn 0 1p
-"""
-
-
 def calibration_deck(corner):
     return f"""system calibration at {corner['corner']}
 {bench.includes(corner)}
@@ -74,7 +59,9 @@ def calibration_deck(corner):
 Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
 {logic_drivers(corner['vdd_dig'])}
-{top_instance()}
+
+* filter top, input held at vcm
+{bench.top_instance("Vsig sig 0 dc 0")}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -109,18 +96,9 @@ Vdig vdd_dig 0 {{vdd_dig}}
 
 * logic held at the calibrated code
 {sources}
-XTOP inp inn outp outn vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
-+ comp bias_ok vdd vdd_dig 0 molar_leapfrog
-Iref vdd iref 20u
 
-* differential input, 200 mV peak, 100 Ohm a side
-Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})
-Esp sp vcm sig 0 0.5
-Esn sn vcm sig 0 -0.5
-Rsp sp inp 100
-Rsn sn inn 100
-Clp outp 0 1p
-Cln outn 0 1p
+* differential input, 200 mV peak
+{bench.top_instance(f"Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})")}
 
 .control
 set wr_singlescale
