@@ -28,12 +28,9 @@ near 2.4 V, so en must stay low until vdd has reached 3.0 V.
    * - 2 to 41
      - bias-up
      - bias_on, pre
-   * - 42 + 13 j + 0 to 8
+   * - 42 + 13 j + 0 to 9
      - bit 5 - j: DAC settles at the trial code, replica precharged to -2 V_R
      - trial code, pre
-   * - 42 + 13 j + 9
-     - hold, replica outputs floating with the input zeroed
-     - trial code
    * - 42 + 13 j + 10
      - integration of V_R opens on the rising edge of integ
      - integ
@@ -52,8 +49,9 @@ The search ends on the highest code whose g is not too high, and the half-LSB
 cell then centres the error within half a step. cal_err is set with done when
 the result is 0 or 63. The window is bounded by two rising edges through
 identical level shifters, one clock period apart, so their rise delays cancel.
-The precharge ends one cycle before the window to keep pre's fall delay out of
-it.
+pre falls on the same edge as integ rises. Inside the replica the precharge
+switches open on integ's rising edge too, so pre's fall delay stays out of the
+window.
 
 Replica
 -------

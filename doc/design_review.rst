@@ -59,8 +59,8 @@ README's table of results.
      - A weak resistor string leaves the replica short of its precharge
        level after two cycles.
      - high
-     - The string carries 50 uA, and the replica is precharged for nine of
-       the ten settling cycles of every bit.
+     - The string carries 50 uA, and the replica is precharged through all
+       ten settling cycles of every bit.
      - The response bench prints ``precharge_error_pct`` (every trial) and
        ``precharge_rail_error_pct`` (a trial started from the rails).
    * - R6

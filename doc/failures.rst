@@ -56,8 +56,10 @@ Loop gain misread above a few MHz
 Precharge released with the window opening
    pre fell on the same clock edge as integ rose, so the fall delay of one
    level shifter against the rise delay of another set the window's start.
-   pre now falls one cycle earlier, and the window is bounded by the rising
-   edges of integ and strobe alone.
+   Moving pre one cycle earlier left the replica floating for a cycle, and
+   under mismatch its offset then drifted the output by up to 40 mV before the
+   window, which doubled the offset's weight. pre is back on integ's edge, and
+   the replica's precharge switches now open on integ's rising edge as well.
 
 Calibrated g 6.7% high at tt
    The replica's parasitic estimate of 240 fF left out part of the
@@ -94,6 +96,15 @@ Calibration moves under mismatch
    unit's input offset adds to V_R (S1 in the design review), but seven of the
    eight draws land high, so a systematic term is at work as well. It is not
    found yet.
+
+StrongARM kickback on the replica
+   When strobe rises, the comparator's tails pull its sources down from vdd,
+   and the input devices' gate capacitance moves the replica outputs by about
+   46 mV differential within a nanosecond, before the latch has decided. The
+   reference side sits on 2.1 pF to attenuate its own kick alike, but C_R is
+   1.56 pF, so the two kicks differ. At tt the empirical part of C_R's
+   parasitic absorbs the difference, but it varies with mismatch and corner. A preamplifier or followers between the replica and
+   the StrongARM would isolate it.
 
 StrongARM offset of 2.95 mV
    Sixteen draws at tt against a 1 mV target. A 1% gain difference between

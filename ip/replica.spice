@@ -16,11 +16,17 @@ CWN outn vss 5f
 * integrating unit
 XU inp inn outp outn cm cm vbn vbnc vbpc vcm vdd vss ota_unit
 
-* control inverters
-XPIP preb pre vdd vdd sg13_hv_pmos w=2u l=0.5u
-XPIN preb pre vss vss sg13_hv_nmos w=1u l=0.5u
+* control gates
+* The precharge switches open on integ's rising edge as well as on pre's fall,
+* so that the window starts on one rising edge and pre's fall delay is out of it.
 XIIP integb integ vdd vdd sg13_hv_pmos w=2u l=0.5u
 XIIN integb integ vss vss sg13_hv_nmos w=1u l=0.5u
+XNAP peb pre vdd vdd sg13_hv_pmos w=2u l=0.5u      ; peb = not(pre and not integ)
+XNBP peb integb vdd vdd sg13_hv_pmos w=2u l=0.5u
+XNAN peb pre nx vss sg13_hv_nmos w=2u l=0.5u
+XNBN nx integb vss vss sg13_hv_nmos w=2u l=0.5u
+XPEP pe peb vdd vdd sg13_hv_pmos w=4u l=0.5u       ; drives the four precharge gates
+XPEN pe peb vss vss sg13_hv_nmos w=2u l=0.5u
 
 * input zeroed outside the window
 XZPN inp integb vcm vss sg13_hv_nmos w=1u l=0.5u
@@ -35,9 +41,9 @@ XVNN inn integ vrm1 vss sg13_hv_nmos w=1u l=0.5u
 XVNP inn integb vrm1 vdd sg13_hv_pmos w=2u l=0.5u
 
 * precharge to -2 V_R
-XPPN outp pre vrm2 vss sg13_hv_nmos w=4u l=0.5u   ; about 1 kOhm, settles 1.5 pF well inside nine cycles
-XPPP outp preb vrm2 vdd sg13_hv_pmos w=8u l=0.5u
-XPNN outn pre vrp2 vss sg13_hv_nmos w=4u l=0.5u
-XPNP outn preb vrp2 vdd sg13_hv_pmos w=8u l=0.5u
+XPPN outp pe vrm2 vss sg13_hv_nmos w=4u l=0.5u    ; about 1 kOhm, settles 1.5 pF well inside ten cycles
+XPPP outp peb vrm2 vdd sg13_hv_pmos w=8u l=0.5u
+XPNN outn pe vrp2 vss sg13_hv_nmos w=4u l=0.5u
+XPNP outn peb vrp2 vdd sg13_hv_pmos w=8u l=0.5u
 
 .ends replica

@@ -80,7 +80,7 @@ PERIOD = 25e-9
 # rest near a rail: with the precharge switches closed the DC solution was lost
 # at ss_cold. The precharge then starts 1 ns in and pulls them from there.
 PRE_FROM = 1e-9
-PRE_END = 9 * PERIOD
+PRE_END = 10 * PERIOD
 INTEG_AT = 10 * PERIOD
 STROBE_AT = 11 * PERIOD
 DECIDE_AT = 12 * PERIOD + 20e-9

@@ -16,7 +16,6 @@ module cal_sar (
 );
 
   localparam logic [5:0] BiasLast   = 6'd39;
-  localparam logic [5:0] ChargeLast = 6'd8;
   localparam logic [5:0] SettleLast = 6'd9;
   localparam logic [5:0] IntegLast  = 6'd10;
   localparam logic [5:0] StrobeLast = 6'd11;
@@ -75,11 +74,11 @@ module cal_sar (
     end else begin
       count <= count + 6'd1;
 
-      // Precharge ends one cycle before the window, so that the window
-      // opens on the rising edge of integ alone and pre's fall delay does not count.
       case (count)
-        ChargeLast: hold <= 1'b1;
-        SettleLast: integ <= 1'b1;
+        SettleLast: begin
+          hold  <= 1'b1;
+          integ <= 1'b1;
+        end
         IntegLast: strobe <= 1'b1;
         StrobeLast: begin
           integ  <= 1'b0;

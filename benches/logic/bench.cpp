@@ -76,7 +76,7 @@ class Model {
       const int bit = 5 - step / BitCycles;
       const int phase = step % BitCycles;
       out.code = decided_ | (1 << bit);
-      out.pre = phase < 9;
+      out.pre = phase < 10;
       out.integ = phase == 10 || phase == 11;
       out.strobe = phase == 11;
       return out;
