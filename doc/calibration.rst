@@ -65,4 +65,4 @@ C_R/(2g) = T/4, so with C_R = 1.5625 pF (total, per side) the calibrated g is
 0.125 mS.
 
 The DAC gives I1 = 40 uA + code * 4 uA, from 40 to 292 uA, plus 2 uA once the
-half-LSB cell is on. At tt the search ends on code 20 (I1 near 122 uA).
+half-LSB cell is on. At tt the search ends on code 19 (I1 near 118 uA).

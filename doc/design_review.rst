@@ -26,7 +26,7 @@ README's table of results.
        from the schematic at tt with the ADC load.
      - ``tests/test_measure.py`` fits Ht/(1+s/8) and Ht/(1+s/4) to -3.77%
        and -7.14%. The system bench prints ``fc_error_pct`` with 1 pF and
-       ``fc_error_noload_pct`` with the load removed.
+       ``fc_error_noload_pct`` with the load removed: -0.13% and +6.13% at tt.
    * - R2
      - A linear DAC with g following the square root of I1 cannot span the
        corner spread, and a truncating search errs by a whole step.
@@ -44,7 +44,7 @@ README's table of results.
        corner.
      - The unit bench sweeps one unit at each corner's calibrated code and
        prints ``peak_current_ratio`` (0.37 at ff_cold, row unit_linearity).
-       The system bench's ``thd_dbc`` at ff_cold still misses (-37.0 dBc).
+       The system bench's ``thd_dbc`` at ff_cold still misses (-37.1 dBc).
    * - R4
      - At ss_hot the calibrated I1 doubles and the tail sinks leave
        saturation with vcm at vdd/2.
@@ -53,7 +53,7 @@ README's table of results.
        is a wide-swing diode that follows I1.
      - The unit bench prints ``headroom_min_v`` over every saturated device
        at the calibrated code with 250 mV swing (row unit_headroom). It fails:
-       0.059 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
+       0.058 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
        63 with the filter dead. The ff, 125 C, 3.0 V crossing was not run.
    * - R5
      - A weak resistor string leaves the replica short of its precharge
@@ -62,7 +62,8 @@ README's table of results.
      - The string carries 50 uA, and the replica is precharged through all
        ten settling cycles of every bit.
      - The response bench prints ``precharge_error_pct`` (every trial) and
-       ``precharge_rail_error_pct`` (a trial started from the rails).
+       ``precharge_rail_error_pct`` (a trial started from the rails). Both
+       miss 0.1% under mismatch (0.24% to 1.03%), which is listed.
    * - R6
      - With 40 dB units the replica's loss shifts the search while the
        filter hardly moves.
@@ -103,9 +104,10 @@ README's table of results.
        reference, about 1% of cut-off per mV.
      - high
      - None yet. The response bench confirms the case: eight fixed-seed
-       draws at tt end on codes 19 to 48 against 20 without mismatch, up to
-       29.4% high in cut-off. Offset storage on series input capacitors
-       during precharge is the planned fix.
+       draws at tt end on codes 19 to 29 against 19 without mismatch, up to
+       14.0% high in cut-off. A floating cycle between precharge and window
+       had doubled the offset's weight and was removed. Offset storage on
+       series input capacitors during precharge is the planned fix.
      - ``fc_mismatch`` on the response bench, listed as unmet.
    * - S2
      - With en high, a slow supply ramp calibrates near the detector's trip

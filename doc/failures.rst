@@ -34,7 +34,7 @@ CMFB phase margin of 6 degrees at node 1
    30 MHz at the lowest code, close to the loop's crossover on the 0.3 pF of
    node 1. The master now carries I1/4 (load ratio 4), and each DDA pair is
    split into two tails with 110 kOhm of rhigh between the sources. Node 1
-   reads 68.6 degrees at the calibrated code at tt.
+   reads 67.3 degrees at the calibrated code at tt.
 
 Long DDA devices pulled the node common modes
    Devices of 1 um by 4 um cut the DDA's gain but left its tails in triode,
@@ -64,12 +64,12 @@ Precharge released with the window opening
 Calibrated g 6.7% high at tt
    The replica's parasitic estimate of 240 fF left out part of the
    comparator's load. 345 fF, read from the schematic at tt, brings the
-   calibrated code to 20 and the cut-off to within 1%.
+   calibrated code to 19 and the cut-off to within 0.2%.
 
 THD read 7 dB worse than it was
    The first THD figure took every whole period of the record, including the
    start of the tone. The system bench now reads the last four periods, which
-   gives -45.1 dBc at tt.
+   gives -44.8 dBc at tt.
 
 Open
 ----
@@ -81,7 +81,7 @@ ss_hot calibrates to code 63 with the filter dead
    self-linearising degeneration, so the corner needs more g per current, a
    lower target g, or more headroom.
 
-THD of -37.0 dBc at ff_cold
+THD of -37.1 dBc at ff_cold
    At ff_cold the calibration settles on code 7 (I1 near 68 uA), and the
    pair runs closer to the end of its linear range.
 
@@ -91,11 +91,12 @@ Startup of 1.9 us at ss_cold
    near 2.5 V, 0.6 V above vcm, and wanders with the pmos cascode bias.
 
 Calibration moves under mismatch
-   Eight fixed-seed draws at tt end the search on codes 19 to 48, against 20
-   without mismatch, and the cut-off lands 1.0% low to 29.4% high. The replica
+   Eight fixed-seed draws at tt end the search on codes 19 to 29, against 19
+   without mismatch, and the cut-off lands 0.5% low to 14.0% high. The replica
    unit's input offset adds to V_R (S1 in the design review), but seven of the
    eight draws land high, so a systematic term is at work as well. It is not
-   found yet.
+   found yet. The same offset current through the precharge switches leaves
+   the precharge 0.24% to 1.03% short.
 
 StrongARM kickback on the replica
    When strobe rises, the comparator's tails pull its sources down from vdd,

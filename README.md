@@ -31,29 +31,32 @@ itself. A figure in bold misses its limit; such rows stand in `signoff/pending`.
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | 0.53 |  |  |  |
-| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.39 | **37.8** | 0.41 |
-| Cut-off error after calibration (fc) | system | ±5 % | +0.06 | +2.10 | **−18.4** | +2.74 |
-| Cut-off error without the ADC load | system |  | +6.26 | +7.99 | −16.7 | +9.70 |
-| Calibrated code / cal_err | system | 1 to 62 | 20 / 0 | 17 / 0 | **63 / 1** | 7 / 0 |
-| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.44 | 1.59 | **61.9** | 1.16 |
-| DC gain | system |  | −0.29 dB | −0.19 dB | −37.8 dB | −0.12 dB |
-| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −45.1 | −41.4 | −65.5 (dead) | **−37.0** |
+| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.38 | **37.8** | 0.42 |
+| Cut-off error after calibration (fc) | system | ±5 % | −0.13 | +1.55 | **−17.6** | +4.05 |
+| Cut-off error without the ADC load | system |  | +6.13 | +7.49 | −15.9 | +11.2 |
+| Calibrated code / cal_err | system | 1 to 62 | 19 / 0 | 16 / 0 | **63 / 1** | 7 / 0 |
+| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.43 | 1.58 | **61.8** | 1.18 |
+| DC gain | system |  | −0.28 dB | −0.18 dB | −37.8 dB | −0.12 dB |
+| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −44.8 | −41.0 | −65.5 (filter dead) | **−37.1** |
 | Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
-| Supply power | system | ≤ 28 mW at tt | 26.4 | 21.3 | 51.9 | 17.4 |
-| CMFB phase margin, least node | cmfb | ≥ 45° | 68.6 | 73.7 | **no crossing** | 53.8 |
-| Start-up of every loop | startup | ≤ 1 µs | 0.89 | **1.93** | 0.80 | 0.76 |
-| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.28 | 0.10 | 0.37 |
-| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.029 | **0.059** | **−0.88** | 0.045 |
+| Supply power | system | ≤ 28 mW at tt | 25.6 | 20.6 | 51.9 | 17.4 |
+| CMFB phase margin, least node | cmfb | ≥ 45° | 67.3 | 73.9 | **no crossing** | 53.4 |
+| Start-up of every loop | startup | ≤ 1 µs | 0.88 | **1.92** | 0.79 | 0.76 |
+| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.29 | 0.10 | 0.37 |
+| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.031 | **0.058** | **−0.88** | 0.045 |
 
 The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-ends on codes 19 to 48 against 20 without mismatch, so the cut-off misses
-its ±5% in 7 of 8 draws (−1.0% to **+29.4%**), and one draw's group delay
-ripple reaches **14.3%**. The untrimmed output offset spans −15.6 to
-+45.8 mV. The replica unit's input offset adds to V_R, and the shift is
-mostly one-sided, so a systematic term is at work as well (see
+ends on codes 19 to 29, against 19 without mismatch, so the cut-off misses its
+±5% in 7 of 8 draws (−0.5% to **+14.0%**), and two draws' group delay ripple
+exceeds 7% (**8.0%** at most). The untrimmed output offset spans −29.7 to
++51.5 mV, and the replica's precharge lands 0.24% to **1.03%** from −2 V_R
+(0.1% is the aim). The replica unit's input offset adds to V_R, and the shift
+is mostly one-sided, so a systematic term is at work as well (see
 `doc/failures.rst`). The logic bench and the Icarus reset test pass (0
 failures, 0 unknown outputs). The model, the drawn unit and the logic's flow
-are not built yet; their rows stand in `signoff/pending`.
+are not built yet; their rows stand in `signoff/pending`. The whole run took
+6.0 minutes on 8 cores (`spec`, 362 s), the system bench about 5 CPU minutes a
+corner.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
