@@ -46,6 +46,8 @@ Ports
 Measured figures
 ----------------
 
+Every figure here is from the schematic, run with ngspice outside CI.
+
 The testbench ``tests/cases/level_up_delay.sp`` drives two instances from
 sg13g2_buf_1 cells on vdd_dig. Each output carries about 100 fF (a cap_cmim of
 8 um by 8 um and one sg13_hv inverter). Delays run from 50% of vdd_dig at the level

@@ -59,6 +59,8 @@ Ports
 Measured figures
 ----------------
 
+Every figure here is from the schematic, run with ngspice outside CI.
+
 Every testbench drives ``clk`` from a sg13g2_buf_1 on vdd_dig through a level_up and
 loads ``out`` with a sg13g2_buf_1.
 

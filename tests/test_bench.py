@@ -1,0 +1,78 @@
+"""Shared bench pieces: the search log and the corner environment."""
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from leapfrog import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SEARCH_LOG = """trial 32 precharge -0.2144 threshold 0.2140 comp 1.2
+trial 16 precharge -0.2143 threshold 0.2141 comp 6.7E-08
+trial 24 precharge -0.2142 threshold 0.2141 comp 1.2
+trial 20 precharge -0.2141 threshold 0.2140 comp 1.2
+trial 18 precharge -0.2145 threshold 0.2139 comp 6.7E-08
+trial 19 precharge -0.2144 threshold 0.2140 comp 6.7E-08
+search ended on code 19
+"""
+
+
+def test_search_result_reads_trials_and_code():
+    trials, code = bench.search_result(SEARCH_LOG)
+    assert code == 19
+    assert [trial[0] for trial in trials] == [32, 16, 24, 20, 18, 19]
+    assert trials[0][1] == pytest.approx(-0.2144)
+    assert trials[4][3] < 0.6 < trials[0][3]
+
+
+@pytest.mark.parametrize("log", [
+    SEARCH_LOG.replace("search ended on code 19\n", ""),
+    SEARCH_LOG.replace("trial 24 precharge -0.2142 threshold 0.2141 comp 1.2\n", ""),
+    SEARCH_LOG.replace("trial 32 precharge -0.2144", "trial 32 precharge "),
+    "",
+])
+def test_search_result_rejects_incomplete_logs(log):
+    with pytest.raises(bench.BenchError):
+        bench.search_result(log)
+
+
+def test_set_code_drives_each_bit():
+    lines = bench.set_code("code", 1.2).splitlines()
+    assert len(lines) == 12
+    assert "floor(const.code/32) - 2*floor(const.code/64)" in lines[10]
+    assert lines[11] == "alter v_code5 dc = $&const.level"
+
+
+def test_environment_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+
+
+def durations(path):
+    return subprocess.run([sys.executable, str(ROOT / "scripts/durations.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_durations_lists_checks(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"name": "leapfrog", "verdict": "OPEN", "checks": {
+        "lock": {"status": "pass", "seconds": 0.5}, "spec": {"status": "open", "seconds": 362.0}}}))
+    done = durations(report)
+    assert done.returncode == 0
+    assert "spec" in done.stdout and "362.0 s" in done.stdout and "362.5 s" in done.stdout
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"verdict": "OPEN", "checks": {}}), json.dumps({"checks": {}})])
+def test_durations_fails_on_a_bad_report(tmp_path, text):
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    assert durations(report).returncode == 1
+
+
+def test_durations_fails_on_a_missing_report(tmp_path):
+    assert durations(tmp_path / "none.json").returncode == 1
