@@ -16,7 +16,7 @@ system: cosim
 # Plots of the calibration and the response at tt, for doc/
 plots: cosim
 	signoff sim $(CONFIG) system --corner tt --out build/plots
-	python3 -m leapfrog.plots calibration build/plots/spec/system/tt/calibration_trace.txt doc/calibration_tt.png --replica vrep
+	python3 -m leapfrog.plots calibration build/plots/spec/system/tt/calibration.txt doc/calibration_tt.png --replica vrep
 	python3 -m leapfrog.plots response build/plots/spec/system/tt/response.txt doc/response_tt.png
 
 # Everything CI runs

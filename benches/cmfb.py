@@ -48,9 +48,9 @@ def deck(corner, folder):
     core.write_text(opened("ip/filter_core.spice", NODES, "filter_core"))
     includes = bench.includes(corner, parents=("ip/replica.spice",)) + f"\n.include {core}\n" \
         + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
+    where = "xtop.xcore"
     runs = []
     for line in NODES:
-        where = "xtop.xcore"
         runs.append(f"""alter @v.{where}.vinj_{line}[acmag]=1
 ac dec 20 1 3g
 let v1 = v({where}.{line})

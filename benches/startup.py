@@ -31,15 +31,8 @@ NODES = ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "n5p", "n5n", "
 
 
 def deck(corner, start):
-    levels = {"bias_on": None, "half": 0, "pre": 1, "integ": 0, "strobe": 0}
-    levels.update({f"code{bit}": (CODE >> bit) & 1 for bit in range(6)})
-    sources = []
-    for pin in bench.LOGIC_PINS:
-        if levels[pin] is None:
-            wave = f"pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.5e-9} {{vdd_dig}})"
-        else:
-            wave = f"{{vdd_dig*{levels[pin]}}}"
-        sources.append(f"V_{pin} s_{pin} 0 {wave}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1")
+    waves = bench.held_levels(CODE, half=0, pre=1, integ=0, strobe=0)
+    waves["bias_on"] = f"pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.5e-9} {{vdd_dig}})"
     if start == "zero":
         supplies = "Vdd vdd 0 pwl(0 0 0.1u {vdd})\nVdig vdd_dig 0 pwl(0 0 0.1u {vdd_dig})"
         initial = ""
@@ -47,16 +40,11 @@ def deck(corner, start):
         supplies = "Vdd vdd 0 {vdd}\nVdig vdd_dig 0 {vdd_dig}"
         nodes = [f"v(xtop.xcore.{node})={{vdd}}" for node in NODES] + ["v(outp)={vdd}", "v(outn)={vdd}"]
         initial = ".ic " + " ".join(nodes)
-    names = []
-    lets = []
-    for name, expression in SIGNALS.items():
-        lets.append(f"let {name} = {expression}")
-        names.append(name)
-    let_lines = "\n".join(lets)
+    let_lines = "\n".join(f"let {name} = {expression}" for name, expression in SIGNALS.items())
     return f"""startup from {start} at {corner['corner']}
 {bench.includes(corner)}
 {supplies}
-{chr(10).join(sources)}
+{bench.logic_sources(waves)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 {initial}
 .control
@@ -64,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 tran 0.5n {END} 0 1n
 {let_lines}
-wrdata startup_{start}.txt {" ".join(names)}
+wrdata startup_{start}.txt {" ".join(SIGNALS)}
 .endc
 .end
 """

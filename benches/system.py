@@ -14,13 +14,12 @@ from leapfrog import bench, measure  # noqa: E402
 RAMP = 0.5e-6
 ENABLE_AT = 1.0e-6
 CAL_END = 4.6e-6
-PERIOD = 25e-9
 TONE = 5e6
 TONE_END = 2.0e-6
 TONE_PERIODS = 4    # read at the end, after the filter and its loops have settled
 
 
-def logic_drivers(vdd_dig):
+def logic_drivers():
     """cal_sar through d_cosim, with the kit's buffers between the bridges and the analog top."""
     outputs = ["cal_err", "done"] + ["bias_on", "strobe", "integ", "pre", "half"] + [f"code{bit}" for bit in range(5, -1, -1)]
     digital = " ".join("d_" + name for name in outputs)
@@ -58,7 +57,7 @@ def calibration_deck(corner):
 * supplies ramp from zero
 Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
-{logic_drivers(corner['vdd_dig'])}
+{logic_drivers()}
 
 * filter top, input held at vcm
 {bench.top_instance("Vsig sig 0 dc 0")}
@@ -70,24 +69,20 @@ save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(
 tran 0.1n {CAL_END} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
-wrdata calibration.txt v(en_b) v(l_done) v(l_cal_err) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) vrep power v(l_pre) v(l_integ) v(l_strobe) v(comp)
 let code0 = v(l_code0)
 let code1 = v(l_code1)
 let code2 = v(l_code2)
 let code3 = v(l_code3)
 let code4 = v(l_code4)
 let code5 = v(l_code5)
-wrdata calibration_trace.txt code0 code1 code2 code3 code4 code5 vrep
+wrdata calibration.txt code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp)
 .endc
 .end
 """
 
 
 def filter_deck(corner, code):
-    levels = {"bias_on": 1, "half": 1, "pre": 0, "integ": 0, "strobe": 0}
-    levels.update({f"code{bit}": (code >> bit) & 1 for bit in range(6)})
-    sources = "\n".join(f"V_{pin} s_{pin} 0 {{vdd_dig*{levels[pin]}}}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
-                        for pin in bench.LOGIC_PINS)
+    sources = bench.logic_sources(bench.held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0))
     return f"""system filter at code {code}, {corner['corner']}
 {bench.includes(corner)}
 .option method=gear reltol=1e-4
@@ -127,9 +122,7 @@ def read_calibration(path, vdd_dig):
     time = record.scale
     high = vdd_dig / 2
 
-    def column(name):
-        return record.vector(name)
-
+    column = record.vector
     enable = column("v(en_b)")
     done = column("v(l_done)")
     if not np.any(enable > high):
@@ -139,7 +132,7 @@ def read_calibration(path, vdd_dig):
     t_enable = time[np.argmax(enable > high)]
     t_done = time[np.argmax(done > high)]
     end = time[-1]
-    bits = [column(f"v(l_code{bit})")[-1] > high for bit in range(6)]
+    bits = [column(f"code{bit}")[-1] > high for bit in range(6)]
     code = sum(1 << bit for bit, on in enumerate(bits) if on)
     window = time >= end - 200e-9
     power = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])

@@ -102,8 +102,20 @@ def search_sources():
         "strobe": _pulse(STROBE_AT, 12 * PERIOD),
     }
     waves.update({f"code{bit}": "0" for bit in range(6)})
+    return logic_sources(waves)
+
+
+def logic_sources(waves):
+    """A bench source for each logic pin of the top, each through a kit buffer on vdd_dig."""
     return "\n".join(f"V_{pin} s_{pin} 0 {waves[pin]}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
                      for pin in LOGIC_PINS)
+
+
+def held_levels(code, **levels):
+    """DC waves for the logic pins: the code's bits and the named pins at 0 or 1."""
+    waves = {pin: f"{{vdd_dig*{level}}}" for pin, level in levels.items()}
+    waves.update({f"code{bit}": f"{{vdd_dig*{(code >> bit) & 1}}}" for bit in range(6)})
+    return waves
 
 
 def top_instance(source="Vsig sig 0 dc 0 ac 1"):
