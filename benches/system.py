@@ -62,6 +62,11 @@ Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
 * filter top, input held at vcm
 {bench.top_instance("Vsig sig 0 dc 0")}
 .control
+* With the d_cosim and bridge devices in the circuit ngspice lowers trtol from
+* its default 7 to 1, which took 2.5 times the time steps for the same result:
+* the replica's voltage at each strobe moved by 0.25 mV or less at tt, against
+* about 7 mV a code. xtrtol keeps the default of the other benches.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_cal_err)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -38,17 +39,21 @@ def includes(corner, parents=PARENTS, stdcells=True):
     return "\n".join(lines)
 
 
-def run(deck_text, folder, name, minutes=12):
-    """Run one deck with ngspice in folder and return its log; any error raises."""
+def run(deck_text, folder, name):
+    """Run one deck with ngspice in folder and return its log; any error raises.
+
+    No wall-clock limit is set here: the bench's minutes in the signoff
+    configuration bound the whole command. The CPU time of the run is printed.
+    """
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
     print(f"{name}: running ngspice", file=sys.stderr, flush=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice took over {minutes} minutes") from None
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"{name}: ngspice took {seconds:.0f} CPU seconds", file=sys.stderr, flush=True)
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line for line in text.splitlines()
