@@ -18,13 +18,26 @@ TONE = 5e6
 TONE_END = 2.0e-6
 TONE_PERIODS = 4    # read at the end, after the filter and its loops have settled
 
+# Ramp case of the design review (R8): vdd rises over 10 us with en high from
+# time 0, so cal_sar leaves reset on bias_ok alone, near 2.4 V. The digital
+# supply rises as in the normal run.
+SLOW_RAMP = 10e-6
+SLOW_END = 11.2e-6
 
-def logic_drivers():
-    """cal_sar through d_cosim, with the kit's buffers between the bridges and the analog top."""
+
+def logic_drivers(enable_at):
+    """cal_sar through d_cosim, with the kit's buffers between the bridges and the analog top.
+
+    With enable_at None, en is high from time 0.
+    """
     outputs = ["cal_err", "done"] + ["bias_on", "strobe", "integ", "pre", "half"] + [f"code{bit}" for bit in range(5, -1, -1)]
     digital = " ".join("d_" + name for name in outputs)
     buffers = "\n".join(f"XBUF_{name} {name} l_{name} vdd_dig 0 sg13g2_buf_1"
                         for name in outputs if name not in ("cal_err", "done"))
+    if enable_at is None:
+        enable = "dc {vdd_dig}"
+    else:
+        enable = f"pwl(0 0 {enable_at} 0 {enable_at + 1e-9} {{vdd_dig}})"
     return f"""
 * calibration logic, co-simulated
 .model sar d_cosim simulation="{bench.COSIM_LIBRARY}" delay=0.2n
@@ -43,21 +56,21 @@ Cerr cal_err 0 5f
 Vclk clk_s 0 pulse(0 {{vdd_dig}} 0 0.5n 0.5n 12n 25n)
 Rclk clk_s clk_r 50
 XCLK clk_b clk_r vdd_dig 0 sg13g2_buf_1
-Ven en_s 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 1e-9} {{vdd_dig}})
+Ven en_s 0 {enable}
 Ren en_s en_r 50
 XEN en_b en_r vdd_dig 0 sg13g2_buf_1
 """
 
 
-def calibration_deck(corner):
-    return f"""system calibration at {corner['corner']}
+def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt"):
+    return f"""system calibration at {corner['corner']}, vdd ramp {ramp * 1e6:g} us
 {bench.includes(corner)}
 .option method=gear reltol=1e-4
 
 * supplies ramp from zero
-Vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
 Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
-{logic_drivers()}
+{logic_drivers(enable_at)}
 
 * filter top, input held at vcm
 {bench.top_instance("Vsig sig 0 dc 0")}
@@ -71,7 +84,7 @@ set wr_singlescale
 set wr_vecnames
 save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_cal_err)
 + v(xtop.rep_p) v(xtop.rep_n) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(vdd) v(vdd_dig) i(vdd) i(vdig)
-tran 0.1n {CAL_END} 0 0.5n
+tran 0.1n {end} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
 let code0 = v(l_code0)
@@ -80,7 +93,7 @@ let code2 = v(l_code2)
 let code3 = v(l_code3)
 let code4 = v(l_code4)
 let code5 = v(l_code5)
-wrdata calibration.txt code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp)
+wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp)
 .endc
 .end
 """
@@ -173,6 +186,27 @@ def run_system():
         bench.figure(name, value)
 
 
+def run_ramp_case():
+    """The normal calibration and the ramp case, each in its own run; their codes and difference."""
+    corner = bench.environment()
+    folder = corner["dir"]
+    if not bench.COSIM_LIBRARY.exists():
+        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
+
+    bench.run(calibration_deck(corner), folder, "calibration")
+    normal = read_calibration(folder / "calibration.txt", corner["vdd_dig"])
+    bench.run(calibration_deck(corner, ramp=SLOW_RAMP, enable_at=None, end=SLOW_END, record="ramp.txt"),
+              folder, "calibration_ramp")
+    ramp = read_calibration(folder / "ramp.txt", corner["vdd_dig"])
+    bench.figure("code", normal["code"])
+    bench.figure("code_ramp", ramp["code"])
+    bench.figure("cal_err_ramp", ramp["cal_err"])
+    bench.figure("code_difference", abs(ramp["code"] - normal["code"]))
+
+
 if __name__ == "__main__":
-    argparse.ArgumentParser(description=__doc__).parse_args()
-    bench.main(run_system)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ramp-case", action="store_true",
+                        help="the normal calibration against one with a 10 us vdd ramp and en high from time 0")
+    arguments = parser.parse_args()
+    bench.main(run_ramp_case if arguments.ramp_case else run_system)

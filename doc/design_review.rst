@@ -54,7 +54,10 @@ README's table of results.
      - The unit bench prints ``headroom_min_v`` over every saturated device
        at the calibrated code with 250 mV swing (row unit_headroom). It fails:
        0.058 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
-       63 with the filter dead. The ff, 125 C, 3.0 V crossing was not run.
+       63 with the filter dead. The ff, 125 C, 3.0 V crossing with vdd_dig
+       at 1.32 V was run once outside CI with the system bench (see S3): code
+       32, cut-off -3.45%, shape error 1.64 dB, DC gain -1.28 dB, so the
+       function row misses there too.
    * - R5
      - A weak resistor string leaves the replica short of its precharge
        level after two cycles.
@@ -70,8 +73,14 @@ README's table of results.
      - medium
      - Symmetric replica swing, units of 50 dB or more, shape error judged at
        0 dB gain, ``dc_gain_db`` printed.
-     - The system bench prints ``dc_gain_db``. The run with the replica's
-       output conductance doubled and halved is not built yet and is listed.
+     - The system bench prints ``dc_gain_db``. The gout bench replays the
+       search, then runs one trial at the calibrated code with a conductance
+       across the replica's outputs that doubles and then halves the unit's
+       own, and prints the cut-off shift that each swing makes the search
+       set (row replica_conductance, at most 0.3%). Run with
+       ``signoff sim`` at each corner: 0.074% at tt, 0.056% at ss_cold and
+       0.046% at ff_cold. It misses at ss_hot (83.9%), where the unit is out
+       of headroom at code 63, and that corner is listed.
    * - R7
      - Group delay ripple budget items add to 4.3 to 4.7%, and mismatch puts
        the 8-sample row at risk.
@@ -86,7 +95,10 @@ README's table of results.
      - cal_sar is held in reset until en and bias_ok are both high, and
        bias_ok is a supply detector that works with the bias off.
      - The Icarus reset test starts with en high from time 0 (logic bench).
-       The system case with a 10 us ramp is listed as not built.
+       The ramp bench runs the normal calibration and one with a 10 us vdd
+       ramp and en high from time 0, and prints the difference of the codes
+       (row ramp_code, at most 1, at tt). Run with ``signoff sim`` at tt:
+       code 19 normally, 20 on the ramp, a difference of 1.
    * - R9
      - Planted faults on the system bench would take CI past 30 minutes.
      - medium
@@ -123,7 +135,15 @@ README's table of results.
      - level_up was sized for that pair.
      - ``tests/cases/level_up_delay.sp`` was run at ss, -40 C, 3.6 V with
        1.08 V (rise 553 ps) and at ff, 125 C, 3.0 V with 1.32 V, outside CI.
-       The calibration path at those pairs is listed as not run.
+       The system bench was run once at both pairs outside CI
+       (``signoff sim signoff/leapfrog.toml system --corner ss_cold --at
+       vdd=3.6 --at vdd_dig=1.08``, and ``--corner ff_cold --at temp=125 --at
+       vdd=3.0 --at vdd_dig=1.32``). Both calibrate in 3.0 us without
+       cal_err, so the shifters and the calibration path work at both pairs.
+       At ss: code 15, cut-off +0.71%, shape error 0.36 dB, THD -40.8 dBc. At
+       ff, 125 C, 3.0 V: code 32, cut-off -3.45%, but shape error 1.64 dB
+       and DC gain -1.28 dB, from the unit's headroom at 3.0 V and 125 C (R4),
+       which is listed.
    * - S4
      - The model agreement row compares cut-offs at one code, and a signed
        figure passes a large negative error.

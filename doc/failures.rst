@@ -71,6 +71,20 @@ THD read 7 dB worse than it was
    start of the tone. The system bench now reads the last four periods, which
    gives -44.8 dBc at tt.
 
+System bench out of time in CI
+   CI's ngspice build runs these decks about three times slower than the one
+   used while designing (startup at tt: 70 s against 23 s). The calibration run
+   then took about 10 minutes at tt, against a 12-minute wall-clock limit that
+   each bench set on its own ngspice runs, and on a loaded machine the system
+   bench gave no figure at any corner. Two causes were fixed. The benches no
+   longer set a wall-clock limit of their own: each bench's ``minutes`` in the
+   configuration bound it, and every ngspice run prints its CPU seconds. And
+   with the d_cosim and bridge devices in the circuit, ngspice lowers trtol
+   from 7 to 1, which took 2.5 times the time steps; ``set xtrtol=7`` keeps the
+   default of the other benches. At tt the calibration run fell from about
+   210 to 85 CPU seconds on the faster build, with the same code and the
+   replica's voltage at each strobe within 0.25 mV.
+
 Open
 ----
 
@@ -95,7 +109,11 @@ Calibration moves under mismatch
    without mismatch, and the cut-off lands 0.5% low to 14.0% high. The replica
    unit's input offset adds to V_R (S1 in the design review), but seven of the
    eight draws land high, so a systematic term is at work as well. It is not
-   found yet. The same offset current through the precharge switches leaves
+   found yet. One lead, read from the search logs of the response bench: the
+   string's 2 V_R averages 213.5 mV over the eight draws, against 207.8 mV
+   without mismatch (cmfb bench at tt), so the kit's mismatch models shift a
+   mean as well. The search compares V_R with 2 V_R from one string, so a
+   common scale of the string alone cancels to first order. The same offset current through the precharge switches leaves
    the precharge 0.24% to 1.03% short.
 
 StrongARM kickback on the replica

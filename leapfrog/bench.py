@@ -143,12 +143,14 @@ def set_code(variable, vdd_dig, indent=""):
         f"{indent}alter v_code{bit} dc = $&const.level" for bit in range(6))
 
 
-def search_control(vdd_dig):
+def search_control(vdd_dig, settle=True):
     """Control lines that replay the search, MSB first, and leave the filter at the found code.
 
     The log gets one 'trial' line a bit and a 'search ended on code N' line.
+    With settle false the logic sources are left as in a trial, for more trials
+    at the found code, whose value is in const.code.
     """
-    return f"""* search state, made in the const plot so that every analysis sees it
+    search = f"""* search state, made in the const plot so that every analysis sees it
 let code = 0
 let trial = 32
 let test = 0
@@ -169,7 +171,10 @@ while const.trial >= 1
   let const.trial = const.trial/2
 end
 echo "search ended on code $&const.code"
-
+"""
+    if not settle:
+        return search
+    return search + f"""
 * filter at the found code, half-LSB on, replica idle
 {set_code("code", vdd_dig)}
 alter v_half dc = {vdd_dig}

@@ -314,6 +314,48 @@ def settle_us(time, value, start, tol, final=None):
     return float((exit_time - start) * 1e6)
 
 
+def side_conductance(i_pos, i_neg, v_side):
+    """Output conductance of one side of a differential unit, in S.
+
+    i_pos and i_neg are the currents of the sources that hold the two outputs,
+    as ngspice gives them (into the source's positive node), with the outputs
+    driven to +v_side and -v_side. A passive output draws current out of the
+    source at the positive side, so the result must come out positive.
+    """
+    values = np.array([i_pos, i_neg, v_side], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("output currents or drive are not finite")
+    if not v_side > 0:
+        raise MeasureError("the output drive must be positive")
+    conductance = -(i_pos - i_neg) / 2 / v_side
+    if not conductance > 0:
+        raise MeasureError(f"output conductance {conductance:.4g} S is not positive")
+    return float(conductance)
+
+
+def search_shift_pct(swing_nominal, swing_perturbed):
+    """Cut-off shift, in %, that a change of the replica's swing at one code makes.
+
+    The search sets g so that the swing in the window meets a fixed threshold,
+    and the filter's cut-off follows g. A swing 1% short at a given g makes the
+    search end on a g 1% higher, so the cut-off moves by +1%.
+    """
+    values = np.array([swing_nominal, swing_perturbed], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("swing is not finite")
+    if not np.all(values > 0):
+        raise MeasureError("the window's swing must be positive")
+    return float(100 * (swing_nominal / swing_perturbed - 1))
+
+
+def worst_abs(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def _print(results):
     for name, number in results.items():
         print(f"{name} = {number:.6g}")

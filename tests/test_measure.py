@@ -384,3 +384,50 @@ def test_code_from_bit_columns():
     assert code[0] == 32
     assert code[-1] == 37
     assert sorted(set(code)) == [32, 36, 37, 38, 40, 48]
+
+
+def test_side_conductance_known_answer():
+    # 1 uS a side: 0.5 uA leaves the source at +0.5 V and enters it at -0.5 V
+    assert measure.side_conductance(-0.5e-6, 0.5e-6, 0.5) == pytest.approx(1e-6, rel=1e-9)
+    # twice the drive, same currents: half the conductance
+    assert measure.side_conductance(-0.5e-6, 0.5e-6, 1.0) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("i_pos, i_neg, drive", [
+    (0.5e-6, -0.5e-6, 0.5),       # sides swapped: a negative conductance
+    (-0.5e-6, 0.5e-6, 0.0),       # no drive
+    (-0.5e-6, 0.5e-6, -0.5),      # drive of the wrong sign
+    (float("nan"), 0.5e-6, 0.5),  # garbled current
+    (0.0, 0.0, 0.5),              # no current at all
+])
+def test_side_conductance_rejects(i_pos, i_neg, drive):
+    with pytest.raises(MeasureError):
+        measure.side_conductance(i_pos, i_neg, drive)
+
+
+def test_search_shift_sign_and_size():
+    # a swing 1% short at one g makes the search stop at a g 1/0.99 times higher
+    assert measure.search_shift_pct(1.0, 0.99) == pytest.approx(100 * (1 / 0.99 - 1), rel=1e-12)
+    assert measure.search_shift_pct(1.0, 0.99) > 0
+    assert measure.search_shift_pct(0.99, 1.0) == pytest.approx(-1.0, rel=1e-12)
+    assert measure.search_shift_pct(0.5, 0.5) == 0.0
+    # a swing half as large: the search doubles g, the cut-off moves by +100%
+    assert measure.search_shift_pct(2.0, 1.0) == pytest.approx(100.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("nominal, perturbed", [(0.0, 1.0), (1.0, 0.0), (-0.4, -0.4), (float("inf"), 1.0)])
+def test_search_shift_rejects(nominal, perturbed):
+    with pytest.raises(MeasureError):
+        measure.search_shift_pct(nominal, perturbed)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([0.07, -0.2], -0.2), ([-0.2, 0.07], -0.2), ([0.3, -0.1], 0.3), ([-0.1, 0.3], 0.3)])
+def test_worst_abs_in_both_orders(values, worst):
+    assert measure.worst_abs(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [float("nan"), 0.1]])
+def test_worst_abs_rejects(values):
+    with pytest.raises(MeasureError):
+        measure.worst_abs(values)

@@ -1,0 +1,44 @@
+"""Replica output-conductance bench: deck and log reading tests."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("gout_bench", ROOT / "benches" / "gout.py")
+gout = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gout)
+
+CORNER = {"corner": "tt", "header": "/h.spice", "netlist": "/n.spice", "vdd": 3.3, "vdd_dig": 1.2}
+
+
+def test_replica_copy_has_one_perturbing_element(tmp_path):
+    text = gout.perturbed_replica(tmp_path).read_text()
+    assert text.count("GPERT outp outn outp outn 0") == 1
+    assert text.index("GPERT") < text.index(".ends replica")
+
+
+def test_deck_runs_each_case_once(tmp_path):
+    text = gout.deck(CORNER, tmp_path)
+    assert text.count("alter @g.xtop.xrep.gpert[gain]") == len(gout.CASES)
+    for case in gout.CASES:
+        assert text.count(f'echo "swing {case} ') == 1
+    # the copy with the element stands in for the replica
+    assert "ip/replica.spice" not in text
+    assert str(tmp_path / "replica_perturbed.spice") in text
+
+
+def test_cases_double_and_halve():
+    # a gain G from outp to outn adds 2 G to each side's conductance
+    assert 1 + 2 * gout.CASES["doubled"] == 2
+    assert 1 + 2 * gout.CASES["halved"] == 0.5
+    assert gout.CASES["drawn"] == 0
+
+
+def test_swing_lines_are_read():
+    log = "swing drawn -0.2 0.26\nswing doubled -0.19 0.25\nswing halved -2.1E-01 2.6E-01\n"
+    found = gout.SWING.findall(log)
+    assert [case for case, _, _ in found] == ["drawn", "doubled", "halved"]
+    assert float(found[2][1]) == pytest.approx(-0.21)
