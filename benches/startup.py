@@ -26,12 +26,13 @@ SIGNALS = {
     "cm_node7": "(v(xtop.xcore.n7p)+v(xtop.xcore.n7n))/2",
     "cm_out": "(v(outp)+v(outn))/2",
     "replica": "v(xtop.rep_p)-v(xtop.rep_n)",
+    "replica_cm": "(v(xtop.rep_p)+v(xtop.rep_n))/2",
 }
 NODES = ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "n5p", "n5n", "n6p", "n6n", "n7p", "n7n"]
 
 
 def deck(corner, start):
-    waves = bench.held_levels(CODE, half=0, pre=1, integ=0, strobe=0)
+    waves = bench.held_levels(CODE, half=0, pre=1, integ=0, strobe=0, az=1)
     waves["bias_on"] = f"pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.5e-9} {{vdd_dig}})"
     if start == "zero":
         supplies = "Vdd vdd 0 pwl(0 0 0.1u {vdd})\nVdig vdd_dig 0 pwl(0 0 0.1u {vdd_dig})"

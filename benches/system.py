@@ -30,7 +30,7 @@ def logic_drivers(enable_at):
 
     With enable_at None, en is high from time 0.
     """
-    outputs = ["cal_err", "done"] + ["bias_on", "strobe", "integ", "pre", "half"] + [f"code{bit}" for bit in range(5, -1, -1)]
+    outputs = ["az", "cal_err", "done"] + ["bias_on", "strobe", "integ", "pre", "half"] + [f"code{bit}" for bit in range(5, -1, -1)]
     digital = " ".join("d_" + name for name in outputs)
     buffers = "\n".join(f"XBUF_{name} {name} l_{name} vdd_dig 0 sg13g2_buf_1"
                         for name in outputs if name not in ("cal_err", "done"))
@@ -100,7 +100,7 @@ wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_c
 
 
 def filter_deck(corner, code):
-    sources = bench.logic_sources(bench.held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0))
+    sources = bench.logic_sources(bench.held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0, az=1))
     return f"""system filter at code {code}, {corner['corner']}
 {bench.includes(corner)}
 .option method=gear reltol=1e-4

@@ -26,10 +26,14 @@ near 2.4 V, so en must stay low until vdd has reached 3.0 V.
      - reset release, two synchroniser flip-flops
      - code 32, all else low
    * - 2 to 41
-     - bias-up
-     - bias_on, pre
-   * - 42 + 13 j + 0 to 9
-     - bit 5 - j: DAC settles at the trial code, replica precharged to -2 V_R
+     - bias-up; from cycle 3 the replica idles in unity feedback
+     - bias_on, pre, az from cycle 3
+   * - 42 + 13 j + 0 to 5
+     - bit 5 - j: DAC settles at the trial code, the replica's offset is
+       stored on its series input capacitors
+     - trial code, pre, az
+   * - 42 + 13 j + 6 to 9
+     - replica precharged to -2 V_R
      - trial code, pre
    * - 42 + 13 j + 10
      - integration of V_R opens on the rising edge of integ
@@ -41,8 +45,8 @@ near 2.4 V, so en must stay low until vdd has reached 3.0 V.
      - the decision is stored at the clock edge that ends the cycle
      - trial code
    * - 120
-     - done, with the half-LSB cell on
-     - code, done, half, cal_err
+     - done, with the half-LSB cell on; the replica idles in unity feedback
+     - code, done, half, cal_err, az
 
 comp high means the replica's g/C_R is too high, and the trial bit is cleared.
 The search ends on the highest code whose g is not too high, and the half-LSB
@@ -56,10 +60,19 @@ window.
 Replica
 -------
 
-During precharge the replica unit's inputs are shorted to vcm and its outputs
+The replica unit's inputs sit behind two 1 pF series capacitors. While az is
+high, the capacitors' outer plates are at vcm and each output is switched onto
+the opposite input, so the unit settles in unity feedback with its own offset
+across the capacitors (design review, S1). The precharge switches close only
+once az has fallen. From then on the stored offset cancels the unit's own,
+both for the precharge, where the unit now sends only a residual offset current
+into the switches, and for the window. The capacitors pass about 96% of the input to
+the gates; C_R is trimmed for it.
+
+During precharge the capacitors' outer plates are at vcm and the outputs
 are switched to the string taps vcm - 0.1 V and vcm + 0.1 V, that is -2 V_R
 differential with V_R = 100 mV (50 mV a string segment at 50 uA). In the window
-its inputs see +V_R, and the output swings by 2 g V_R T / C_R. The comparator
+the outer plates see +V_R, and the output swings by 2 g V_R T / C_R. The comparator
 decides whether the output passed +2 V_R. The decision settles where
 C_R/(2g) = T/4, so with C_R = 1.5625 pF (total, per side) the calibrated g is
 0.125 mS.

@@ -1,6 +1,6 @@
 * molar-leapfrog analog top
 
-.subckt molar_leapfrog inp inn outp outn vcm iref bias_on code0 code1 code2 code3 code4 code5 half pre integ strobe
+.subckt molar_leapfrog inp inn outp outn vcm iref bias_on code0 code1 code2 code3 code4 code5 half pre integ strobe az
 + comp bias_ok vdd vdd_dig vss
 
 * logic into the 3.3 V domain
@@ -13,6 +13,7 @@ XL4 code4 c4 vdd vdd_dig vss level_up
 XL5 code5 c5 vdd vdd_dig vss level_up
 XLH half half_hv vdd vdd_dig vss level_up
 XLP pre pre_hv vdd vdd_dig vss level_up
+XLA az az_hv vdd vdd_dig vss level_up
 * integ and strobe bound the integration window with their rising edges, so they pass identical shifters
 XLI integ integ_hv vdd vdd_dig vss level_up
 XLS strobe strobe_hv vdd vdd_dig vss level_up
@@ -22,7 +23,7 @@ XBIAS iref en_hv vbn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_
 XDAC c0 c1 c2 c3 c4 c5 half_hv iref_dac vbn vdd vss tune_dac
 
 * replica and comparator
-XREP pre_hv integ_hv rep_p rep_n vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss replica
+XREP pre_hv integ_hv az_hv rep_p rep_n vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss replica
 XCMP rep_p rep_n vrp2 vrm2 strobe_hv comp vdd vdd_dig vss strongarm
 
 * filter

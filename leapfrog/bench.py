@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PARENTS = ("ip/filter_core.spice", "ip/replica.spice", "ip/molar_leapfrog.spice")
-LOGIC_PINS = ("bias_on", "code0", "code1", "code2", "code3", "code4", "code5", "half", "pre", "integ", "strobe")
+LOGIC_PINS = ("bias_on", "code0", "code1", "code2", "code3", "code4", "code5", "half", "pre", "integ", "strobe", "az")
 COSIM_LIBRARY = ROOT / "build/cosim/cal_sar_cosim.so"
 
 
@@ -81,11 +81,13 @@ def main(body):
 
 # calibration search replayed in .control, one operating point a trial
 PERIOD = 25e-9
-# Each trial's operating point is taken with the replica idle, its outputs at
-# rest near a rail: with the precharge switches closed the DC solution was lost
-# at ss_cold. The precharge then starts 1 ns in and pulls them from there.
+# Each trial's operating point is taken with the replica idle, in unity feedback
+# through its offset-storage switches (az high) and with the precharge off: with
+# the precharge switches closed the DC solution was lost at ss_cold. pre rises
+# 1 ns in, and the precharge switches close when az falls.
 PRE_FROM = 1e-9
 PRE_END = 10 * PERIOD
+AZ_END = 6 * PERIOD
 INTEG_AT = 10 * PERIOD
 STROBE_AT = 11 * PERIOD
 DECIDE_AT = 12 * PERIOD + 20e-9
@@ -105,6 +107,7 @@ def search_sources():
         "pre": f"pwl(0 0 {PRE_FROM} 0 {PRE_FROM + EDGE} {{vdd_dig}} {PRE_END} {{vdd_dig}} {PRE_END + EDGE} 0)",
         "integ": _pulse(INTEG_AT, 12 * PERIOD),
         "strobe": _pulse(STROBE_AT, 12 * PERIOD),
+        "az": f"pwl(0 {{vdd_dig}} {AZ_END} {{vdd_dig}} {AZ_END + EDGE} 0)",
     }
     waves.update({f"code{bit}": "0" for bit in range(6)})
     return logic_sources(waves)

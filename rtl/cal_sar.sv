@@ -10,12 +10,14 @@ module cal_sar (
     output logic       pre,
     output logic       integ,
     output logic       strobe,
+    output logic       az,
     output logic       bias_on,
     output logic       done,
     output logic       cal_err
 );
 
   localparam logic [5:0] BiasLast   = 6'd39;
+  localparam logic [5:0] AzLast     = 6'd5;
   localparam logic [5:0] SettleLast = 6'd9;
   localparam logic [5:0] IntegLast  = 6'd10;
   localparam logic [5:0] StrobeLast = 6'd11;
@@ -59,10 +61,13 @@ module cal_sar (
       hold      <= 1'b0;
       integ     <= 1'b0;
       strobe    <= 1'b0;
+      az        <= 1'b0;
       done      <= 1'b0;
       half      <= 1'b0;
       cal_err   <= 1'b0;
     end else if (!searching) begin
+      // The replica idles in unity feedback, through bias-up and after done
+      az <= 1'b1;
       if (!done) begin
         if (count == BiasLast) begin
           searching <= 1'b1;
@@ -75,6 +80,8 @@ module cal_sar (
       count <= count + 6'd1;
 
       case (count)
+        // The replica's offset is stored while the DAC settles; it is then precharged
+        AzLast: az <= 1'b0;
         SettleLast: begin
           hold  <= 1'b1;
           integ <= 1'b1;
@@ -87,6 +94,7 @@ module cal_sar (
         BitLast: begin
           count <= 6'd0;
           trial <= trial >> 1;
+          az    <= 1'b1;
           if (trial[0]) begin
             code      <= result;
             searching <= 1'b0;

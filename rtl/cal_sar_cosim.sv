@@ -3,7 +3,7 @@
 // vlnggen reorders ports, so the model is seen through one input and one output vector
 module cal_sar_cosim (
     input  logic [3:0]  din,
-    output logic [12:0] dout
+    output logic [13:0] dout
 );
 
   cal_sar sar (
@@ -18,7 +18,8 @@ module cal_sar_cosim (
       .strobe (dout[9]),
       .bias_on(dout[10]),
       .done   (dout[11]),
-      .cal_err(dout[12])
+      .cal_err(dout[12]),
+      .az     (dout[13])
   );
 
 endmodule

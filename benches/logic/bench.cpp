@@ -18,6 +18,7 @@ constexpr int ResetCode = 32;
 constexpr int SyncEdges = 2;
 constexpr int BiasCycles = 40;
 constexpr int BitCycles = 13;
+constexpr int AzCycles = 6;
 constexpr int DoneEdge = SyncEdges + BiasCycles + 6 * BitCycles;
 constexpr int MaxReported = 20;
 
@@ -33,7 +34,7 @@ int expected_result(double target) {
 
 struct Outputs {
   int code;
-  bool half, pre, integ, strobe, bias_on, done, cal_err;
+  bool half, pre, integ, strobe, bias_on, done, cal_err, az;
 };
 
 // Cycle model of the sequence, counted in rising edges after en and bias_ok are both high
@@ -61,11 +62,13 @@ class Model {
   int edges() const { return edges_; }
 
   Outputs expected() const {
-    Outputs out{ResetCode, false, false, false, false, false, false, false};
+    Outputs out{ResetCode, false, false, false, false, false, false, false, false};
     if (edges_ < SyncEdges) return out;
 
+    // az follows bias_on by one edge and stays high outside the bits' precharge and window
     out.bias_on = true;
     const int cycle = edges_ - SyncEdges;
+    out.az = cycle >= 1;
     if (cycle < BiasCycles) {
       out.pre = true;
       return out;
@@ -76,6 +79,7 @@ class Model {
       const int bit = 5 - step / BitCycles;
       const int phase = step % BitCycles;
       out.code = decided_ | (1 << bit);
+      out.az = phase < AzCycles;
       out.pre = phase < 10;
       out.integ = phase == 10 || phase == 11;
       out.strobe = phase == 11;
@@ -156,7 +160,7 @@ class Bench {
     const Outputs out = read();
     expect(out.code == ResetCode, label, "code %d in reset", out.code);
     expect(!out.bias_on, label, "bias_on high in reset");
-    expect(!(out.pre || out.integ || out.strobe || out.done || out.half || out.cal_err), label,
+    expect(!(out.pre || out.integ || out.strobe || out.done || out.half || out.cal_err || out.az), label,
            "control output high in reset");
   }
 
@@ -169,7 +173,7 @@ class Bench {
     return Outputs{dut_->code,   static_cast<bool>(dut_->half),    static_cast<bool>(dut_->pre),
                    static_cast<bool>(dut_->integ), static_cast<bool>(dut_->strobe),
                    static_cast<bool>(dut_->bias_on), static_cast<bool>(dut_->done),
-                   static_cast<bool>(dut_->cal_err)};
+                   static_cast<bool>(dut_->cal_err), static_cast<bool>(dut_->az)};
   }
 
   // The replica decides only at the last cycle of a bit, so comp is random elsewhere
@@ -212,6 +216,7 @@ class Bench {
     expect(out.bias_on == want.bias_on, when, "edge %d bias_on %d", edge, out.bias_on);
     expect(out.done == want.done, when, "edge %d done %d", edge, out.done);
     expect(out.cal_err == want.cal_err, when, "edge %d cal_err %d", edge, out.cal_err);
+    expect(out.az == want.az, when, "edge %d az %d", edge, out.az);
   }
 
   template <typename... Args>

@@ -6,13 +6,13 @@ module reset_tb;
 
   // Start states of clk, en, bias_ok and comp: every mix of 0, 1 and x
   localparam int Cases = 81;
-  localparam int Outputs = 13;
+  localparam int Outputs = 14;
   localparam int RunCycles = 135;
   localparam int MaxReported = 20;
 
   logic [Cases-1:0] clk, en, bias_ok, comp, comp_start;
   logic [5:0] code [Cases];
-  logic [Cases-1:0] half, pre, integ, strobe, bias_on, done, cal_err;
+  logic [Cases-1:0] half, pre, integ, strobe, az, bias_on, done, cal_err;
 
   logic [Outputs-1:0] unknown [Cases];
   logic deciding;
@@ -34,6 +34,7 @@ module reset_tb;
           .pre    (pre[g]),
           .integ  (integ[g]),
           .strobe (strobe[g]),
+          .az     (az[g]),
           .bias_on(bias_on[g]),
           .done   (done[g]),
           .cal_err(cal_err[g])
@@ -55,7 +56,7 @@ module reset_tb;
   task automatic sample();
     logic [Outputs-1:0] bits;
     for (int k = 0; k < Cases; k++) begin
-      bits = {cal_err[k], done[k], bias_on[k], strobe[k], integ[k], pre[k], half[k], code[k]};
+      bits = {az[k], cal_err[k], done[k], bias_on[k], strobe[k], integ[k], pre[k], half[k], code[k]};
       for (int b = 0; b < Outputs; b++)
         if (bits[b] === 1'bx || bits[b] === 1'bz) unknown[k][b] = 1'b1;
     end

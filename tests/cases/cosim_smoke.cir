@@ -22,12 +22,12 @@ acomp [%vd(sum target)] [dcomp] decide
 
 * Ports are listed from the vector MSB down
 asar [dcomp dbias_ok den dclk]
-+ [dcal_err ddone dbias_on dstrobe dinteg dpre dhalf dc5 dc4 dc3 dc2 dc1 dc0] sar
++ [daz dcal_err ddone dbias_on dstrobe dinteg dpre dhalf dc5 dc4 dc3 dc2 dc1 dc0] sar
 
 * Bridge out at vdd_dig
 .model drive dac_bridge out_low=0 out_high={vdd_dig} t_rise=0.5n t_fall=0.5n
-aout [dcal_err ddone dbias_on dstrobe dinteg dpre dhalf dc5 dc4 dc3 dc2 dc1 dc0]
-+ [cal_err done bias_on strobe integ pre half c5 c4 c3 c2 c1 c0] drive
+aout [daz dcal_err ddone dbias_on dstrobe dinteg dpre dhalf dc5 dc4 dc3 dc2 dc1 dc0]
++ [az cal_err done bias_on strobe integ pre half c5 c4 c3 c2 c1 c0] drive
 
 * Binary-weighted replica of the code, v(sum) = vdd_dig*code/64
 r5 c5 sum 2k
