@@ -115,12 +115,23 @@ README's table of results.
      - The replica unit's input offset adds directly to the 100 mV
        reference, about 1% of cut-off per mV.
      - high
-     - None yet. The response bench confirms the case: eight fixed-seed
-       draws at tt end on codes 19 to 29 against 19 without mismatch, up to
-       14.0% high in cut-off. A floating cycle between precharge and window
-       had doubled the offset's weight and was removed. Offset storage on
-       series input capacitors during precharge is the planned fix.
-     - ``fc_mismatch`` on the response bench, listed as unmet.
+     - The response bench confirmed the case: eight fixed-seed draws at tt
+       ended on codes 19 to 29 against 19 without mismatch, up to 14.0% high
+       in cut-off. A floating cycle between precharge and window had doubled
+       the offset's weight and was removed. The replica unit now sits behind
+       1 pF series input capacitors. While the DAC settles (six cycles of
+       each bit, az from cal_sar) the unit is in unity feedback and its
+       offset is stored on them; the precharge follows in the next four
+       cycles. C_R was trimmed for the 4% of input that the capacitors lose
+       to the gates. Seven draws with transistor mismatch alone (seeds 2 to
+       8, passives typical, run by hand outside signoff) had ended on codes
+       14 to 31, on both sides of 19, so the offset was the spread's cause;
+       the offset's residual is not budgeted separately, because the row
+       below measures the whole.
+     - ``fc_mismatch`` and ``gd_ripple_mismatch`` on the response bench. With
+       the offset stored, ``signoff sim`` of the response bench at tt gave
+       codes 19 to 22, cut-off -2.3% to +1.6% and ripple up to 6.99% over
+       the eight draws.
    * - S2
      - With en high, a slow supply ramp calibrates near the detector's trip
        point and keeps the wrong code.

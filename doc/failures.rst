@@ -71,6 +71,24 @@ THD read 7 dB worse than it was
    start of the tone. The system bench now reads the last four periods, which
    gives -44.8 dBc at tt.
 
+Calibration moved under mismatch
+   Eight fixed-seed draws at tt ended the search on codes 19 to 29, against 19
+   without mismatch, and the cut-off landed 0.5% low to 14.0% high. Seven of
+   the eight landed high, which looked like a systematic term. Runs by hand
+   with transistor mismatch alone (seeds 2 to 8, passives typical) ended on
+   codes 14 to 31, on both sides, and one with passive mismatch alone ended
+   on 19. So the replica unit's own offset, adding to V_R (S1 in the design
+   review), was the cause, and the one-sided look came from eight draws. The
+   unit now stores its offset on 1 pF series input capacitors in unity
+   feedback while the DAC settles, before the precharge, and C_R was trimmed
+   for the capacitors' 4% loss. The response bench at tt then gave codes 19
+   to 22 and -2.3% to +1.6%, and the precharge error fell from 0.24%-1.03%
+   to 0.07%-0.33%. Read on the way: the kit's resistor mismatch models draw
+   their number of standard deviations from gauss(1, 1, 1), whose mean is 1,
+   not 0; the string's 2 V_R averaged 213.5 mV over the eight draws against
+   207.8 mV without mismatch. The search compares V_R with 2 V_R from one
+   string, so a common scale of the string cancels to first order.
+
 System bench out of time in CI
    CI's ngspice build runs these decks about three times slower than the one
    used while designing (startup at tt: 70 s against 23 s). The calibration run
@@ -103,18 +121,6 @@ Startup of 1.9 us at ss_cold
    During bias-up cal_sar holds code 32 (I1 near 168 uA). At 3.0 V and -40 C
    the unit is out of headroom at that code, so the output common mode sits
    near 2.5 V, 0.6 V above vcm, and wanders with the pmos cascode bias.
-
-Calibration moves under mismatch
-   Eight fixed-seed draws at tt end the search on codes 19 to 29, against 19
-   without mismatch, and the cut-off lands 0.5% low to 14.0% high. The replica
-   unit's input offset adds to V_R (S1 in the design review), but seven of the
-   eight draws land high, so a systematic term is at work as well. It is not
-   found yet. One lead, read from the search logs of the response bench: the
-   string's 2 V_R averages 213.5 mV over the eight draws, against 207.8 mV
-   without mismatch (cmfb bench at tt), so the kit's mismatch models shift a
-   mean as well. The search compares V_R with 2 V_R from one string, so a
-   common scale of the string alone cancels to first order. The same offset current through the precharge switches leaves
-   the precharge 0.24% to 1.03% short.
 
 StrongARM kickback on the replica
    When strobe rises, the comparator's tails pull its sources down from vdd,
