@@ -12,17 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leapfrog import bench, measure  # noqa: E402
 
 RAMP = 0.5e-6
-ENABLE_AT = 1.0e-6
-CAL_END = 4.6e-6
+ENABLE_AT = 0.6e-6  # 0.1 us after vdd has reached its corner value, as the port rule asks
+CAL_END = 3.85e-6   # done comes 3.0 us after en; power is read over the last 200 ns
+POWER_WINDOW = 200e-9
 TONE = 5e6
 TONE_END = 2.0e-6
 TONE_PERIODS = 4    # read at the end, after the filter and its loops have settled
 
 # Ramp case of the design review (R8): vdd rises over 10 us with en high from
-# time 0, so cal_sar leaves reset on bias_ok alone, near 2.4 V. The digital
-# supply rises as in the normal run.
+# time 0, so cal_sar leaves reset on bias_ok alone. The digital supply rises as
+# in the normal run. At tt bias_ok tripped near 2.1 V and done came at 9.5 us.
 SLOW_RAMP = 10e-6
-SLOW_END = 11.2e-6
+SLOW_END = 9.8e-6
 
 
 def logic_drivers(enable_at):
@@ -63,9 +64,12 @@ XEN en_b en_r vdd_dig 0 sg13g2_buf_1
 
 
 def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt"):
+    # reltol 3e-4 against 1e-4 moved the replica's voltage at the deciding strobes
+    # by 0.5 mV or less at tt, ss_cold and ff_cold, about 7 mV a code, and saved a
+    # fifth of the time
     return f"""system calibration at {corner['corner']}, vdd ramp {ramp * 1e6:g} us
 {bench.includes(corner)}
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 * supplies ramp from zero
 Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
@@ -150,9 +154,11 @@ def read_calibration(path, vdd_dig):
     t_enable = time[np.argmax(enable > high)]
     t_done = time[np.argmax(done > high)]
     end = time[-1]
+    if t_done > end - POWER_WINDOW:
+        raise bench.BenchError(f"done came at {t_done * 1e6:.3f} us, too late to read the power after it")
     bits = [column(f"code{bit}")[-1] > high for bit in range(6)]
     code = sum(1 << bit for bit, on in enumerate(bits) if on)
-    window = time >= end - 200e-9
+    window = time >= end - POWER_WINDOW
     power = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])
     return {
         "cal_time_us": (t_done - t_enable) * 1e6,

@@ -53,7 +53,7 @@ README's table of results.
        is a wide-swing diode that follows I1.
      - The unit bench prints ``headroom_min_v`` over every saturated device
        at the calibrated code with 250 mV swing (row unit_headroom). It fails:
-       0.058 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
+       0.056 V at ss_cold and -0.88 V at ss_hot, where the search ends on code
        63 with the filter dead. The ff, 125 C, 3.0 V crossing with vdd_dig
        at 1.32 V was run once outside CI with the system bench (see S3): code
        32, cut-off -3.45%, shape error 1.64 dB, DC gain -1.28 dB, so the
@@ -77,10 +77,10 @@ README's table of results.
        search, then runs one trial at the calibrated code with a conductance
        across the replica's outputs that doubles and then halves the unit's
        own, and prints the cut-off shift that each swing makes the search
-       set (row replica_conductance, at most 0.3%). Run with
-       ``signoff sim`` at each corner: 0.074% at tt, 0.056% at ss_cold and
-       0.046% at ff_cold. It misses at ss_hot (83.9%), where the unit is out
-       of headroom at code 63, and that corner is listed.
+       set (row replica_conductance, at most 0.3%): 0.083% at tt, 0.049%
+       at ss_cold and 0.049% at ff_cold, with the offset stored. It misses at
+       ss_hot (79.1%), where the unit is out of headroom at code 63, and that
+       corner is listed.
    * - R7
      - Group delay ripple budget items add to 4.3 to 4.7%, and mismatch puts
        the 8-sample row at risk.
@@ -97,8 +97,8 @@ README's table of results.
      - The Icarus reset test starts with en high from time 0 (logic bench).
        The ramp bench runs the normal calibration and one with a 10 us vdd
        ramp and en high from time 0, and prints the difference of the codes
-       (row ramp_code, at most 1, at tt). Run with ``signoff sim`` at tt:
-       code 19 normally, 20 on the ramp, a difference of 1.
+       (row ramp_code, at most 1, at tt): code 19 normally, 20 on the ramp,
+       a difference of 1, at the limit.
    * - R9
      - Planted faults on the system bench would take CI past 30 minutes.
      - medium

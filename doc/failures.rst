@@ -101,7 +101,9 @@ System bench out of time in CI
    from 7 to 1, which took 2.5 times the time steps; ``set xtrtol=7`` keeps the
    default of the other benches. At tt the calibration run fell from about
    210 to 85 CPU seconds on the faster build, with the same code and the
-   replica's voltage at each strobe within 0.25 mV.
+   replica's voltage at each strobe within 0.25 mV. With reltol 3e-4 in place
+   of 1e-4 it took 66 seconds, the voltage at the deciding strobes within
+   0.5 mV at tt, ss_cold and ff_cold.
 
 Open
 ----

@@ -17,16 +17,17 @@ inp/inn ─▶ n1 ⇄ n2 ⇄ n3 ⇄ n4 ⇄ n5 ⇄ n6 ⇄ n7          (14 integra
                                           ▼                 ▼
                              output node, 3 unit loads ─▶ outp/outn ─▶ ADC
 iref ─▶ bias_gen ─▶ tune_dac ─▶ vbn (I1 of all 25 units), vcm, V_R taps, bias_ok
-clk, en ─▶ cal_sar ─▶ level_up ×11 ─▶ code[5:0], half, pre, integ, strobe, bias_on
-            ▲                       replica (1 unit + C_R) ─▶ strongarm ─┘ comp
+clk, en ─▶ cal_sar ─▶ level_up ×12 ─▶ code[5:0], half, pre, integ, strobe, az, bias_on
+            ▲                 replica (1 unit behind C_S, C_R) ─▶ strongarm ─┘ comp
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/leapfrog.toml` on the
-schematic (no layout is drawn yet), with the bench named in the second
-column. Cut-off, ripple and shape are measured after the circuit has calibrated
-itself. A figure in bold misses its limit; such rows stand in `signoff/pending`.
+Every figure below comes from `signoff run signoff/leapfrog.toml`, run by
+`.ci/run` in a clean clone with the stock ngspice 45 build, on the schematic
+(no layout is drawn yet), with the bench named in the second column. Cut-off,
+ripple and shape are measured after the circuit has calibrated itself. A
+figure in bold misses its limit; such rows stand in `signoff/pending`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -39,24 +40,31 @@ itself. A figure in bold misses its limit; such rows stand in `signoff/pending`.
 | DC gain | system |  | −0.28 dB | −0.18 dB | −37.8 dB | −0.12 dB |
 | THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −44.8 | −41.0 | −65.5 (filter dead) | **−37.1** |
 | Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
-| Supply power | system | ≤ 28 mW at tt | 25.6 | 20.6 | 51.9 | 17.4 |
-| CMFB phase margin, least node | cmfb | ≥ 45° | 67.3 | 73.9 | **no crossing** | 53.4 |
-| Start-up of every loop | startup | ≤ 1 µs | 0.88 | **1.92** | 0.79 | 0.76 |
-| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.29 | 0.10 | 0.37 |
-| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.031 | **0.058** | **−0.88** | 0.045 |
+| Supply power | system | ≤ 28 mW at tt | 25.6 | 20.6 | 51.8 | 17.4 |
+| CMFB phase margin, least node | cmfb | ≥ 45° | 66.6 | 74.3 | **no crossing** | 52.9 |
+| Start-up of every loop | startup | ≤ 1 µs | 0.80 | **1.98** | 0.74 | 0.68 |
+| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.30 | 0.10 | 0.37 |
+| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.031 | **0.056** | **−0.88** | 0.045 |
+| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | 0.08 | 0.05 | **79.1** | 0.05 |
+| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | 1 (19 and 20) |  |  |  |
 
 The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-ends on codes 19 to 29, against 19 without mismatch, so the cut-off misses its
-±5% in 7 of 8 draws (−0.5% to **+14.0%**), and two draws' group delay ripple
-exceeds 7% (**8.0%** at most). The untrimmed output offset spans −29.7 to
-+51.5 mV, and the replica's precharge lands 0.24% to **1.03%** from −2 V_R
-(0.1% is the aim). The replica unit's input offset adds to V_R, and the shift
-is mostly one-sided, so a systematic term is at work as well (see
-`doc/failures.rst`). The logic bench and the Icarus reset test pass (0
-failures, 0 unknown outputs). The model, the drawn unit and the logic's flow
-are not built yet; their rows stand in `signoff/pending`. The whole run took
-6.0 minutes on 8 cores (`spec`, 362 s), the system bench about 5 CPU minutes a
-corner.
+ends on codes 19 to 22, against 19 without mismatch: the cut-off lands
+−2.3% to +1.6% (limit ±5%) and the group delay ripple reaches 6.99% at most
+(limit 7%). The replica stores its unit's offset on series input capacitors
+before each precharge (`doc/calibration.rst`); without that, the same draws
+had ended on codes 19 to 29, up to 14% high. The untrimmed output offset
+spans −24.7 to +42.0 mV, and the replica's precharge lands 0.07% to 0.33%
+from −2 V_R (0.1% is the aim). The logic bench and the Icarus reset test pass
+(0 failures, 0 unknown outputs). The model, the drawn unit and the logic's
+flow are not built yet; their rows stand in `signoff/pending`.
+
+The whole run took 32 minutes on 8 cores (`spec`, 1921 s) with the stock
+ngspice build, with the benches sharing the cores. In that run the system
+bench took 7.3 to 9.0 CPU minutes a corner (calibration 375 to 458 s, filter
+60 to 83 s), and the ramp case 23 minutes; the calibration run has since been
+cut by a fifth (reltol 3e-4, `doc/failures.rst`). Each ngspice run prints its
+CPU seconds in the bench's log.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
@@ -96,7 +104,7 @@ scipy, matplotlib and pytest (`requirements.txt`).
 | vdd, vdd_dig, vss | supply | 3.3 V, 1.2 V, 0 V | analog, logic and shifter low side, ground |
 
 The analog top `ip/molar_leapfrog.spice` takes cal_sar's outputs (bias_on,
-code0 to code5, half, pre, integ, strobe) at 1.2 V and gives comp and bias_ok
+code0 to code5, half, pre, integ, strobe, az) at 1.2 V and gives comp and bias_ok
 at 1.2 V. cal_sar (`rtl/cal_sar.sv`) sits beside it; benches run it through
 d_cosim and Verilator, with the kit's sg13g2_buf_1 between the bridges and the
 level shifters.
@@ -111,9 +119,9 @@ level shifters.
 | `ip/strongarm.spice` | two-pair StrongARM, SR latch, level-down to 1.2 V |
 | `ip/level_up.spice` | 1.2 V to 3.3 V shifter |
 | `ip/filter_core.spice` | 24 units, 14 node capacitors, estimated wire loads |
-| `ip/replica.spice` | one unit, C_R, precharge and input switches |
+| `ip/replica.spice` | one unit behind series input capacitors that store its offset, C_R, offset-storage, precharge and input switches |
 | `ip/molar_leapfrog.spice` | the analog top |
-| `rtl/cal_sar.sv` | the search: reset until en and bias_ok, 40 cycles of bias-up, 13 cycles a bit |
+| `rtl/cal_sar.sv` | the search: reset until en and bias_ok, 40 cycles of bias-up, 13 cycles a bit (offset storage, precharge, window, decision) |
 
 The calibration sequence, the design failures met so far and the design review
 are in `doc/calibration.rst`, `doc/failures.rst` and `doc/design_review.rst`.
