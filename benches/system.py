@@ -139,7 +139,9 @@ wrdata tone.txt vout
 """
 
 
-def read_calibration(path, vdd_dig):
+def read_calibration(path, vdd_dig, power=True):
+    """Calibration time, code and cal_err from a calibration record, and with power
+    the mean supply power over its last 200 ns, which must follow done."""
     record = measure.read_wrdata(path)
     time = record.scale
     high = vdd_dig / 2
@@ -153,19 +155,20 @@ def read_calibration(path, vdd_dig):
         raise bench.BenchError("done never rose: calibration did not finish")
     t_enable = time[np.argmax(enable > high)]
     t_done = time[np.argmax(done > high)]
-    end = time[-1]
-    if t_done > end - POWER_WINDOW:
-        raise bench.BenchError(f"done came at {t_done * 1e6:.3f} us, too late to read the power after it")
     bits = [column(f"code{bit}")[-1] > high for bit in range(6)]
-    code = sum(1 << bit for bit, on in enumerate(bits) if on)
-    window = time >= end - POWER_WINDOW
-    power = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])
-    return {
+    found = {
         "cal_time_us": (t_done - t_enable) * 1e6,
-        "code": code,
+        "code": sum(1 << bit for bit, on in enumerate(bits) if on),
         "cal_err": int(column("v(l_cal_err)")[-1] > high),
-        "power_mw": power * 1e3,
     }
+    if power:
+        end = time[-1]
+        if t_done > end - POWER_WINDOW:
+            raise bench.BenchError(f"done came at {t_done * 1e6:.3f} us, too late to read the power after it")
+        window = time >= end - POWER_WINDOW
+        mean = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])
+        found["power_mw"] = mean * 1e3
+    return found
 
 
 def run_system():
@@ -203,7 +206,7 @@ def run_ramp_case():
     normal = read_calibration(folder / "calibration.txt", corner["vdd_dig"])
     bench.run(calibration_deck(corner, ramp=SLOW_RAMP, enable_at=None, end=SLOW_END, record="ramp.txt"),
               folder, "calibration_ramp")
-    ramp = read_calibration(folder / "ramp.txt", corner["vdd_dig"])
+    ramp = read_calibration(folder / "ramp.txt", corner["vdd_dig"], power=False)
     bench.figure("code", normal["code"])
     bench.figure("code_ramp", ramp["code"])
     bench.figure("cal_err_ramp", ramp["cal_err"])

@@ -92,9 +92,10 @@ Calibration moved under mismatch
 System bench out of time in CI
    CI's ngspice build runs these decks about three times slower than the one
    used while designing (startup at tt: 70 s against 23 s). The calibration run
-   then took about 10 minutes at tt, against a 12-minute wall-clock limit that
-   each bench set on its own ngspice runs, and on a loaded machine the system
-   bench gave no figure at any corner. Two causes were fixed. The benches no
+   then took about 10 minutes at tt alone, close to a 12-minute wall-clock
+   limit that each bench set on its own ngspice runs, and in CI, with the
+   benches sharing the cores, the system bench gave no figure at any corner.
+   Two causes were fixed. The benches no
    longer set a wall-clock limit of their own: each bench's ``minutes`` in the
    configuration bound it, and every ngspice run prints its CPU seconds. And
    with the d_cosim and bridge devices in the circuit, ngspice lowers trtol
@@ -119,7 +120,7 @@ THD of -37.1 dBc at ff_cold
    At ff_cold the calibration settles on code 7 (I1 near 68 uA), and the
    pair runs closer to the end of its linear range.
 
-Startup of 1.9 us at ss_cold
+Startup of 1.98 us at ss_cold
    During bias-up cal_sar holds code 32 (I1 near 168 uA). At 3.0 V and -40 C
    the unit is out of headroom at that code, so the output common mode sits
    near 2.5 V, 0.6 V above vcm, and wanders with the pmos cascode bias.

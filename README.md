@@ -59,12 +59,12 @@ from −2 V_R (0.1% is the aim). The logic bench and the Icarus reset test pass
 (0 failures, 0 unknown outputs). The model, the drawn unit and the logic's
 flow are not built yet; their rows stand in `signoff/pending`.
 
-The whole run took 32 minutes on 8 cores (`spec`, 1921 s) with the stock
+The whole run took 28 minutes on 8 cores (`spec`, 1670 s) with the stock
 ngspice build, with the benches sharing the cores. In that run the system
-bench took 7.3 to 9.0 CPU minutes a corner (calibration 375 to 458 s, filter
-60 to 83 s), and the ramp case 23 minutes; the calibration run has since been
-cut by a fifth (reltol 3e-4, `doc/failures.rst`). Each ngspice run prints its
-CPU seconds in the bench's log.
+bench took 5.7 to 7.4 CPU minutes a corner (calibration 275 to 350 s, filter
+65 to 91 s), and the ramp case 19 CPU minutes (355 s for the normal
+calibration, 777 s for the ramp). Each ngspice run prints its CPU seconds in
+the bench's log.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
