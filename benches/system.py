@@ -171,14 +171,18 @@ def read_calibration(path, vdd_dig, power=True):
     return found
 
 
+def calibrate(corner):
+    """The normal calibration at the corner, run and read."""
+    if not bench.COSIM_LIBRARY.exists():
+        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
+    bench.run(calibration_deck(corner), corner["dir"], "calibration")
+    return read_calibration(corner["dir"] / "calibration.txt", corner["vdd_dig"])
+
+
 def run_system():
     corner = bench.environment()
     folder = corner["dir"]
-    if not bench.COSIM_LIBRARY.exists():
-        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
-
-    bench.run(calibration_deck(corner), folder, "calibration")
-    found = read_calibration(folder / "calibration.txt", corner["vdd_dig"])
+    found = calibrate(corner)
     print(f"system: calibrated to code {found['code']}", file=sys.stderr, flush=True)
 
     bench.run(filter_deck(corner, found["code"]), folder, "filter")
@@ -199,11 +203,7 @@ def run_ramp_case():
     """The normal calibration and the ramp case, each in its own run; their codes and difference."""
     corner = bench.environment()
     folder = corner["dir"]
-    if not bench.COSIM_LIBRARY.exists():
-        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
-
-    bench.run(calibration_deck(corner), folder, "calibration")
-    normal = read_calibration(folder / "calibration.txt", corner["vdd_dig"])
+    normal = calibrate(corner)
     bench.run(calibration_deck(corner, ramp=SLOW_RAMP, enable_at=None, end=SLOW_END, record="ramp.txt"),
               folder, "calibration_ramp")
     ramp = read_calibration(folder / "ramp.txt", corner["vdd_dig"], power=False)
