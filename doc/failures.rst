@@ -81,7 +81,10 @@ Calibration moved under mismatch
    review), was the cause, and the one-sided look came from eight draws. The
    unit now stores its offset on 1 pF series input capacitors in unity
    feedback while the DAC settles, before the precharge, and C_R was trimmed
-   for the capacitors' 4% loss. The response bench at tt then gave codes 19
+   for the capacitors' 4% loss. A trim the wrong way (cpar 301 fF) first sent
+   the draws to codes 22 to 25; then 389 fF left tt on code 20 (+1.4%) and
+   ff_cold on code 8 (+7.2%, outside 5%); 409 fF puts every corner back on its
+   code from before the change. The response bench at tt then gave codes 19
    to 22 and -2.3% to +1.6%, and the precharge error fell from 0.24%-1.03%
    to 0.07%-0.33%. Read on the way: the kit's resistor mismatch models draw
    their number of standard deviations from gauss(1, 1, 1), whose mean is 1,
