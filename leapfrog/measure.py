@@ -247,6 +247,30 @@ def thd_dbc(time, value, f0):
     return float(10 * np.log10(harmonics / fundamental))
 
 
+def static_hd3_dbc(voltage, current, amplitude):
+    """HD3 of a DC transfer curve driven by a sine of the given peak, in dBc."""
+    voltage = np.asarray(voltage, float)
+    current = np.asarray(current, float)
+    if voltage.shape != current.shape or voltage.size < MIN_ROWS:
+        raise MeasureError(f"transfer curve has {voltage.size} points, need {MIN_ROWS} pairs")
+    if not np.all(np.isfinite(voltage)) or not np.all(np.isfinite(current)):
+        raise MeasureError("transfer curve is not finite")
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasureError("transfer curve is not swept upward")
+    if not amplitude > 0 or voltage[0] > -amplitude or voltage[-1] < amplitude:
+        raise MeasureError(f"sweep does not cover +-{amplitude} V")
+
+    # sample one period of the sine through the curve
+    phase = np.arange(THD_SAMPLES_PER_PERIOD) * 2 * np.pi / THD_SAMPLES_PER_PERIOD
+    samples = CubicSpline(voltage, current)(amplitude * np.sin(phase))
+    spectrum = np.abs(np.fft.rfft(samples))
+    if spectrum[1] <= 0:
+        raise MeasureError("no current at the fundamental")
+    if spectrum[3] <= 0:
+        raise MeasureError("no third harmonic")
+    return float(20 * np.log10(spectrum[3] / spectrum[1]))
+
+
 def pm_deg(frequency, loop, start=None):
     """Least phase margin over every unity crossing of the loop gain T(f).
 

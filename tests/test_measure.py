@@ -431,3 +431,46 @@ def test_worst_abs_in_both_orders(values, worst):
 def test_worst_abs_rejects(values):
     with pytest.raises(MeasureError):
         measure.worst_abs(values)
+
+
+# static HD3 of a transfer curve
+def cubic_curve(a3, points=121):
+    voltage = np.linspace(-0.3, 0.3, points)
+    return voltage, 1e-4 * (voltage + a3 * voltage**3)
+
+
+@pytest.mark.parametrize("a3", [0.5, -0.5, 1.0])
+def test_static_hd3_known_cubic(a3):
+    voltage, current = cubic_curve(a3)
+    amplitude = 0.2
+    expected = 20 * np.log10(abs(a3) * amplitude**3 / 4 / (amplitude + 3 * a3 * amplitude**3 / 4))
+    assert measure.static_hd3_dbc(voltage, current, amplitude) == pytest.approx(expected, abs=0.02)
+
+
+def test_static_hd3_ignores_even_order():
+    voltage = np.linspace(-0.3, 0.3, 121)
+    assert measure.static_hd3_dbc(voltage, voltage + 0.5 * voltage**2, 0.2) < -200
+
+
+def test_static_hd3_grows_with_amplitude():
+    voltage, current = cubic_curve(0.5)
+    assert measure.static_hd3_dbc(voltage, current, 0.2) - measure.static_hd3_dbc(voltage, current, 0.1) == pytest.approx(
+        12.0, abs=0.2)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "descending", "narrow", "mismatched"])
+def test_static_hd3_rejects_bad_curves(case):
+    voltage, current = cubic_curve(0.5)
+    if case == "short":
+        voltage, current = voltage[:4], current[:4]
+    elif case == "nan":
+        current = current.copy()
+        current[10] = np.nan
+    elif case == "descending":
+        voltage, current = voltage[::-1], current[::-1]
+    elif case == "narrow":
+        voltage, current = voltage[30:-30], current[30:-30]
+    else:
+        current = current[:-1]
+    with pytest.raises(MeasureError):
+        measure.static_hd3_dbc(voltage, current, 0.2)
