@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Budget runs of the folded unit candidate at the four corners."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[2]))
+
+from leapfrog import measure  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models"
+CORNERS = {
+    "tt": ("tt", "typ", 27, 3.3, 1.75),
+    "ss_cold": ("ss", "wcs", -40, 3.0, 1.85),
+    "ss_hot": ("ss", "wcs", 125, 3.0, 1.75),
+    "ff_cold": ("ff", "bcs", -40, 3.6, 1.70),
+}
+
+# Calibration holds g/C, and the cap corners move cap_cmim by 10%.
+G_NOMINAL = 120e-6
+CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+FOLD_RATIO = 0.9
+REFERENCE_RATIO = 0.1
+SINK_OFFSET_V = 0.6
+CASCODE_OFFSET_V = 0.55
+SWING_V = 0.25
+HD3_PEAK_V = 0.2
+TRIODE = ("xmr1", "xmr2")
+DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmf1": "p", "xmf2": "p", "xmpc1": "p",
+           "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n", "xmrd": "n", "xmpr": "p",
+           "xmrs": "n", "xmr1": "n", "xmr2": "n"}
+FREQUENCY = 25e6
+
+
+def header(corner):
+    mos, passive, temp, vdd, _ = CORNERS[corner]
+    return "\n".join([f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+                      f".lib {MODELS}/cornerRES.lib res_{passive}", f".lib {MODELS}/cornerCAP.lib cap_{passive}",
+                      ".option method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"])
+
+
+def device_lines(tag):
+    lines = []
+    for device, kind in DEVICES.items():
+        path = f"@n.xu.{device}.nsg13_hv_{kind}mos"
+        lines += [f"let vds = {path}[vds]", f"let vdss = {path}[vdss]", f"let ids = {path}[ids]",
+                  f'echo "device {tag} {device} $&vds $&vdss $&ids"']
+    return "\n".join(lines)
+
+
+def deck(corner, i1, full):
+    vcm = CORNERS[corner][4]
+    control = ["op", "let supply = -i(vdd)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
+               "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
+    if full:
+        control += [device_lines("balance"),
+                    f"ac lin 1 {FREQUENCY} {FREQUENCY}", "let gf = (i(vop)-i(von))/2",
+                    "let gr = real(gf)", "let gi = imag(gf)", f"let cin = imag(i(viip))/(2*pi*{FREQUENCY}*0.5)",
+                    'echo "fast $&gr $&gi $&cin"',
+                    "alter vd ac = 0", "alter vos ac = 1", "ac lin 1 1k 1k", "let gout = real(i(vop))",
+                    'echo "conductance $&gout"', f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+                    f"let cout = -imag(i(vop))/(2*pi*{FREQUENCY})", 'echo "capacitance $&cout"',
+                    "alter vos ac = 0", "alter vd ac = 1"]
+        for name, shift in (("low", -0.1), ("high", 0.1)):
+            control += [f"alter vic dc = {shift}", "op", "ac lin 1 1k 1k", "let g = real(i(vop)-i(von))/2",
+                        f'echo "common {name} $&g"']
+        control += ["alter vic dc = 0", f"dc vd {-1.5 * HD3_PEAK_V} {1.5 * HD3_PEAK_V} 0.005",
+                    "let iout = (i(vop)-i(von))/2", "set wr_singlescale", "set wr_vecnames", "wrdata transfer.txt iout"]
+        for sign_in in (1, -1):
+            for sign_out in (1, -1):
+                control += [f"alter vd dc = {2 * SWING_V * sign_in}", f"alter vos dc = {SWING_V * sign_out}", "op",
+                            device_lines(f"swing{sign_in:+d}{sign_out:+d}")]
+    body = "\n".join(control)
+    return f"""folded unit candidate at {corner}
+{header(corner)}
+.include {HERE / "cell.spice"}
+Vdd vdd 0 {{vdd}}
+
+* bias from ideal currents
+Ibn vdd vbn {i1}
+XDN vbn vbn 0 0 sg13_hv_nmos w=24u l=1u ng=4
+Ibs vdd vbs {FOLD_RATIO * i1}
+XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
+Ibr vbpr 0 {REFERENCE_RATIO * i1}
+XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+Ibrn vdd vbrn {REFERENCE_RATIO * i1}
+XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
+Ibf vbpf 0 {(1 + FOLD_RATIO) * i1}
+XDF vbpf vbpf vdd vdd sg13_hv_pmos w=64u l=1u ng=8
+Ecmi cmi 0 vbpf 0 1
+Vsink sink 0 {SINK_OFFSET_V}
+Ebnc vbnc sink vbs 0 1
+Vcasc casc 0 {-CASCODE_OFFSET_V}
+Ebpc vbpc casc vbpf 0 1
+
+XU inp inn outp outn cmi vbn vbs vbnc vbpc vbpr vbrn vdd 0 ota_candidate
+
+* inputs around vcm
+Vcm cm 0 {vcm}
+Vic vic 0 0
+Vd vd 0 dc 0 ac 1
+Eci ci 0 cm vic 1
+Eip inpx ci vd 0 0.5
+Ein innx ci vd 0 -0.5
+Viip inpx inp 0
+Viin innx inn 0
+
+* outputs held around vcm
+Vos vos 0 0
+Eco co 0 cm 0 1
+Eop po co vos 0 1
+Eon pn co vos 0 -1
+Vop outp po 0
+Von outn pn 0
+
+.control
+{body}
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {path}" for path in sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(error|fatal)", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {folder / name}.sp")
+    return log
+
+
+def numbers(log, key):
+    found = re.search(rf"^{key} (.*)$", log, re.M)
+    if not found:
+        raise RuntimeError(f"no '{key}' line in the log")
+    values = [float(token) for token in found.group(1).split()]
+    if not np.all(np.isfinite(values)):
+        raise RuntimeError(f"'{key}' is not finite")
+    return values
+
+
+def transconductance(folder, corner, i1):
+    return numbers(run(folder, f"g_{1e6 * i1:.2f}", deck(corner, i1, False)), "g")[0]
+
+
+def characterise(corner, out):
+    folder = out / corner
+    target = G_NOMINAL * CAP_SCALE[CORNERS[corner][1]]
+    print(f"{corner}: setting I1 for g = {1e6 * target:.0f} uS", file=sys.stderr, flush=True)
+    grid = np.array([40e-6, 70e-6, 110e-6, 160e-6, 230e-6])
+    values = np.array([transconductance(folder, corner, i1) for i1 in grid])
+    if np.any(np.diff(values) <= 0) or not values[0] < target < values[-1]:
+        raise RuntimeError(f"{corner}: g does not rise through the target over the I1 grid")
+    i1 = float(np.interp(target, values, grid))
+    for _ in range(2):
+        i1 *= (target / transconductance(folder, corner, i1)) ** 2
+
+    print(f"{corner}: characterising at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
+    log = run(folder, "full", deck(corner, i1, True))
+    (g,) = numbers(log, "g")
+    real, imag, cin = numbers(log, "fast")
+    (gout,) = numbers(log, "conductance")
+    (cout,) = numbers(log, "capacitance")
+    (low,) = numbers(log, "common low")
+    (high,) = numbers(log, "common high")
+    (supply,) = numbers(log, "supply")
+    record = measure.read_wrdata(folder / "transfer.txt")
+    readings = re.findall(r"^device (\S+) (\S+) (\S+) (\S+) (\S+)$", log, re.M)
+    if len(readings) != 5 * len(DEVICES):
+        raise RuntimeError(f"{corner}: {len(readings)} device readings, expected {5 * len(DEVICES)}")
+    headroom = [(abs(float(vds)) - abs(float(vdss)), device, tag) for tag, device, vds, vdss, _ in readings
+                if device not in TRIODE and tag.startswith("swing")]
+    least = min(headroom)
+
+    # the pmos cascodes carry the fold current less the signal
+    cascode = {tag: abs(float(ids)) for tag, device, _, _, ids in readings if device == "xmpc1"}
+    starved = min(value for tag, value in cascode.items() if tag.startswith("swing")) / cascode["balance"]
+    return {
+        "corner": corner, "i1_ua": 1e6 * i1, "g_us": 1e6 * g,
+        "hd3_dbc": measure.static_hd3_dbc(record.scale, record.vector("iout"), HD3_PEAK_V),
+        "gain_db": 20 * np.log10(2 * g / abs(gout)),
+        "excess_deg": float(np.degrees(np.arctan2(imag, real))),
+        "common_low_pct": 100 * (low / g - 1), "common_high_pct": 100 * (high / g - 1),
+        "cin_ff": 1e15 * cin, "cout_ff": 1e15 * cout,
+        "headroom_v": least[0], "headroom_device": least[1], "cascode_least_ratio": starved,
+        "unit_supply_ua": 1e6 * supply - 1e6 * i1 * (2 + 2 * FOLD_RATIO + 2 * REFERENCE_RATIO),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    with ThreadPoolExecutor(args.jobs) as pool:
+        results = list(pool.map(lambda corner: characterise(corner, args.out), CORNERS))
+    for result in results:
+        print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                       for key, value in result.items()))
+
+
+if __name__ == "__main__":
+    main()

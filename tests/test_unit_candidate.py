@@ -1,0 +1,37 @@
+"""Budget runs of the unit candidate: deck and log reading."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# load the budget script as a module
+spec = importlib.util.spec_from_file_location("budget", ROOT / "tests/cases/ota_unit_candidate/budget.py")
+budget = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(budget)
+
+
+def test_numbers_reads_one_line():
+    log = "g 1.2e-4\nfast 1e-4 -2e-7 1.7e-14\n"
+    assert budget.numbers(log, "g") == [1.2e-4]
+    assert budget.numbers(log, "fast") == [1e-4, -2e-7, 1.7e-14]
+
+
+@pytest.mark.parametrize("log", ["", "gain 1\n", "g nan\n", "g 1.2e-4 garbled\n"])
+def test_numbers_fails_on_missing_or_garbled_lines(log):
+    with pytest.raises((RuntimeError, ValueError)):
+        budget.numbers(log, "g")
+
+
+def test_full_deck_reads_every_device_in_five_cases():
+    text = budget.deck("ss_hot", 100e-6, True)
+    assert text.count('echo "device ') == 5 * len(budget.DEVICES)
+    assert "cornerMOShv.lib mos_ss" in text and ".temp 125" in text and "cap_wcs" in text
+    assert "Ibs vdd vbs 9e-05" in text
+
+
+def test_targets_follow_the_cap_corner():
+    scales = {corner: budget.CAP_SCALE[values[1]] for corner, values in budget.CORNERS.items()}
+    assert scales == {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_cold": 0.9}
