@@ -163,3 +163,175 @@ README's table of results.
        calibrated code with the transistors' at the code that their own
        search finds, and print the absolute difference.
      - The model is not built yet; the rule stands with its pending row.
+
+The first whole circuit was then read and run (R11 to R18), and the plan's
+redesign of the unit was read against the specification (R19 to R22). These
+findings are folded into the plan, and their fixes land with the redesigned
+unit, which is not built yet. Until then the rows they name stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - At ss_hot the telescopic stack does not fit 3.0 V, the search runs to
+       code 63 and the filter is dead.
+     - critical
+     - A folded unit, chosen by the budget in ``doc/blocks/ota_unit.rst``.
+       A telescopic stack with the NMOS cascode fails the swing by about
+       50 mV at every corner, and one without it reaches at most 44.8 dB.
+     - unit_headroom at every corner, and the system bench's code at ss_hot
+       between 4 and 59. The budget's candidate keeps 0.15 V at ss_hot
+       with its biases set freely. Not built yet.
+   * - R12
+     - The bias lines starve the stack, and the vcm buffer carries a DC load.
+     - high
+     - Every bias from a replica of what it protects, margins as restated
+       after U4, no DC load of the IP's own on vcm.
+     - The unit bench's headroom of every device. Not built yet.
+   * - R13
+     - The peak-current rule passes at ff_cold while one unit's HD3 is
+       -40.7 dBc.
+     - high
+     - A row of one unit's static HD3 at 200 mV, -50 dBc at every corner,
+       in place of the peak-current rule.
+     - ``leapfrog.measure.static_hd3_dbc``, tested on cubic curves in
+       ``tests/test_measure.py``. The candidate gives -51.3 to -59.0 dBc.
+       The row comes with the new unit.
+   * - R14
+     - The CMFB loops have 13 to 21 dB of DC gain and couple between nodes.
+     - high
+     - 40 dB on every node, the whole filter's common mode shown stable, a
+       loops bench.
+     - Not started. The trial of the candidate showed that the nominal
+       currents of the folded unit must match to about 1% (see the unit's
+       open points).
+   * - R15
+     - The output pole is below 4 fc and delta hides the parasitic error.
+     - medium
+     - Pole at 4 fc, or the cut-off within 5% for 0.8 to 1.2 pF.
+     - The budget puts the pole at 3.6 fc at tt and 3.3 fc at ff_cold, so
+       the second form applies, with the residual of U5. Not built yet.
+   * - R16
+     - The input is an ideal source on the IP's vcm, and the unit bench
+       swings its inputs by half its outputs.
+     - medium
+     - Real input common mode at vcm and vcm -+ 0.1 V, 10 uA on vcm, equal
+       swings.
+     - The candidate bench swings inputs and outputs by 250 mV in all four
+       pairings of sign. The product benches are not changed yet.
+   * - R17
+     - The StrongARM's offset is 2.95 mV sigma.
+     - medium
+     - Store the comparator's offset.
+     - Not started.
+   * - R18
+     - The filter tracks the replica 2.5% fast at ff_cold, and node 1's
+       parasitics are 51% of it.
+     - medium
+     - Parasitics within 40% of every node.
+     - The budget gives node 1 36%. Not built yet.
+   * - R19
+     - With MR gated from the inputs the cell has the HD3 of a plain pair,
+       and gated from a fixed line g moves 15% for 0.1 V of input common
+       mode.
+     - critical
+     - MR gated one diode above the mean of its own terminals, from a
+       reference that follows each unit's source common mode. The port
+       keeps vcm -+ 0.1 V.
+     - The candidate moves g by at most 0.98% for -+0.1 V of input common
+       mode and gives -51.3 dBc or better at every corner. Gated from the
+       node between MR1 and MR2 instead, it gave -39.0 dBc at ff_cold.
+   * - R20
+     - A folded cascode at 90 uS lowers the output pole and node 1 cannot
+       stay within 40%.
+     - high
+     - g at 120 uS, lowered from 130 uS for power.
+     - The budget's node sums. Not built yet.
+   * - R21
+     - A StrongARM pair large enough for 1 mV puts 0.4 pF on C_R.
+     - high
+     - Store the offset, keep the input capacitance within 5% of C_R.
+     - Not started.
+   * - R22
+     - Followers and a fold current sized for ss_hot take the power over
+       budget.
+     - medium
+     - Fold current tracks the DAC, power restated.
+     - The budget gives 26.0 mW at tt with the fold at 0.9 I1, which is too
+       little at ff_cold (U1, U2). Open.
+
+The unit's budget was given with the specification and the plan's unit
+constraints to one reviewer who had no part in it. It reproduced the budget's
+table, ran its own DC, AC, transient and 40-draw mismatch runs of the
+candidate, and worked the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - Calibration holds g/C, so g is 132 uS at ss and 108 uS at ff_cold,
+       not 120 uS. I1 then spans 57 to 118 uA, and the fold current of
+       0.9 I1 at ff_cold is below the 54 uA that 0.5 V asks for.
+     - high
+     - The budget's table is recomputed at each corner's cap scale, and the
+       DAC range restated. The fold current's sizing is open.
+     - ``tests/cases/ota_unit_candidate/budget.py``.
+   * - U2
+     - At 0.5 V differential the PMOS cascode starves at ff_cold (3.2 uA of
+       59 uA), g at 25 MHz falls 27% with 7 degrees of excess phase, and HD3
+       at 400 mV is -40 dBc. Vds - Vdsat cannot see a starved cascode.
+     - high
+     - Fold current above the peak signal current with margin.
+     - The candidate bench prints the least cascode current at 0.5 V
+       (0.7% of its balance value at ff_cold). Open.
+   * - U3
+     - One unit's g has 2.0% sigma of mismatch at tt, 1.9% from MRD alone,
+       against 0.8% at 3 sigma in the cut-off budget.
+     - high
+     - MRD built from unit devices of MR's area.
+     - The review's 40-draw run at tt. Open.
+   * - U4
+     - The bias rules leave the fold source 0.07 to 0.09 V under swing, and
+       the vcm window at ss_hot is narrower than the budget said.
+     - medium
+     - Fold node 0.2 V above the fold source's Vdsat, window restated.
+     - The review's sweep of vcm and vbpc at ss_hot. Restated in the
+       budget.
+   * - U5
+     - With the tt delay folded into delta, the output pole leaves -2.2% at
+       ff_cold with 1.2 pF and +1.7% at ss_hot with 0.8 pF.
+     - medium
+     - Carry the spread in the cut-off budget, or add followers.
+     - Restated in the budget. Open.
+   * - U6
+     - Power at tt is over the plan's 25 mW share before the replicas of the
+       bias are counted.
+     - medium
+     - Restate the share or lower the fold current.
+     - Restated in the budget (26.0 mW). Open with U1.
+   * - U7
+     - The CMFB line has no figure, and with its output diode on cmi the
+       loop's DC gain is bounded near 38 to 44 dB at ss_hot by the 45
+       degree margin.
+     - medium
+     - Budget the CMFB current from that bound and show the loop on
+       transistors.
+     - Open, with R14.
+   * - U8
+     - The averaging resistors and the lead capacitor were ideal elements.
+     - low
+     - rhigh and cap_cmim in the candidate.
+     - Fixed. The budget's table is from the kit's devices.

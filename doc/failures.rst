@@ -109,6 +109,22 @@ System bench out of time in CI
    of 1e-4 it took 66 seconds, the voltage at the deciding strobes within
    0.5 mV at tt, ss_cold and ff_cold.
 
+MR gates on the node between MR1 and MR2
+   In the first candidate of the folded unit the MR gates were referred to
+   the node between MR1 and MR2. That node drifts from the mean of the two
+   sources by a term in the square of the signal, and one unit's HD3 at
+   200 mV was -39.0 dBc at ff_cold and -44.8 dBc at tt. The reference diode
+   now sits on the average of the sources, taken by two 40 kOhm resistors,
+   with the diode's current returned by a sink, and the same sizes give
+   -52.3 and -53.2 dBc.
+
+Unit budget at one g for every corner
+   The unit's first budget set I1 for 120 uS at every corner. Calibration
+   holds g/C, and cap_cmim moves 10% with the cap corner, so the calibrated
+   g is 132 uS at ss and 108 uS at ff. The budget understated the I1 spread
+   (1.46 to 1 against 2.07 to 1) and missed that the fold current is too
+   small at ff_cold. The table is now computed at each corner's cap scale.
+
 Open
 ----
 
@@ -140,3 +156,20 @@ StrongARM kickback on the replica
 StrongARM offset of 2.95 mV
    Sixteen draws at tt against a 1 mV target. A 1% gain difference between
    the two pairs gives 2 mV, because the reference is 200 mV.
+
+Node common modes off vcm with the folded unit
+   The folded candidate was tried in the whole circuit, outside CI. At
+   ss_cold every node's common mode sat near 2.54 V against a vcm of 1.65 V,
+   with the PMOS cascodes in triode. The fold sources were a fixed 1.6 I1
+   plus 0.3 I1 under common-mode feedback, and the DDA's narrow tails
+   (0.75 um against the tail's 6 um fingers) carried 60% more than their
+   share. A degenerated DDA of a few uS needs a large common-mode error to
+   correct a few uA, so the loop settled far off vcm. With whole-finger DDA
+   tails one unit settled 0.65 V below vcm instead. The nominal currents of
+   the unit must match to about 1%, or the loop needs another form, before
+   the cell is built.
+
+Unit bench did not finish with the folded unit
+   In the same trial, the unit bench at tt and ff_cold did not finish within
+   10 minutes, where the first circuit takes about 3 minutes. The cause has
+   not been analysed.

@@ -125,3 +125,8 @@ level shifters.
 
 The calibration sequence, the design failures met so far and the design review
 are in `doc/calibration.rst`, `doc/failures.rst` and `doc/design_review.rst`.
+The unit in `ip/ota_unit.spice` is still the first circuit's telescopic cell.
+The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
+`doc/blocks/ota_unit.rst`, with its open points. Its figures come from
+`python3 tests/cases/ota_unit_candidate/budget.py`, runs of one candidate cell
+on ideal bias at the four corners, outside CI.
