@@ -51,3 +51,16 @@ def ht(s, alpha5=ALPHA5_SPEC, alpha7=ALPHA7_SPEC):
 def ht_at(f, fc, alpha5=ALPHA5_SPEC, alpha7=ALPHA7_SPEC):
     """Target response at frequencies f in Hz for a cut-off fc in Hz."""
     return ht(1j * np.asarray(f, dtype=float) / fc, alpha5, alpha7)
+
+
+def node_gains(s):
+    """V1..V7 over the input V0 at complex frequencies s, one row a node."""
+    s = np.asarray(s, dtype=complex)
+    nodes = node_polynomials()
+    return np.array([poly.polyval(s, nodes[k]) / poly.polyval(s, nodes[0]) for k in range(1, 8)])
+
+
+def node_peaks(low=1e-2, high=1e2, points=4001):
+    """Largest |Vk/V0| of each node and of the output over frequency, normalised to fc."""
+    s = 1j * np.logspace(np.log10(low), np.log10(high), points)
+    return np.max(np.abs(node_gains(s)), axis=1), float(np.max(np.abs(ht(s, ALPHA5_UNITS, ALPHA7_UNITS))))
