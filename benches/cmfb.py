@@ -90,7 +90,7 @@ def run_cmfb():
         check, i2 = measure.ac_response(measure.read_wrdata(folder / f"i2_{line}.txt"))
         if not np.array_equal(frequency, check):
             raise bench.BenchError(f"{line}: the two injection runs have different sweeps")
-        margins[line] = measure.pm_deg(frequency, -(v1 + i2) / (1 + v1 + i2), start=LOCAL_FROM)
+        margins[line] = measure.pm_deg(frequency, measure.injection_loop(v1, i2), start=LOCAL_FROM)
     for line, margin in margins.items():
         name = "out" if line == "cmo" else "node" + line[2:]
         bench.figure(f"pm_{name}_deg", margin)

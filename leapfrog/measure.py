@@ -271,6 +271,18 @@ def static_hd3_dbc(voltage, current, amplitude):
     return float(20 * np.log10(spectrum[3] / spectrum[1]))
 
 
+def injection_loop(v1, i2):
+    """Loop gain from a voltage injection (v1 on the driven side) and a current injection (i2 through the source)."""
+    v1 = np.asarray(v1, dtype=complex)
+    i2 = np.asarray(i2, dtype=complex)
+    if v1.shape != i2.shape or v1.size == 0:
+        raise MeasureError("the two injection records differ in length")
+    total = v1 + i2
+    if np.any(total == -1):
+        raise MeasureError("the injection records give no loop gain")
+    return -total / (1 + total)
+
+
 def pm_deg(frequency, loop, start=None):
     """Least phase margin over every unity crossing of the loop gain T(f).
 

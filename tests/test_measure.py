@@ -474,3 +474,19 @@ def test_static_hd3_rejects_bad_curves(case):
         current = current[:-1]
     with pytest.raises(MeasureError):
         measure.static_hd3_dbc(voltage, current, 0.2)
+
+
+# loop gain from the two injections
+@pytest.mark.parametrize("forward", [-100.0, -3.0 + 2.0j, 0.5j])
+def test_injection_loop_of_a_unilateral_loop(forward):
+    # a voltage source between the two sides of an ideal loop x -> forward * x gives v1 = A/(1 - A),
+    # and with no loading the current run reads nothing
+    v1 = np.array([forward / (1 - forward)])
+    assert measure.injection_loop(v1, np.zeros(1))[0] == pytest.approx(-forward)
+
+
+def test_injection_loop_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        measure.injection_loop(np.ones(3), np.ones(2))
+    with pytest.raises(MeasureError):
+        measure.injection_loop(np.array([-1.0]), np.zeros(1))
