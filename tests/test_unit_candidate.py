@@ -35,3 +35,16 @@ def test_full_deck_reads_every_device_in_five_cases():
 def test_targets_follow_the_cap_corner():
     scales = {corner: budget.CAP_SCALE[values[1]] for corner, values in budget.CORNERS.items()}
     assert scales == {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_cold": 0.9}
+
+
+# cmfb loop deck
+cmfb_spec = importlib.util.spec_from_file_location("cmfb", ROOT / "tests/cases/ota_unit_candidate/cmfb.py")
+cmfb = importlib.util.module_from_spec(cmfb_spec)
+cmfb_spec.loader.exec_module(cmfb)
+
+
+def test_cmfb_deck_opens_the_line_and_sizes_the_degeneration():
+    text = cmfb.deck("tt", 73e-6, 55e3)
+    assert ".param degeneration=20.000u" in text
+    assert "XU outn outp outp outn cmo cmi " in text
+    assert "VINJ cmi cmo dc 0 ac 0" in text and "IINJ 0 cmo dc 0 ac 0" in text
