@@ -202,16 +202,16 @@ unit, which is not built yet. Until then the rows they name stay in
      - A row of one unit's static HD3 at 200 mV, -50 dBc at every corner,
        in place of the peak-current rule.
      - ``leapfrog.measure.static_hd3_dbc``, tested on cubic curves in
-       ``tests/test_measure.py``. The candidate gives -51.3 to -59.0 dBc.
+       ``tests/test_measure.py``. The candidate gives -51.4 to -59.4 dBc.
        The row comes with the new unit.
    * - R14
      - The CMFB loops have 13 to 21 dB of DC gain and couple between nodes.
      - high
      - 40 dB on every node, the whole filter's common mode shown stable, a
        loops bench.
-     - Not started. The trial of the candidate showed that the nominal
-       currents of the folded unit must match to about 1% (see the unit's
-       open points).
+     - Not started in the product. The candidate's own loop, as a loss unit
+       on 300 fF (``tests/cases/ota_unit_candidate/cmfb.py``), reaches 30.5
+       to 37.3 dB with 58 degrees or more, 2.7 to 9.5 dB short.
    * - R15
      - The output pole is below 4 fc and delta hides the parasitic error.
      - medium
@@ -245,8 +245,8 @@ unit, which is not built yet. Until then the rows they name stay in
      - MR gated one diode above the mean of its own terminals, from a
        reference that follows each unit's source common mode. The port
        keeps vcm -+ 0.1 V.
-     - The candidate moves g by at most 0.98% for -+0.1 V of input common
-       mode and gives -51.3 dBc or better at every corner. Gated from the
+     - The candidate moves g by at most 1.06% for -+0.1 V of input common
+       mode and gives -51.4 dBc or better at every corner. Gated from the
        node between MR1 and MR2 instead, it gave -39.0 dBc at ff_cold.
    * - R20
      - A folded cascode at 90 uS lowers the output pole and node 1 cannot
@@ -264,8 +264,9 @@ unit, which is not built yet. Until then the rows they name stay in
        budget.
      - medium
      - Fold current tracks the DAC, power restated.
-     - The budget gives 26.0 mW at tt with the fold at 0.9 I1, which is too
-       little at ff_cold (U1, U2). Open.
+     - The budget gives 26.4 mW at tt with the fold at 0.9 I1, which covers
+       the 1% THD level but not the 0.5 V headroom case at ff_cold (U1, U2).
+       Open.
 
 The unit's budget was given with the specification and the plan's unit
 constraints to one reviewer who had no part in it. It reproduced the budget's
@@ -296,7 +297,9 @@ candidate, and worked the rest by hand.
      - high
      - Fold current above the peak signal current with margin.
      - The candidate bench prints the least cascode current at 0.5 V
-       (0.7% of its balance value at ff_cold). Open.
+       (1.6% of its balance value at ff_cold). The budget now states the
+       signal levels (0.42 V differential at the 1% THD level) and proposes
+       sizing the fold for them. Open.
    * - U3
      - One unit's g has 2.0% sigma of mismatch at tt, 1.9% from MRD alone,
        against 0.8% at 3 sigma in the cut-off budget.
@@ -321,7 +324,7 @@ candidate, and worked the rest by hand.
        bias are counted.
      - medium
      - Restate the share or lower the fold current.
-     - Restated in the budget (26.0 mW). Open with U1.
+     - Restated in the budget (26.4 mW). Open with U1.
    * - U7
      - The CMFB line has no figure, and with its output diode on cmi the
        loop's DC gain is bounded near 38 to 44 dB at ss_hot by the 45
@@ -329,7 +332,8 @@ candidate, and worked the rest by hand.
      - medium
      - Budget the CMFB current from that bound and show the loop on
        transistors.
-     - Open, with R14.
+     - The candidate's loop: 30.5 to 37.3 dB with 58 degrees or more.
+       Open, with R14.
    * - U8
      - The averaging resistors and the lead capacitor were ideal elements.
      - low

@@ -35,7 +35,8 @@ CASCODE_OFFSET_V = 0.55
 SWING_V = 0.25
 HD3_PEAK_V = 0.2
 TRIODE = ("xmr1", "xmr2")
-DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmf1": "p", "xmf2": "p", "xmpc1": "p",
+DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff2": "p", "xmfc1": "p", "xmfc2": "p",
+           "xmpc1": "p",
            "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n", "xmrd": "n", "xmpr": "p",
            "xmrs": "n", "xmr1": "n", "xmr2": "n"}
 FREQUENCY = 25e6
@@ -87,22 +88,23 @@ Vdd vdd 0 {{vdd}}
 
 * bias from ideal currents
 Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=24u l=1u ng=4
+XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
 Ibs vdd vbs {FOLD_RATIO * i1}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
 Ibr vbpr 0 {REFERENCE_RATIO * i1}
 XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 Ibrn vdd vbrn {REFERENCE_RATIO * i1}
 XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
-Ibf vbpf 0 {(1 + FOLD_RATIO) * i1}
-XDF vbpf vbpf vdd vdd sg13_hv_pmos w=64u l=1u ng=8
-Ecmi cmi 0 vbpf 0 1
+Ibp vbp 0 {i1}
+XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
+Icmi cmi 0 {FOLD_RATIO * i1}
+XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2
 Vsink sink 0 {SINK_OFFSET_V}
 Ebnc vbnc sink vbs 0 1
 Vcasc casc 0 {-CASCODE_OFFSET_V}
-Ebpc vbpc casc vbpf 0 1
+Ebpc vbpc casc vbp 0 1
 
-XU inp inn outp outn cmi vbn vbs vbnc vbpc vbpr vbrn vdd 0 ota_candidate
+XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vdd 0 ota_candidate
 
 * inputs around vcm
 Vcm cm 0 {vcm}

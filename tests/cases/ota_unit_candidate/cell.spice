@@ -1,10 +1,10 @@
 * folded ota unit candidate
 
-.subckt ota_candidate inp inn outp outn cmi vbn vbs vbnc vbpc vbpr vbrn vdd vss
+.subckt ota_candidate inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vdd vss
 
 * tails
-XMT1 s1 vbn vss vss sg13_hv_nmos w=24u l=1u ng=4
-XMT2 s2 vbn vss vss sg13_hv_nmos w=24u l=1u ng=4
+XMT1 s1 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16   ; long, because their conductance loads the common mode
+XMT2 s2 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16
 
 * input pair
 XM1 f1 inp s1 vss sg13_hv_nmos w=16u l=0.5u ng=4    ; gm1 near 6 g at 70 uA
@@ -22,12 +22,14 @@ XRC1 s1 c vss rhigh w=0.5u l=14.5u                ; about 40 kOhm
 XRC2 s2 c vss rhigh w=0.5u l=14.5u
 
 * phase lead for the fold pole, two plates each way
-XCL1 s1 s2 cap_cmim w=3.6u l=3.6u                 ; 20 fF
-XCL2 s2 s1 cap_cmim w=3.6u l=3.6u
+XCL1 s1 s2 cap_cmim w=2.78u l=2.78u               ; 12 fF, the tails add the rest
+XCL2 s2 s1 cap_cmim w=2.78u l=2.78u
 
-* fold sources, driven by the cmfb
-XMF1 f1 cmi vdd vdd sg13_hv_pmos w=64u l=1u ng=8
-XMF2 f2 cmi vdd vdd sg13_hv_pmos w=64u l=1u ng=8
+* fold sources, a fixed part and a part under cmfb
+XMFF1 f1 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4    ; I1
+XMFF2 f2 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
+XMFC1 f1 cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2  ; 0.9 I1, short to keep cmi fast
+XMFC2 f2 cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2
 
 * pmos cascodes
 XMPC1 outn vbpc f1 vdd sg13_hv_pmos w=32u l=0.5u ng=4

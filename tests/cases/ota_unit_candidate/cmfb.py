@@ -20,7 +20,6 @@ budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
 
 NODE_CAPACITANCE = 300e-15
-FIXED_RATIO = 1.6
 RHIGH_OHM_PER_UM = 2750
 
 
@@ -30,30 +29,29 @@ def deck(corner, i1, degeneration):
     return f"""cmfb loop of the unit candidate at {corner}
 {budget.header(corner)}
 .param degeneration={length:.3f}u
+.include {HERE / "cell.spice"}
 .include {HERE / "cell_cmfb.spice"}
 Vdd vdd 0 {{vdd}}
 
 * bias from ideal currents
 Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=24u l=1u ng=16
+XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
 Ibs vdd vbs {budget.FOLD_RATIO * i1}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
 Ibr vbpr 0 {budget.REFERENCE_RATIO * i1}
 XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
 Ibrn vdd vbrn {budget.REFERENCE_RATIO * i1}
 XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
-Ibp vbp 0 {FIXED_RATIO * i1}
-XDP vbp vbp vdd vdd sg13_hv_pmos w=54u l=1u ng=6
-Ibf vbpf 0 {(1 + budget.FOLD_RATIO) * i1}
-XDF vbpf vbpf vdd vdd sg13_hv_pmos w=64u l=1u ng=8
+Ibp vbp 0 {i1}
+XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
 Vsink sink 0 {budget.SINK_OFFSET_V}
 Ebnc vbnc sink vbs 0 1
 Vcasc casc 0 {-budget.CASCODE_OFFSET_V}
-Ebpc vbpc casc vbpf 0 1
+Ebpc vbpc casc vbp 0 1
 Vcm vcm 0 {vcm}
 
 * loss unit on its node, the cmfb line opened
-XU outn outp outp outn cmo cmi vbn vbs vbnc vbpc vbpr vbrn vbp vcm vdd 0 ota_candidate_cmfb
+XU outn outp outp outn cmo cmi vbp vbn vbs vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
 VINJ cmi cmo dc 0 ac 0
 IINJ 0 cmo dc 0 ac 0
 Cp outp 0 {NODE_CAPACITANCE}
@@ -96,7 +94,7 @@ def loop(corner, i1, degeneration, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate_cmfb")
-    parser.add_argument("--degeneration", type=float, nargs="+", default=[150e3, 40e3, 10e3])
+    parser.add_argument("--degeneration", type=float, nargs="+", default=[40e3, 10e3])
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     with ThreadPoolExecutor(args.jobs) as pool:
