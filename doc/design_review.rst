@@ -305,7 +305,9 @@ candidate, and worked the rest by hand.
        against 0.8% at 3 sigma in the cut-off budget.
      - high
      - MRD built from unit devices of MR's area.
-     - The review's 40-draw run at tt. Open.
+     - ``budget.py --mismatch 40`` gives 2.1% sigma for the present
+       candidate. A 2/3 um MRD gave 1.3% but lost tracking over the
+       corners. Open.
    * - U4
      - The bias rules leave the fold source 0.07 to 0.09 V under swing, and
        the vcm window at ss_hot is narrower than the budget said.

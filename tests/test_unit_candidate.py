@@ -48,3 +48,11 @@ def test_cmfb_deck_opens_the_line_and_sizes_the_degeneration():
     assert ".param degeneration=20.000u" in text
     assert "XU outn outp outp outn cmo cmi " in text
     assert "VINJ cmi cmo dc 0 ac 0" in text and "IINJ 0 cmo dc 0 ac 0" in text
+
+
+def test_mismatch_deck_draws_the_cell_only():
+    text = budget.deck("tt", 75e-6, False, 1000)
+    assert "cornerMOShv.lib mos_tt_mismatch" in text and ".option seed=1000 " in text
+    bias = [line for line in text.splitlines() if line.startswith(("XDN", "XDS", "XDR", "XDRN", "XDP", "XDC"))]
+    assert len(bias) == 6 and all(line.endswith("mm_ok=0") for line in bias)
+    assert "mm_ok=0" not in text.split("XU ")[1]

@@ -40,6 +40,7 @@ DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff
            "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n", "xmrd": "n", "xmpr": "p",
            "xmrs": "n", "xmr1": "n", "xmr2": "n"}
 FREQUENCY = 25e6
+MISMATCH_SEED = 1000
 
 
 def header(corner):
@@ -58,7 +59,7 @@ def device_lines(tag):
     return "\n".join(lines)
 
 
-def deck(corner, i1, full):
+def deck(corner, i1, full, seed=None):
     vcm = CORNERS[corner][4]
     control = ["op", "let supply = -i(vdd)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
                "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
@@ -81,7 +82,7 @@ def deck(corner, i1, full):
                 control += [f"alter vd dc = {2 * SWING_V * sign_in}", f"alter vos dc = {SWING_V * sign_out}", "op",
                             device_lines(f"swing{sign_in:+d}{sign_out:+d}")]
     body = "\n".join(control)
-    return f"""folded unit candidate at {corner}
+    text = f"""folded unit candidate at {corner}
 {header(corner)}
 .include {HERE / "cell.spice"}
 Vdd vdd 0 {{vdd}}
@@ -129,6 +130,12 @@ Von outn pn 0
 .endc
 .end
 """
+    if seed is not None:
+        # draw the cell's devices only, so the spread is the unit's own
+        text = text.replace(f"cornerMOShv.lib mos_{CORNERS[corner][0]}", f"cornerMOShv.lib mos_{CORNERS[corner][0]}_mismatch")
+        text = text.replace(".option method=gear", f".option seed={seed} method=gear")
+        text = re.sub(r"^(X(DN|DS|DR|DRN|DP|DC) .*)$", r"\1 mm_ok=0", text, flags=re.M)
+    return text
 
 
 def run(folder, name, text):
@@ -204,11 +211,28 @@ def characterise(corner, out):
     }
 
 
+def spread(draws, out, jobs):
+    """Sigma of g over fixed-seed mismatch draws of the cell at tt, at the nominal I1, in percent."""
+    i1 = characterise("tt", out / "nominal")["i1_ua"] * 1e-6
+    print(f"tt: {draws} mismatch draws at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
+    with ThreadPoolExecutor(jobs) as pool:
+        values = np.array(list(pool.map(
+            lambda seed: numbers(run(out / f"draw{seed}", "draw", deck("tt", i1, False, seed)), "g")[0],
+            range(MISMATCH_SEED, MISMATCH_SEED + draws))))
+    return float(100 * values.std(ddof=1) / values.mean())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at tt")
     args = parser.parse_args()
+    if args.mismatch:
+        if args.mismatch < 2:
+            parser.error("--mismatch needs two draws or more")
+        print(f"g_sigma_pct={spread(args.mismatch, args.out / 'mismatch', args.jobs):.4g} draws={args.mismatch}")
+        return
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda corner: characterise(corner, args.out), CORNERS))
     for result in results:
