@@ -307,7 +307,9 @@ candidate, and worked the rest by hand.
      - MRD built from unit devices of MR's area.
      - ``budget.py --mismatch 40`` gives 2.1% sigma for the present
        candidate. A 2/3 um MRD gave 1.3% but lost tracking over the
-       corners. Open.
+       corners. The review's own run set ngspice's rndseed, which was found
+       not to fix the draws here, so its figures may not repeat exactly.
+       budget.py sets the seed with ``.option seed``. Open.
    * - U4
      - The bias rules leave the fold source 0.07 to 0.09 V under swing, and
        the vcm window at ss_hot is narrower than the budget said.
