@@ -125,6 +125,13 @@ Unit budget at one g for every corner
    (1.46 to 1 against 2.07 to 1) and missed that the fold current is too
    small at ff_cold. The table is now computed at each corner's cap scale.
 
+Mismatch draws that did not repeat
+   The candidate's mismatch runs first set the seed with ngspice's rndseed in
+   the start-up file. Two runs of the same six draws gave 1.4% and 2.7%
+   sigma of g. The kit's mismatch models take their draws from the seed of
+   ``.option seed``, which the runs now set for each draw, and repeated runs
+   agree.
+
 Open
 ----
 
