@@ -50,6 +50,30 @@ def header(corner):
                       ".option method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"])
 
 
+def bias(i1, cmfb):
+    """Bias lines of the cell from ideal currents; without the cmfb, a diode holds cmi."""
+    lines = f"""* bias from ideal currents
+Ibn vdd vbn {i1}
+XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
+Ibs vdd vbs {FOLD_RATIO * i1}
+XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
+Ibr vbpr 0 {REFERENCE_RATIO * i1}
+XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+Ibrn vdd vbrn {REFERENCE_RATIO * i1}
+XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
+Ibp vbp 0 {i1}
+XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
+Vsink sink 0 {SINK_OFFSET_V}
+Ebnc vbnc sink vbs 0 1
+Vcasc casc 0 {-CASCODE_OFFSET_V}
+Ebpc vbpc casc vbp 0 1"""
+    if not cmfb:
+        lines += f"""
+Icmi cmi 0 {FOLD_RATIO * i1}
+XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
+    return lines
+
+
 def device_lines(tag):
     lines = []
     for device, kind in DEVICES.items():
@@ -87,23 +111,7 @@ def deck(corner, i1, full, seed=None):
 .include {HERE / "cell.spice"}
 Vdd vdd 0 {{vdd}}
 
-* bias from ideal currents
-Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
-Ibs vdd vbs {FOLD_RATIO * i1}
-XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
-Ibr vbpr 0 {REFERENCE_RATIO * i1}
-XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-Ibrn vdd vbrn {REFERENCE_RATIO * i1}
-XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
-Ibp vbp 0 {i1}
-XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
-Icmi cmi 0 {FOLD_RATIO * i1}
-XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2
-Vsink sink 0 {SINK_OFFSET_V}
-Ebnc vbnc sink vbs 0 1
-Vcasc casc 0 {-CASCODE_OFFSET_V}
-Ebpc vbpc casc vbp 0 1
+{bias(i1, cmfb=False)}
 
 XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vdd 0 ota_candidate
 

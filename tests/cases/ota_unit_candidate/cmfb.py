@@ -33,21 +33,7 @@ def deck(corner, i1, degeneration):
 .include {HERE / "cell_cmfb.spice"}
 Vdd vdd 0 {{vdd}}
 
-* bias from ideal currents
-Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
-Ibs vdd vbs {budget.FOLD_RATIO * i1}
-XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
-Ibr vbpr 0 {budget.REFERENCE_RATIO * i1}
-XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-Ibrn vdd vbrn {budget.REFERENCE_RATIO * i1}
-XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
-Ibp vbp 0 {i1}
-XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
-Vsink sink 0 {budget.SINK_OFFSET_V}
-Ebnc vbnc sink vbs 0 1
-Vcasc casc 0 {-budget.CASCODE_OFFSET_V}
-Ebpc vbpc casc vbp 0 1
+{budget.bias(i1, cmfb=True)}
 Vcm vcm 0 {vcm}
 
 * loss unit on its node, the cmfb line opened
