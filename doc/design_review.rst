@@ -316,7 +316,8 @@ candidate, and worked the rest by hand.
      - medium
      - Fold node 0.2 V above the fold source's Vdsat, window restated.
      - The review's sweep of vcm and vbpc at ss_hot. Restated in the
-       budget.
+       budget. Plain wide-swing diodes for vbpc and vbnc, tried on the
+       candidate bench, leave the PMOS cascode 0.04 V at ss_hot. Open.
    * - U5
      - With the tt delay folded into delta, the output pole leaves -2.2% at
        ff_cold with 1.2 pF and +1.7% at ss_hot with 0.8 pF.
