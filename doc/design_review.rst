@@ -264,7 +264,7 @@ unit, which is not built yet. Until then the rows they name stay in
        budget.
      - medium
      - Fold current tracks the DAC, power restated.
-     - The budget gives 26.4 mW at tt with the fold at 0.9 I1, which covers
+     - The budget gives 27.1 mW at tt with the fold at 0.9 I1, which covers
        the 1% THD level but not the 0.5 V headroom case at ff_cold (U1, U2).
        Open.
 
@@ -329,7 +329,7 @@ candidate, and worked the rest by hand.
        bias are counted.
      - medium
      - Restate the share or lower the fold current.
-     - Restated in the budget (26.4 mW). Open with U1.
+     - Restated in the budget (27.1 mW). Open with U1.
    * - U7
      - The CMFB line has no figure, and with its output diode on cmi the
        loop's DC gain is bounded near 38 to 44 dB at ss_hot by the 45
