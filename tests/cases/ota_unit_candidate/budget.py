@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
 
-from leapfrog import measure  # noqa: E402
+from leapfrog import bench, measure  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
@@ -35,12 +34,12 @@ CASCODE_OFFSET_V = 0.55
 SWING_V = 0.25
 HD3_PEAK_V = 0.2
 TRIODE = ("xmr1", "xmr2")
-DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff2": "p", "xmfc1": "p", "xmfc2": "p",
-           "xmpc1": "p",
-           "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n", "xmrd": "n", "xmpr": "p",
-           "xmrs": "n", "xmr1": "n", "xmr2": "n"}
+DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff2": "p", "xmfc1": "p",
+           "xmfc2": "p", "xmpc1": "p", "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n",
+           "xmrd": "n", "xmpr": "p", "xmrs": "n", "xmr1": "n", "xmr2": "n"}
 FREQUENCY = 25e6
 MISMATCH_SEED = 1000
+INIT = HERE.parents[2] / "build/ota_unit_candidate_init"
 
 
 def header(corner):
@@ -85,7 +84,7 @@ def device_lines(tag):
 
 def deck(corner, i1, full, seed=None):
     vcm = CORNERS[corner][4]
-    control = ["op", "let supply = -i(vdd)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
+    control = ["op", "let supply = -i(vunit)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
                "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
     if full:
         control += [device_lines("balance"),
@@ -113,7 +112,9 @@ Vdd vdd 0 {{vdd}}
 
 {bias(i1, cmfb=False)}
 
-XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vdd 0 ota_candidate
+* the unit on its own supply branch, to read its current
+Vunit vddu vdd 0
+XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vddu 0 ota_candidate
 
 * inputs around vcm
 Vcm cm 0 {vcm}
@@ -147,18 +148,14 @@ Von outn pn 0
 
 
 def run(folder, name, text):
+    """Run a deck through the benches' runner, with a start-up file that loads the kit's models."""
     folder.mkdir(parents=True, exist_ok=True)
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {path}" for path in sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^\s*(error|fatal)", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {folder / name}.sp")
-    return log
+    INIT.mkdir(parents=True, exist_ok=True)
+    (INIT / ".spiceinit").write_text("\n".join(init) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(INIT)
+    return bench.run(text, folder, name)
 
 
 def numbers(log, key):
@@ -215,7 +212,7 @@ def characterise(corner, out):
         "common_low_pct": 100 * (low / g - 1), "common_high_pct": 100 * (high / g - 1),
         "cin_ff": 1e15 * cin, "cout_ff": 1e15 * cout,
         "headroom_v": least[0], "headroom_device": least[1], "cascode_least_ratio": starved,
-        "unit_supply_ua": 1e6 * supply - 1e6 * i1 * (2 + 2 * FOLD_RATIO + 2 * REFERENCE_RATIO),
+        "unit_supply_ua": 1e6 * supply,
     }
 
 
@@ -228,6 +225,12 @@ def spread(draws, out, jobs):
             lambda seed: numbers(run(out / f"draw{seed}", "draw", deck("tt", i1, False, seed)), "g")[0],
             range(MISMATCH_SEED, MISMATCH_SEED + draws))))
     return float(100 * values.std(ddof=1) / values.mean())
+
+
+def print_rows(results):
+    for result in results:
+        print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                       for key, value in result.items()))
 
 
 def main():
@@ -243,9 +246,7 @@ def main():
         return
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda corner: characterise(corner, args.out), CORNERS))
-    for result in results:
-        print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
-                       for key, value in result.items()))
+    print_rows(results)
 
 
 if __name__ == "__main__":

@@ -88,9 +88,7 @@ def main():
             lambda corner: budget.characterise(corner, args.out / "bias")["i1_ua"] * 1e-6, budget.CORNERS)))
         jobs = [(corner, degeneration) for corner in budget.CORNERS for degeneration in args.degeneration]
         results = list(pool.map(lambda job: loop(job[0], currents[job[0]], job[1], args.out), jobs))
-    for result in results:
-        print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
-                       for key, value in result.items()))
+    budget.print_rows(results)
 
 
 if __name__ == "__main__":
