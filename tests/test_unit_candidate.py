@@ -29,7 +29,8 @@ def test_full_deck_reads_every_device_in_five_cases():
     text = budget.deck("ss_hot", 100e-6, True)
     assert text.count('echo "device ') == 5 * len(budget.DEVICES)
     assert "cornerMOShv.lib mos_ss" in text and ".temp 125" in text and "cap_wcs" in text
-    assert "Ibs vdd vbs 9e-05" in text
+    # the fold current is fixed, whatever I1
+    assert "Ibs vdd vbs 7e-05" in text and "Ibs vdd vbs 7e-05" in budget.deck("ff_cold", 50e-6, False)
 
 
 def test_targets_follow_the_cap_corner():
@@ -56,3 +57,13 @@ def test_mismatch_deck_draws_the_cell_only():
     bias = [line for line in text.splitlines() if line.startswith(("XDN", "XDS", "XDR", "XDRN", "XDP", "XDC"))]
     assert len(bias) == 6 and all(line.endswith("mm_ok=0") for line in bias)
     assert "mm_ok=0" not in text.split("XU ")[1]
+
+
+def test_only_draws_the_named_devices(tmp_path):
+    path = budget.cell(tmp_path, ["XMRDA", "xmpr"])
+    lines = [line for line in path.read_text().splitlines() if "sg13_hv_" in line and line.startswith("X")]
+    drawn = [line.split()[0] for line in lines if "mm_ok=0" not in line]
+    assert sorted(drawn) == ["XMPR", "XMRDA"]
+    assert len(lines) == len(budget.DEVICES)
+    with pytest.raises(ValueError):
+        budget.cell(tmp_path, ["xnone"])

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -27,16 +28,16 @@ CORNERS = {
 # Calibration holds g/C, and the cap corners move cap_cmim by 10%.
 G_NOMINAL = 120e-6
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
-FOLD_RATIO = 0.9
+FOLD_CURRENT = 70e-6
 REFERENCE_RATIO = 0.1
 SINK_OFFSET_V = 0.6
 CASCODE_OFFSET_V = 0.55
 SWING_V = 0.25
 HD3_PEAK_V = 0.2
-TRIODE = ("xmr1", "xmr2")
+TRIODE = ("xmr1", "xmr2", "xmrdb")
 DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff2": "p", "xmfc1": "p",
            "xmfc2": "p", "xmpc1": "p", "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n",
-           "xmrd": "n", "xmpr": "p", "xmrs": "n", "xmr1": "n", "xmr2": "n"}
+           "xmrda": "n", "xmrdb": "n", "xmpr": "p", "xmrs": "n", "xmr1": "n", "xmr2": "n"}
 FREQUENCY = 25e6
 MISMATCH_SEED = 1000
 INIT = HERE.parents[2] / "build/ota_unit_candidate_init"
@@ -54,12 +55,12 @@ def bias(i1, cmfb):
     lines = f"""* bias from ideal currents
 Ibn vdd vbn {i1}
 XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
-Ibs vdd vbs {FOLD_RATIO * i1}
+Ibs vdd vbs {FOLD_CURRENT}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
 Ibr vbpr 0 {REFERENCE_RATIO * i1}
-XDR vbpr vbpr vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+XDR vbpr vbpr vdd vdd sg13_hv_pmos w=16u l=4u ng=4
 Ibrn vdd vbrn {REFERENCE_RATIO * i1}
-XDRN vbrn vbrn 0 0 sg13_hv_nmos w=2u l=2u
+XDRN vbrn vbrn 0 0 sg13_hv_nmos w=4u l=8u
 Ibp vbp 0 {i1}
 XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
 Vsink sink 0 {SINK_OFFSET_V}
@@ -68,7 +69,7 @@ Vcasc casc 0 {-CASCODE_OFFSET_V}
 Ebpc vbpc casc vbp 0 1"""
     if not cmfb:
         lines += f"""
-Icmi cmi 0 {FOLD_RATIO * i1}
+Icmi cmi 0 {FOLD_CURRENT}
 XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
     return lines
 
@@ -82,7 +83,25 @@ def device_lines(tag):
     return "\n".join(lines)
 
 
-def deck(corner, i1, full, seed=None):
+def cell(folder, only):
+    """The candidate cell; with a set of device names, the others are drawn without mismatch."""
+    text = (HERE / "cell.spice").read_text()
+    if only is None:
+        return HERE / "cell.spice"
+    names = {device.lower() for device in only}
+    unknown = names - set(DEVICES)
+    if unknown:
+        raise ValueError(f"no device {sorted(unknown)} in the cell")
+    text = re.sub(r"^(X(\S+) .*?sg13_hv_[np]mos [^;]*?)(\s*;.*)?$",
+                  lambda m: m.group(0) if m.group(2).lower() in {n[1:] for n in names}
+                  else f"{m.group(1)} mm_ok=0{m.group(3) or ''}", text, flags=re.M)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cell.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(corner, i1, full, seed=None, cell_path=HERE / "cell.spice"):
     vcm = CORNERS[corner][4]
     control = ["op", "let supply = -i(vunit)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
                "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
@@ -107,7 +126,7 @@ def deck(corner, i1, full, seed=None):
     body = "\n".join(control)
     text = f"""folded unit candidate at {corner}
 {header(corner)}
-.include {HERE / "cell.spice"}
+.include {cell_path}
 Vdd vdd 0 {{vdd}}
 
 {bias(i1, cmfb=False)}
@@ -153,7 +172,13 @@ def run(folder, name, text):
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {path}" for path in sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))]
     INIT.mkdir(parents=True, exist_ok=True)
-    (INIT / ".spiceinit").write_text("\n".join(init) + "\n")
+    wanted = "\n".join(init) + "\n"
+    path = INIT / ".spiceinit"
+    if not path.exists() or path.read_text() != wanted:
+        # written aside and moved in, so that a parallel run never reads it half written
+        scratch = INIT / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        scratch.write_text(wanted)
+        os.replace(scratch, path)
     os.environ["SPICE_USERINIT_DIR"] = str(INIT)
     return bench.run(text, folder, name)
 
@@ -176,7 +201,7 @@ def characterise(corner, out):
     folder = out / corner
     target = G_NOMINAL * CAP_SCALE[CORNERS[corner][1]]
     print(f"{corner}: setting I1 for g = {1e6 * target:.0f} uS", file=sys.stderr, flush=True)
-    grid = np.array([40e-6, 70e-6, 110e-6, 160e-6, 230e-6])
+    grid = np.array([20e-6, 40e-6, 70e-6, 110e-6, 160e-6, 230e-6])
     values = np.array([transconductance(folder, corner, i1) for i1 in grid])
     if np.any(np.diff(values) <= 0) or not values[0] < target < values[-1]:
         raise RuntimeError(f"{corner}: g does not rise through the target over the I1 grid")
@@ -216,13 +241,16 @@ def characterise(corner, out):
     }
 
 
-def spread(draws, out, jobs):
-    """Sigma of g over fixed-seed mismatch draws of the cell at tt, at the nominal I1, in percent."""
+def spread(draws, out, jobs, only=None):
+    """Sigma of g over fixed-seed mismatch draws of the cell at tt, at the nominal I1, in percent.
+
+    With a set of device names, only those devices are drawn."""
     i1 = characterise("tt", out / "nominal")["i1_ua"] * 1e-6
+    path = cell(out, only)
     print(f"tt: {draws} mismatch draws at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         values = np.array(list(pool.map(
-            lambda seed: numbers(run(out / f"draw{seed}", "draw", deck("tt", i1, False, seed)), "g")[0],
+            lambda seed: numbers(run(out / f"draw{seed}", "draw", deck("tt", i1, False, seed, path)), "g")[0],
             range(MISMATCH_SEED, MISMATCH_SEED + draws))))
     return float(100 * values.std(ddof=1) / values.mean())
 
@@ -238,11 +266,14 @@ def main():
     parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at tt")
+    parser.add_argument("--only", nargs="+", metavar="DEVICE", help="with --mismatch, draw only these devices")
     args = parser.parse_args()
+    if args.only and not args.mismatch:
+        parser.error("--only needs --mismatch")
     if args.mismatch:
         if args.mismatch < 2:
             parser.error("--mismatch needs two draws or more")
-        print(f"g_sigma_pct={spread(args.mismatch, args.out / 'mismatch', args.jobs):.4g} draws={args.mismatch}")
+        print(f"g_sigma_pct={spread(args.mismatch, args.out / 'mismatch', args.jobs, args.only):.4g} draws={args.mismatch}")
         return
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda corner: characterise(corner, args.out), CORNERS))
