@@ -180,3 +180,36 @@ Unit bench did not finish with the folded unit
    In the same trial, the unit bench at tt and ff_cold did not finish within
    10 minutes, where the first circuit takes about 3 minutes. The cause has
    not been analysed.
+
+Mismatch of the MR reference diode
+   With one 0.667/1 um diode (MRD) at I1/10, and MPR and MRS at 8/1 um and
+   2/2 um, one unit's g had 2.08% sigma at tt, 1.89% from the diode and
+   1.18% from MPR and MRS. The diode's threshold error falls directly on MR's
+   overdrive, and the difference between MPR's and MRS's currents flows
+   through the 40 kOhm averaging resistors and shifts the MR gates. The
+   diode became two 1.33/1 um devices in series and MPR and MRS long devices
+   (16/4 um and 4/8 um), which gave 1.13%.
+
+Three-device MR reference lost the I1 spread
+   Three 2/1 um devices in series for the diode cut its share of g's
+   mismatch to 0.55%, but raised the stack's voltage at the cold corners
+   more than at ss_hot. I1 then spread from 43.7 uA at ff_cold to 118 uA at
+   ss_hot, and HD3 at ff_cold fell to -46.4 dBc. Two devices were kept.
+
+Resistor in series with the MR reference
+   A 25 kOhm rhigh in series with the diode was meant to make g more linear
+   in I1 and cut the diode's share of mismatch. It lowered I1 everywhere,
+   raised the pair's share of 1/g, and HD3 fell to -42.5 dBc at ff_cold.
+   It was removed.
+
+Fold current as a share of I1
+   With the fold current at 0.9 I1, the PMOS cascode starved in the 0.5 V
+   case at ff_cold (I1 57 uA) and the sinks spent 110 uA at ss_hot. The
+   current that a unit must deliver follows g, which calibration holds,
+   not I1. The fold current is now a fixed 70 uA from the reference.
+
+Candidate runs sharing one start-up file
+   Parallel mismatch draws of the candidate rewrote the shared ngspice
+   start-up file while other runs were reading it, and one run found it
+   empty and failed to load the kit's models. The file is now written once,
+   aside, and moved into place.
