@@ -45,9 +45,9 @@ cmfb_spec.loader.exec_module(cmfb)
 
 
 def test_cmfb_deck_opens_the_line_and_sizes_the_degeneration():
-    text = cmfb.deck("tt", 73e-6, 55e3)
+    text = cmfb.deck("tt", 73e-6, 55e3, 300e-15)
     assert ".param degeneration=20.000u" in text
-    assert "XU outn outp outp outn cmo cmi " in text
+    assert "XU outn outp outp outn cmo cmi " in text and "Cp outp 0 3e-13" in text
     assert "VINJ cmi cmo dc 0 ac 0" in text and "IINJ 0 cmo dc 0 ac 0" in text
 
 

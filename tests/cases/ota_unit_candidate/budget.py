@@ -54,7 +54,7 @@ def bias(i1, cmfb):
     """Bias lines of the cell from ideal currents; without the cmfb, a diode holds cmi."""
     lines = f"""* bias from ideal currents
 Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
+XDN vbn vbn 0 0 sg13_hv_nmos w=192u l=8u ng=16
 Ibs vdd vbs {FOLD_CURRENT}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
 Ibr vbpr 0 {REFERENCE_RATIO * i1}
@@ -67,7 +67,11 @@ Vsink sink 0 {SINK_OFFSET_V}
 Ebnc vbnc sink vbs 0 1
 Vcasc casc 0 {-CASCODE_OFFSET_V}
 Ebpc vbpc casc vbp 0 1"""
-    if not cmfb:
+    if cmfb:
+        lines += f"""
+Ibx vbx 0 {FOLD_CURRENT}
+XDX vbx vbx vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
+    else:
         lines += f"""
 Icmi cmi 0 {FOLD_CURRENT}
 XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""

@@ -19,11 +19,11 @@ spec = importlib.util.spec_from_file_location("budget", HERE / "budget.py")
 budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
 
-NODE_CAPACITANCE = 300e-15
 RHIGH_OHM_PER_UM = 2750
+DIFFERENTIAL_V = 0.5
 
 
-def deck(corner, i1, degeneration):
+def deck(corner, i1, degeneration, capacitance):
     vcm = budget.CORNERS[corner][4]
     length = degeneration / RHIGH_OHM_PER_UM
     return f"""cmfb loop of the unit candidate at {corner}
@@ -37,11 +37,14 @@ Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {vcm}
 
 * loss unit on its node, the cmfb line opened
-XU outn outp outp outn cmo cmi vbp vbn vbs vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
+* Bspread holds a differential level only, so it neither loads nor drives the common mode.
+XU outn outp outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
 VINJ cmi cmo dc 0 ac 0
 IINJ 0 cmo dc 0 ac 0
-Cp outp 0 {NODE_CAPACITANCE}
-Cn outn 0 {NODE_CAPACITANCE}
+Cp outp 0 {capacitance}
+Cn outn 0 {capacitance}
+Vspread target 0 dc 0
+Bspread outn outp i=1*(v(target)-v(outp)+v(outn))
 
 .control
 op
@@ -58,36 +61,68 @@ alter @iinj[acmag]=1
 ac dec 20 1k 3g
 let i2 = -i(vinj)
 wrdata i2.txt i2
+
+* spread the outputs, the common mode left free
+alter @iinj[acmag]=0
+alter @vspread[dc]={DIFFERENTIAL_V}
+op
+let spread = v(outp)-v(outn)
+let shift = (v(outp)+v(outn))/2 - v(vcm)
+echo "swing $&spread $&shift"
+alter @vinj[acmag]=1
+ac dec 20 1k 3g
+let v1 = v(cmo)
+wrdata v1s.txt v1
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 20 1k 3g
+let i2 = -i(vinj)
+wrdata i2s.txt i2
 .endc
 .end
 """
 
 
-def loop(corner, i1, degeneration, out):
-    folder = out / f"{corner}_{degeneration / 1e3:.0f}k"
-    log = budget.run(folder, "cmfb", deck(corner, i1, degeneration))
+def loop(corner, i1, degeneration, out, capacitance):
+    folder = out / f"{corner}_{degeneration / 1e3:.0f}k_{capacitance * 1e15:.0f}f"
+    log = budget.run(folder, "cmfb", deck(corner, i1, degeneration, capacitance))
     (offset,) = budget.numbers(log, "offset")
-    voltage = measure.read_wrdata(folder / "v1.txt")
-    current = measure.read_wrdata(folder / "i2.txt")
-    if not np.array_equal(voltage.scale, current.scale):
-        raise RuntimeError(f"{corner}: the two injection runs have different frequencies")
-    gain = measure.injection_loop(voltage.vector("v1"), current.vector("i2"))
-    return {"corner": corner, "degeneration_kohm": degeneration / 1e3, "offset_mv": 1e3 * offset,
+    frequency, gain = injection(folder, "v1.txt", "i2.txt")
+    spread, level = budget.numbers(log, "swing")
+    shift = level - offset
+    if abs(spread - DIFFERENTIAL_V) > 0.01:
+        raise RuntimeError(f"{corner}: outputs spread by {spread:.3f} V, not {DIFFERENTIAL_V} V")
+    _, swung = injection(folder, "v1s.txt", "i2s.txt")
+    return {"corner": corner, "degeneration_kohm": degeneration / 1e3, "cap_ff": capacitance * 1e15,
+            "offset_mv": 1e3 * offset,
             "dc_loop_db": float(20 * np.log10(abs(gain[0]))),
-            "pm_deg": measure.pm_deg(voltage.scale, gain)}
+            "pm_deg": measure.pm_deg(frequency, gain),
+            "shift_mv": 1e3 * shift,
+            "swing_loop_db": float(20 * np.log10(abs(swung[0]))),
+            "swing_pm_deg": measure.pm_deg(frequency, swung)}
+
+
+def injection(folder, voltage_file, current_file):
+    voltage = measure.read_wrdata(folder / voltage_file)
+    current = measure.read_wrdata(folder / current_file)
+    if not np.array_equal(voltage.scale, current.scale):
+        raise RuntimeError(f"{folder.name}: the two injection runs have different frequencies")
+    return voltage.scale, measure.injection_loop(voltage.vector("v1"), current.vector("i2"))
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate_cmfb")
-    parser.add_argument("--degeneration", type=float, nargs="+", default=[40e3, 10e3])
+    parser.add_argument("--degeneration", type=float, nargs="+", default=[3e3])
+    parser.add_argument("--capacitance", type=float, nargs="+", default=[300e-15, 100e-15])
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     with ThreadPoolExecutor(args.jobs) as pool:
         currents = dict(zip(budget.CORNERS, pool.map(
             lambda corner: budget.characterise(corner, args.out / "bias")["i1_ua"] * 1e-6, budget.CORNERS)))
-        jobs = [(corner, degeneration) for corner in budget.CORNERS for degeneration in args.degeneration]
-        results = list(pool.map(lambda job: loop(job[0], currents[job[0]], job[1], args.out), jobs))
+        jobs = [(corner, degeneration, capacitance) for corner in budget.CORNERS
+                for degeneration in args.degeneration for capacitance in args.capacitance]
+        results = list(pool.map(lambda job: loop(job[0], currents[job[0]], job[1], args.out, job[2]), jobs))
     budget.print_rows(results)
 
 
