@@ -67,3 +67,20 @@ def test_only_draws_the_named_devices(tmp_path):
     assert len(lines) == len(budget.DEVICES)
     with pytest.raises(ValueError):
         budget.cell(tmp_path, ["xnone"])
+
+
+def test_replica_bias_replaces_the_fixed_offsets():
+    budget.SETTINGS["bias"] = "replica"
+    try:
+        text = budget.deck("ss_hot", 120e-6, True)
+    finally:
+        budget.SETTINGS["bias"] = "ideal"
+    assert "XB vbn vbp vbs vbx vcm vbpc vbnc vddr 0 bias_replica" in text
+    assert "Ebpc" not in text and "Vcm vcm" not in text and "Iload vcm 0" in text
+    # each swing case runs unloaded and with 10 uA either way on vcm
+    assert text.count('echo "device ') == (1 + 4 * len(budget.LOADS)) * len(budget.DEVICES)
+
+
+def test_replica_devices_are_read_from_its_file():
+    devices = budget.replica_devices()
+    assert devices["xbf"] == "n" and devices["xbo"] == "p" and "xmap" in devices

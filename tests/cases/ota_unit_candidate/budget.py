@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Budget runs of the folded unit candidate at the four corners."""
+"""Budget runs of the folded unit candidate at the four corners, on ideal or replica bias."""
 
 import argparse
 import os
@@ -29,6 +29,8 @@ CORNERS = {
 G_NOMINAL = 120e-6
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 FOLD_CURRENT = 70e-6
+FIXED_PMOS_CURRENT = 20e-6
+FIXED_PMOS_CURRENT = 20e-6
 REFERENCE_RATIO = 0.1
 SINK_OFFSET_V = 0.6
 CASCODE_OFFSET_V = 0.55
@@ -41,10 +43,26 @@ DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff
 FREQUENCY = 25e6
 MISMATCH_SEED = 1000
 INIT = HERE.parents[2] / "build/ota_unit_candidate_init"
+REPLICA = HERE / "bias.spice"
+BENCH_LOAD_A = 10e-6
+LOADS = {"": 0.0, "sink": BENCH_LOAD_A, "source": -BENCH_LOAD_A}
+STABILITY_LOADS_F = (10e-12, 1e-12)
+SETTINGS = {"bias": "ideal", "vdd": {}, "replica": REPLICA, "probe": False}
+
+
+def supply_voltage(corner):
+    return SETTINGS["vdd"].get(corner, CORNERS[corner][3])
+
+
+def replica_devices():
+    """Name and type of every transistor in the replica subcircuit, read from its file."""
+    found = re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", Path(SETTINGS["replica"]).read_text(), re.M)
+    return {f"x{name.lower()}": kind for name, kind in found}
 
 
 def header(corner):
-    mos, passive, temp, vdd, _ = CORNERS[corner]
+    mos, passive, temp, _, _ = CORNERS[corner]
+    vdd = supply_voltage(corner)
     return "\n".join([f".lib {MODELS}/cornerMOSlv.lib mos_{mos}", f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
                       f".lib {MODELS}/cornerRES.lib res_{passive}", f".lib {MODELS}/cornerCAP.lib cap_{passive}",
                       ".option method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"])
@@ -54,24 +72,30 @@ def bias(i1, cmfb):
     """Bias lines of the cell from ideal currents; without the cmfb, a diode holds cmi."""
     lines = f"""* bias from ideal currents
 Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=192u l=8u ng=16
+XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
 Ibs vdd vbs {FOLD_CURRENT}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
+Ibx vbx 0 {FIXED_PMOS_CURRENT}
+XDX vbx vbx vdd vdd sg13_hv_pmos w=4.34u l=0.5u
 Ibr vbpr 0 {REFERENCE_RATIO * i1}
 XDR vbpr vbpr vdd vdd sg13_hv_pmos w=16u l=4u ng=4
 Ibrn vdd vbrn {REFERENCE_RATIO * i1}
-XDRN vbrn vbrn 0 0 sg13_hv_nmos w=4u l=8u
+XDRN vbrn vbrn 0 0 sg13_hv_nmos w=16u l=8u ng=2
 Ibp vbp 0 {i1}
-XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
+XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4"""
+    if SETTINGS["bias"] == "replica":
+        lines += """
+
+* replica bias on its own supply branch
+Vreplica vddr vdd 0
+XB vbn vbp vbs vbx vcm vbpc vbnc vddr 0 bias_replica"""
+    else:
+        lines += f"""
 Vsink sink 0 {SINK_OFFSET_V}
 Ebnc vbnc sink vbs 0 1
 Vcasc casc 0 {-CASCODE_OFFSET_V}
 Ebpc vbpc casc vbp 0 1"""
-    if cmfb:
-        lines += f"""
-Ibx vbx 0 {FOLD_CURRENT}
-XDX vbx vbx vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
-    else:
+    if not cmfb:
         lines += f"""
 Icmi cmi 0 {FOLD_CURRENT}
 XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
@@ -105,9 +129,37 @@ def cell(folder, only):
     return path
 
 
+def common_mode(corner):
+    """The vcm line: a fixed source, or the replica's buffer, which the deck only loads."""
+    if SETTINGS["bias"] == "replica":
+        return "* vcm from the replica buffer\nIload vcm 0 dc 0 ac 0"
+    return f"Vcm vcm 0 {CORNERS[corner][4]}"
+
+
+def bias_readings():
+    lines = ['echo "levels $&v(vcm) $&v(vbpc) $&v(vbnc) $&v(vbp) $&v(vbs) $&v(vbn) $&v(vbx)"']
+    if SETTINGS["bias"] == "replica":
+        lines += ["let replica = -i(vreplica)", 'echo "replica $&replica"']
+    if SETTINGS["probe"]:
+        for name, kind in replica_devices().items():
+            path = f"@n.xb.{name}.nsg13_hv_{kind}mos"
+            lines += [f'echo "current {name} $&{path}[ids] $&{path}[vds] $&{path}[vdss]"']
+    return lines
+
+
+def output_resistance():
+    """vcm under the bench load either way, and the buffer's small-signal output resistance at 1 kHz."""
+    lines = []
+    for name, load in LOADS.items():
+        if name:
+            lines += [f"alter iload dc = {load}", "op", f'echo "buffer {name} $&v(vcm)"']
+    lines += ["alter iload dc = 0", "op", "alter vd ac = 0", "alter iload ac = 1", "ac lin 1 1k 1k",
+              "let rout = mag(v(vcm))", 'echo "rout $&rout"', "alter iload ac = 0", "alter vd ac = 1"]
+    return "\n".join(lines)
+
+
 def deck(corner, i1, full, seed=None, cell_path=HERE / "cell.spice"):
-    vcm = CORNERS[corner][4]
-    control = ["op", "let supply = -i(vunit)", 'echo "supply $&supply"', "ac lin 1 1k 1k",
+    control = ["op", "let supply = -i(vunit)", 'echo "supply $&supply"', *bias_readings(), "ac lin 1 1k 1k",
                "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
     if full:
         control += [device_lines("balance"),
@@ -118,18 +170,25 @@ def deck(corner, i1, full, seed=None, cell_path=HERE / "cell.spice"):
                     'echo "conductance $&gout"', f"ac lin 1 {FREQUENCY} {FREQUENCY}",
                     f"let cout = -imag(i(vop))/(2*pi*{FREQUENCY})", 'echo "capacitance $&cout"',
                     "alter vos ac = 0", "alter vd ac = 1"]
+        if SETTINGS["bias"] == "replica":
+            control += [output_resistance()]
         for name, shift in (("low", -0.1), ("high", 0.1)):
             control += [f"alter vic dc = {shift}", "op", "ac lin 1 1k 1k", "let g = real(i(vop)-i(von))/2",
                         f'echo "common {name} $&g"']
         control += ["alter vic dc = 0", f"dc vd {-1.5 * HD3_PEAK_V} {1.5 * HD3_PEAK_V} 0.005",
                     "let iout = (i(vop)-i(von))/2", "set wr_singlescale", "set wr_vecnames", "wrdata transfer.txt iout"]
-        for sign_in in (1, -1):
-            for sign_out in (1, -1):
-                control += [f"alter vd dc = {2 * SWING_V * sign_in}", f"alter vos dc = {SWING_V * sign_out}", "op",
-                            device_lines(f"swing{sign_in:+d}{sign_out:+d}")]
+        loads = LOADS if SETTINGS["bias"] == "replica" else {"": 0.0}
+        for name, load in loads.items():
+            if name:
+                control += [f"alter iload dc = {load}"]
+            for sign_in in (1, -1):
+                for sign_out in (1, -1):
+                    control += [f"alter vd dc = {2 * SWING_V * sign_in}", f"alter vos dc = {SWING_V * sign_out}", "op",
+                                device_lines(f"swing{sign_in:+d}{sign_out:+d}{name}")]
     body = "\n".join(control)
     text = f"""folded unit candidate at {corner}
 {header(corner)}
+{f".include {SETTINGS['replica']}" if SETTINGS["bias"] == "replica" else ""}
 .include {cell_path}
 Vdd vdd 0 {{vdd}}
 
@@ -140,10 +199,10 @@ Vunit vddu vdd 0
 XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vddu 0 ota_candidate
 
 * inputs around vcm
-Vcm cm 0 {vcm}
+{common_mode(corner)}
 Vic vic 0 0
 Vd vd 0 dc 0 ac 1
-Eci ci 0 cm vic 1
+Eci ci 0 vcm vic 1
 Eip inpx ci vd 0 0.5
 Ein innx ci vd 0 -0.5
 Viip inpx inp 0
@@ -151,7 +210,7 @@ Viin innx inn 0
 
 * outputs held around vcm
 Vos vos 0 0
-Eco co 0 cm 0 1
+Eco co 0 vcm 0 1
 Eop po co vos 0 1
 Eon pn co vos 0 -1
 Vop outp po 0
@@ -166,7 +225,7 @@ Von outn pn 0
         # draw the cell's devices only, so the spread is the unit's own
         text = text.replace(f"cornerMOShv.lib mos_{CORNERS[corner][0]}", f"cornerMOShv.lib mos_{CORNERS[corner][0]}_mismatch")
         text = text.replace(".option method=gear", f".option seed={seed} method=gear")
-        text = re.sub(r"^(X(DN|DS|DR|DRN|DP|DC) .*)$", r"\1 mm_ok=0", text, flags=re.M)
+        text = re.sub(r"^(X(DN|DS|DX|DR|DRN|DP|DC) .*)$", r"\1 mm_ok=0", text, flags=re.M)
     return text
 
 
@@ -201,6 +260,50 @@ def transconductance(folder, corner, i1):
     return numbers(run(folder, f"g_{1e6 * i1:.2f}", deck(corner, i1, False)), "g")[0]
 
 
+def stability(corner, i1, load, folder):
+    """Phase margin and unity frequency of the vcm buffer loop with load on vcm.
+
+    The loop is broken at the feedback gate (XBF) of a copy of the replica, where a
+    series source injects; the gate draws no current, so -v(vcm)/v(loop) is the loop gain."""
+    text = Path(SETTINGS["replica"]).read_text()
+    text, count = re.subn(r"^(XBF \S+) vcm ", r"\1 loop ", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("no feedback device XBF gated by vcm in the replica")
+    text = text.replace(".ends bias_replica", "Vloop loop vcm dc 0 ac 1\n.ends bias_replica")
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"loop_{1e12 * load:.0f}pf"
+    copy = folder / f"{name}_replica.spice"
+    copy.write_text(text)
+    deck_text = f"""vcm buffer loop at {corner}
+{header(corner)}
+.include {copy}
+Vdd vdd 0 {{vdd}}
+
+{bias(i1, cmfb=False)}
+
+* gate load of the units
+Cload vcm 0 {load}
+Iload vcm 0 0
+
+.control
+op
+ac dec 40 1k 10g
+let loop = -v(vcm)/v(xb.loop)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt loop
+.endc
+.end
+"""
+    run(folder, name, deck_text)
+    record = measure.read_wrdata(folder / f"{name}.txt")
+    loop = record.vector("loop")
+    magnitude = np.abs(loop)
+    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    unity = record.scale[crossing[0]] if crossing.size else float("nan")
+    return measure.pm_deg(record.scale, loop), 1e-6 * unity
+
+
 def characterise(corner, out):
     folder = out / corner
     target = G_NOMINAL * CAP_SCALE[CORNERS[corner][1]]
@@ -224,11 +327,30 @@ def characterise(corner, out):
     (supply,) = numbers(log, "supply")
     record = measure.read_wrdata(folder / "transfer.txt")
     readings = re.findall(r"^device (\S+) (\S+) (\S+) (\S+) (\S+)$", log, re.M)
-    if len(readings) != 5 * len(DEVICES):
-        raise RuntimeError(f"{corner}: {len(readings)} device readings, expected {5 * len(DEVICES)}")
+    cases = 1 + 4 * (len(LOADS) if SETTINGS["bias"] == "replica" else 1)
+    if len(readings) != cases * len(DEVICES):
+        raise RuntimeError(f"{corner}: {len(readings)} device readings, expected {cases * len(DEVICES)}")
     headroom = [(abs(float(vds)) - abs(float(vdss)), device, tag) for tag, device, vds, vdss, _ in readings
                 if device not in TRIODE and tag.startswith("swing")]
     least = min(headroom)
+
+    # write each device's least headroom, for the sizing
+    table = {}
+    for value, device, tag in headroom:
+        if device not in table or value < table[device][0]:
+            table[device] = (value, tag)
+    (folder / "headroom.txt").write_text("".join(f"{device} {value:+.3f} {tag}\n" for device, (value, tag) in table.items()))
+    vcm, vbpc, vbnc, *_ = numbers(log, "levels")
+    extra = {"vdd": supply_voltage(corner), "vcm": vcm, "vbpc": vbpc, "vbnc": vbnc}
+    if SETTINGS["bias"] == "replica":
+        (replica,) = numbers(log, "replica")
+        (vcm_sink,) = numbers(log, "buffer sink")
+        (vcm_source,) = numbers(log, "buffer source")
+        (rout,) = numbers(log, "rout")
+        extra.update(replica_ua=1e6 * replica, rout_ohm=rout,
+                     vcm_sink_mv=1e3 * (vcm_sink - vcm), vcm_source_mv=1e3 * (vcm_source - vcm))
+        for load in STABILITY_LOADS_F:
+            extra[f"pm_{1e12 * load:.0f}pf_deg"], extra[f"unity_{1e12 * load:.0f}pf_mhz"] = stability(corner, i1, load, folder)
 
     # the pmos cascodes carry the fold current less the signal
     cascode = {tag: abs(float(ids)) for tag, device, _, _, ids in readings if device == "xmpc1"}
@@ -241,7 +363,7 @@ def characterise(corner, out):
         "common_low_pct": 100 * (low / g - 1), "common_high_pct": 100 * (high / g - 1),
         "cin_ff": 1e15 * cin, "cout_ff": 1e15 * cout,
         "headroom_v": least[0], "headroom_device": least[1], "cascode_least_ratio": starved,
-        "unit_supply_ua": 1e6 * supply,
+        "unit_supply_ua": 1e6 * supply, **extra,
     }
 
 
@@ -271,7 +393,21 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at tt")
     parser.add_argument("--only", nargs="+", metavar="DEVICE", help="with --mismatch, draw only these devices")
+    parser.add_argument("--bias", choices=("ideal", "replica"), default="ideal",
+                        help="ideal offsets and fixed vcm, or the replica subcircuit")
+    parser.add_argument("--replica", type=Path, default=REPLICA, help="replica subcircuit file")
+    parser.add_argument("--probe", action="store_true", help="log the replica's currents and levels")
+    parser.add_argument("--corner", nargs="+", choices=list(CORNERS), default=list(CORNERS))
+    parser.add_argument("--vdd", type=float, help="supply for the chosen corners instead of their own")
     args = parser.parse_args()
+    args.out = args.out.resolve()
+    SETTINGS["bias"] = args.bias
+    SETTINGS["replica"] = args.replica.resolve()
+    SETTINGS["probe"] = args.probe
+    if args.vdd is not None:
+        SETTINGS["vdd"] = {corner: args.vdd for corner in args.corner}
+    if args.mismatch and args.bias == "replica":
+        parser.error("--mismatch runs on the ideal bias only")
     if args.only and not args.mismatch:
         parser.error("--only needs --mismatch")
     if args.mismatch:
@@ -280,7 +416,7 @@ def main():
         print(f"g_sigma_pct={spread(args.mismatch, args.out / 'mismatch', args.jobs, args.only):.4g} draws={args.mismatch}")
         return
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda corner: characterise(corner, args.out), CORNERS))
+        results = list(pool.map(lambda corner: characterise(corner, args.out), args.corner))
     print_rows(results)
 
 

@@ -3,8 +3,8 @@
 .subckt ota_candidate inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vdd vss
 
 * tails
-XMT1 s1 vbn vss vss sg13_hv_nmos w=192u l=8u ng=16  ; 73% of the common-mode load at ss_hot with 3 um
-XMT2 s2 vbn vss vss sg13_hv_nmos w=192u l=8u ng=16
+XMT1 s1 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16   ; 3 um, because their conductance loads the common mode; longer loads vbn
+XMT2 s2 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16
 
 * input pair
 XM1 f1 inp s1 vss sg13_hv_nmos w=16u l=0.5u ng=4    ; gm1 near 6 g at 70 uA
@@ -21,13 +21,13 @@ XMR2 s2 vgr sm vss sg13_hv_nmos w=7.5u l=1u
 XMRDA vgr vgr ra vss sg13_hv_nmos w=1.33u l=1u
 XMRDB ra vgr c vss sg13_hv_nmos w=1.33u l=1u
 XMPR vgr vbpr vdd vdd sg13_hv_pmos w=16u l=4u ng=4  ; Ir = I1/10, long for matching
-XMRS c vbrn vss vss sg13_hv_nmos w=4u l=8u          ; returns Ir; its error flows through the resistors and shifts c
+XMRS c vbrn vss vss sg13_hv_nmos w=16u l=8u ng=2          ; returns Ir; its error flows through the resistors and shifts c
 XRC1 s1 c vss rhigh w=0.5u l=14.5u                ; about 40 kOhm
 XRC2 s2 c vss rhigh w=0.5u l=14.5u
 
 * phase lead for the fold pole, two plates each way
-XCL1 s1 s2 cap_cmim w=1.2u l=1.2u                 ; about 2.4 fF, the 8 um tails add the rest
-XCL2 s2 s1 cap_cmim w=1.2u l=1.2u
+XCL1 s1 s2 cap_cmim w=2.78u l=2.78u               ; 12 fF, the tails add the rest
+XCL2 s2 s1 cap_cmim w=2.78u l=2.78u
 
 * fold sources, a fixed part and a part under cmfb
 XMFF1 f1 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4    ; I1
