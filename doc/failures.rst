@@ -188,7 +188,7 @@ Mismatch of the MR reference diode
    overdrive, and the difference between MPR's and MRS's currents flows
    through the 40 kOhm averaging resistors and shifts the MR gates. The
    diode became two 1.33/1 um devices in series and MPR and MRS long devices
-   (16/4 um and 4/8 um), which gave 1.13%.
+   (16/4 um and 16/8 um), which gave 1.07%.
 
 Three-device MR reference lost the I1 spread
    Three 2/1 um devices in series for the diode cut its share of g's
