@@ -344,3 +344,113 @@ candidate, and worked the rest by hand.
      - low
      - rhigh and cap_cmim in the candidate.
      - Fixed. The budget's table is from the kit's devices.
+
+The budget was then restated for the fixed fold current, the two-device MR
+reference, the replica bias and the common-mode loop on the fixed lines, and
+given with the specification to a second reviewer who had no part in it. It
+reproduced the budget's runs, then ran its own decks: corner and crossing
+runs with iref and g scaled, 30-draw mismatch runs with seeds of its own,
+the common-mode loop of three and of ten units on one line, the bias lines
+of 25 units starting up with ideal reference steps, and a model of the
+ladder with one g a unit drawn 300 times. It did not run the whole circuit,
+the response bench, noise, or resistor mismatch. The ripple and cut-off
+figures of U9 and U10 come from that ideal-integrator model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U9
+     - One unit's g has 1.07% sigma at tt, 1.24% at ff_cold and 1.45% at
+       ff_cold on the replica bias. In the ladder model a 1% error in one
+       coupling unit adds 0.55 to 1.71% of group delay ripple, and 300
+       draws at 1.07% give a median of 5.45% and a 95th percentile of
+       10.0%: 23% of filters exceed 7% with every other ripple item at
+       zero. The plan's 1.5% for mismatch needs 0.15 to 0.2% sigma a unit.
+       10 mV on the MR drive moves g by 2.2% at tt and 3.4% at ff_cold.
+     - critical
+     - Cut the unit's sigma about fivefold: for example one MR gate line a
+       node with the port narrowed to vcm -+ 25 mV, a larger MR overdrive,
+       more MR and diode area.
+     - ``budget.py --mismatch 40`` at 0.2% or less at tt and ff_cold, and
+       a 200-draw run of the model with a 95th percentile of added ripple
+       at 1.5% or less. Open.
+   * - U10
+     - The replica's unit alone gives 3.2% (tt) and 4.4% (ff_cold) of the
+       cut-off at 3 sigma, against the plan's 0.8%, and the filter's own
+       units 0.41 to 0.60% sigma. At ff_cold the sum reaches 7.4% against
+       5%.
+     - high
+     - U9, and a replica of 4 to 8 repeated units with C_R scaled.
+     - The response bench's fc over 50 samples at tt and ff_cold. Open.
+   * - U11
+     - The fold margin rests on exactly 70 uA. At ss_hot on the replica
+       bias the PMOS cascode keeps 4.8 uA with 250 mV on each input, 1.5 uA
+       with iref 5% low and none with iref 10% low (headroom -0.108 V).
+       Mismatch alone leaves 1.56 uA at ss_cold. No iref tolerance is
+       stated.
+     - high
+     - State the iref tolerance and size the fold for g at its highest
+       times 0.5 V with that tolerance and 3 sigma (80 uA or more), or let
+       it follow I1 above a floor.
+     - Runs with iref at 0.9 and 1.1 at ss_hot, ss_cold and ff_cold, the
+       cascode at 10% of its balance current or more over 40 draws. Open.
+   * - U12
+     - The loop was run on one loss unit only. Three units on one line and
+       292 fF on the replica bias give 41.5 to 54 dB but 47.5 degrees at
+       ss_cold and 46.0 degrees at ss_cold with 3.6 V, and 44.9 degrees at
+       worst over 9 draws there. The output node (ten units, three of them
+       loads, 1.26 pF) gives 53.8 to 55.5 degrees.
+     - high
+     - Bench each node's line as wired, on the replica bias, at ss with
+       3.6 V and with mismatch, and raise the least margin to 55 degrees.
+     - The cmfb bench per node at every corner and crossing, with draws.
+       Open. The same runs put node 1 at 41.5 dB and the output node at
+       42.3 dB at ss_hot, so the loss unit's 35.4 dB understates the real
+       nodes.
+   * - U13
+     - The common mode sits +2.4, +39.1, -30.9 and +33.8 mV from vcm at
+       tt, ss_cold, ss_hot and ff_cold on the replica bias, and mismatch
+       adds 10.7 mV sigma a unit, so the 5 mV rule cannot hold. The effect
+       on the unit is small: at -63 to +71 mV the least headroom does not
+       change and g moves by about 0.2%.
+     - medium
+     - Judge start-up against each node's final value, bound the static
+       common mode at -+80 mV, and run the headroom there.
+     - The startup bench against final values, and the unit bench at
+       vcm -+ 80 mV. Open.
+   * - U14
+     - 25 units' MR drive settles to 0.5 mV only 1.52 to 1.87 us after
+       the reference steps, and at 1.0 us it is 11.7 to 26.4 mV high, so g
+       is 3 to 4% high at the first decision of the search.
+     - high
+     - Drive vbpr and vbrn from stronger diodes or a buffer, or lengthen
+       bias-up.
+     - The startup bench with the real DAC, the MR drive settled before
+       the first strobe, and the system bench's code against the replayed
+       search. A trial in the whole circuit, with MRS on the tails' line
+       and a vbpr master at four times the current, brought the lines
+       within 5 mV by 0.94 us from zero at tt (1.27 us from the rail) and
+       the calibration to code 21. Open.
+   * - U15
+     - Power at tt is 28.9 mW against 28 mW, and the bias takes 2.4 mW
+       against 1.7 mW budgeted. U11 bars the fold cut proposed for it.
+     - medium
+     - Halve the DDA and trim its tails to ratio, about 27.7 mW, then run
+       U12 again.
+     - The power row at tt on the whole circuit (28.93 mW in the trial).
+       Open.
+
+The second review found these held: on the replica bias at the crossings
+(ss_hot on bcs caps, ff_cold on wcs caps, ff at 125 C and 3.0 V, ss at
+-40 C and 3.6 V, ss_hot at 3.6 V) the least headroom was 0.168 V or more,
+HD3 -53.8 dBc or better, the DC gain 60.9 dB or more and the excess phase
+within 0.41 degrees. Over 30 draws of the cell and its replica bias the
+least headroom at ss_hot was 0.1055 V, and HD3 at ff_cold -50.83 dBc at
+worst. The DAC range covers iref -+5% with the replica at 3 sigma (codes
+4.0 to 57), and node 1's parasitics are 36% of it (37% at ff_cold).

@@ -213,3 +213,23 @@ Candidate runs sharing one start-up file
    start-up file while other runs were reading it, and one run found it
    empty and failed to load the kit's models. The file is now written once,
    aside, and moved into place.
+
+Eight-micron tails loaded vbn
+   Tails of 192/8 um, chosen to raise the common-mode loop gain at ss_hot,
+   put about 190 pF of gate on vbn across 25 units, and in a trial of the
+   whole circuit vbn took 1.9 us to settle after bias-up. The tails went
+   back to 72/3 um.
+
+Bias lines slow after bias-up
+   In the same trial vbpr and vbrn each drove 25 long devices (64 and
+   128 um2 of gate a unit) from a diode at I1/10, so they slewed at about
+   1 V/us and vbrn took 1.41 us to settle. The first decision of the
+   search came before the replica had settled, and the calibration ended on
+   code 32, 5.3% high in cut-off. A second trial took MRS's gate from the
+   tails' line and gave the vbpr master four times the current, and the
+   lines settled in 0.94 us from zero.
+
+Power over 28 mW with the folded unit
+   The second trial drew 28.93 mW at tt on code 21. The core of a unit
+   takes 2 (I1 + 70 uA), the DDA's tails run 20% over their ratio to the
+   vbs master, and the bias and replicas take 2.4 mW.
