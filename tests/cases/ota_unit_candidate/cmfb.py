@@ -23,6 +23,19 @@ RHIGH_OHM_PER_UM = 2750
 DIFFERENTIAL_V = 0.5
 
 
+def injection_lines(suffix):
+    """Voltage, then current injection at cmo, each written to its own record."""
+    return f"""alter @vinj[acmag]=1
+ac dec 20 1k 3g
+let v1 = v(cmo)
+wrdata v1{suffix}.txt v1
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 20 1k 3g
+let i2 = -i(vinj)
+wrdata i2{suffix}.txt i2"""
+
+
 def deck(corner, i1, degeneration, capacitance):
     vcm = budget.CORNERS[corner][4]
     length = degeneration / RHIGH_OHM_PER_UM
@@ -52,15 +65,7 @@ let offset = (v(outp)+v(outn))/2 - v(vcm)
 echo "offset $&offset"
 set wr_singlescale
 set wr_vecnames
-alter @vinj[acmag]=1
-ac dec 20 1k 3g
-let v1 = v(cmo)
-wrdata v1.txt v1
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 1k 3g
-let i2 = -i(vinj)
-wrdata i2.txt i2
+{injection_lines('')}
 
 * spread the outputs, the common mode left free
 alter @iinj[acmag]=0
@@ -69,15 +74,7 @@ op
 let spread = v(outp)-v(outn)
 let shift = (v(outp)+v(outn))/2 - v(vcm)
 echo "swing $&spread $&shift"
-alter @vinj[acmag]=1
-ac dec 20 1k 3g
-let v1 = v(cmo)
-wrdata v1s.txt v1
-alter @vinj[acmag]=0
-alter @iinj[acmag]=1
-ac dec 20 1k 3g
-let i2 = -i(vinj)
-wrdata i2s.txt i2
+{injection_lines('s')}
 .endc
 .end
 """
