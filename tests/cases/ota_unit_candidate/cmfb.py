@@ -3,7 +3,6 @@
 
 import argparse
 import importlib.util
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
