@@ -233,3 +233,14 @@ Power over 28 mW with the folded unit
    The second trial drew 28.93 mW at tt on code 21. The core of a unit
    takes 2 (I1 + 70 uA), the DDA's tails run 20% over their ratio to the
    vbs master, and the bias and replicas take 2.4 mW.
+
+Operating point of the whole circuit with the folded unit
+   In the trial, the filter run's operating point failed at ss_hot and
+   ss_cold (gmin and source stepping both failed) with reltol 1e-4, and at
+   tt with the response bench's first mismatch draw every search trial but
+   two failed the same way, so that search ended on a wrong code. At the
+   default reltol the ss_hot point converged after about 2300 iterations of
+   gmin stepping, and a .nodeset from it let reltol 1e-4 converge in 12.
+   Under mismatch the filter with the bias, and the replica with the bias,
+   converged alone but not together, with more iterations and stepping
+   either. The cause is not found yet.
