@@ -453,4 +453,6 @@ HD3 -53.8 dBc or better, the DC gain 60.9 dB or more and the excess phase
 within 0.41 degrees. Over 30 draws of the cell and its replica bias the
 least headroom at ss_hot was 0.1055 V, and HD3 at ff_cold -50.83 dBc at
 worst. The DAC range covers iref -+5% with the replica at 3 sigma (codes
-4.0 to 57), and node 1's parasitics are 36% of it (37% at ff_cold).
+4.0 to 57), and node 1's parasitics are 36% of it (37% at ff_cold). With
+the 22.6 fF a unit output that the trial's unit showed with its DDA, the
+budget now counts 40%.
