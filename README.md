@@ -129,4 +129,6 @@ The unit in `ip/ota_unit.spice` is still the first circuit's telescopic cell.
 The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
 `doc/blocks/ota_unit.rst`, with its open points. Its figures come from
 `python3 tests/cases/ota_unit_candidate/budget.py`, runs of one candidate cell
-on ideal bias at the four corners, outside CI.
+on ideal or replica bias at the four corners, outside CI. A review of that
+budget found one unit's g mismatch (1.07% sigma) about five times too large
+for the group delay ripple under mismatch, so the cell is not built yet.
