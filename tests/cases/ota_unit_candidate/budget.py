@@ -30,7 +30,6 @@ G_NOMINAL = 120e-6
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 FOLD_CURRENT = 70e-6
 FIXED_PMOS_CURRENT = 20e-6
-FIXED_PMOS_CURRENT = 20e-6
 REFERENCE_RATIO = 0.1
 SINK_OFFSET_V = 0.6
 CASCODE_OFFSET_V = 0.55
@@ -113,9 +112,9 @@ def device_lines(tag):
 
 def cell(folder, only):
     """The candidate cell; with a set of device names, the others are drawn without mismatch."""
-    text = (HERE / "cell.spice").read_text()
     if only is None:
         return HERE / "cell.spice"
+    text = (HERE / "cell.spice").read_text()
     names = {device.lower() for device in only}
     unknown = names - set(DEVICES)
     if unknown:
@@ -300,8 +299,9 @@ wrdata {name}.txt loop
     loop = record.vector("loop")
     magnitude = np.abs(loop)
     crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    unity = record.scale[crossing[0]] if crossing.size else float("nan")
-    return measure.pm_deg(record.scale, loop), 1e-6 * unity
+    if not crossing.size:
+        raise RuntimeError(f"{corner}: the vcm buffer loop with {1e12 * load:.0f} pF has no unity crossing")
+    return measure.pm_deg(record.scale, loop), 1e-6 * record.scale[crossing[0]]
 
 
 def characterise(corner, out):
