@@ -49,12 +49,14 @@ Vdd vdd 0 {{vdd}}
 Vcm vcm 0 {vcm}
 
 * loss unit on its node, the cmfb line opened
-* Bspread holds a differential level only, so it neither loads nor drives the common mode.
 XU outn outp outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
 VINJ cmi cmo dc 0 ac 0
 IINJ 0 cmo dc 0 ac 0
 Cp outp 0 {capacitance}
 Cn outn 0 {capacitance}
+
+* differential level of the outputs
+* Bspread holds a differential level only, so it neither loads nor drives the common mode.
 Vspread target 0 dc 0
 Bspread outn outp i=1*(v(target)-v(outp)+v(outn))
 
