@@ -244,3 +244,24 @@ Operating point of the whole circuit with the folded unit
    Under mismatch the filter with the bias, and the replica with the bias,
    converged alone but not together, with more iterations and stepping
    either. The cause is not found yet.
+
+MR's reference stack spread g by 1.07% a unit
+   The first form of the folded cell referred MR's gates through a diode of
+   two 1.33/1 um devices, whose threshold mismatch falls straight on MR's
+   overdrive: 0.92% of the unit's 1.07% sigma of g at tt. Longer diodes of
+   2 um devices cut it but spread I1 through mobility loss and lost up to
+   3.7 dB of HD3 at ff_cold. A chain of six 4.8/1 um devices, MR as two
+   15/1 um devices in series a side, and longer MPR and MRS brought it to
+   0.43%, which is still over the plan's line.
+
+MRS at 16/16 um out of headroom at ss_hot
+   Lengthened to 16 um for its share of mismatch, MRS kept 0.095 V at ss_hot
+   on the replica bias with 10 uA on vcm. At 24/12 um in four fingers, half
+   the density at slightly more area, it keeps 0.21 V.
+
+The vcm window split unevenly with a larger fold current
+   Raising the fold current from 70 to 74 uA for the iref tolerance lowered
+   vbpc and with it the top of the vcm window, and the tails kept 0.095 V
+   at ss_hot with iref 5% high. The window's top resistor is now 12 um
+   shorter than its bottom one, which leaves 0.11 V on the tails and the
+   PMOS cascode alike.

@@ -30,7 +30,18 @@ def test_full_deck_reads_every_device_in_five_cases():
     assert text.count('echo "device ') == 5 * len(budget.DEVICES)
     assert "cornerMOShv.lib mos_ss" in text and ".temp 125" in text and "cap_wcs" in text
     # the fold current is fixed, whatever I1
-    assert "Ibs vdd vbs 7e-05" in text and "Ibs vdd vbs 7e-05" in budget.deck("ff_cold", 50e-6, False)
+    assert "Ibs vdd vbs 7.4e-05" in text and "Ibs vdd vbs 7.4e-05" in budget.deck("ff_cold", 50e-6, False)
+
+
+def test_iref_scales_the_fixed_lines_only():
+    budget.SETTINGS["iref"] = 0.95
+    try:
+        text = budget.deck("ss_hot", 100e-6, False)
+    finally:
+        budget.SETTINGS["iref"] = 1.0
+    assert "Ibs vdd vbs 7.03e-05" in text and "Icmi cmi 0 7.03e-05" in text and "Ibx vbx 0 1.9e-05" in text
+    # I1 and its tenth are not from iref's fixed lines
+    assert "Ibn vdd vbn 0.0001" in text and "Ibr vbpr 0 1e-05" in text
 
 
 def test_targets_follow_the_cap_corner():
@@ -57,6 +68,12 @@ def test_mismatch_deck_draws_the_cell_only():
     bias = [line for line in text.splitlines() if line.startswith(("XDN", "XDS", "XDR", "XDRN", "XDP", "XDC"))]
     assert len(bias) == 6 and all(line.endswith("mm_ok=0") for line in bias)
     assert "mm_ok=0" not in text.split("XU ")[1]
+
+
+def test_mismatch_deck_follows_its_corner():
+    text = budget.deck("ff_cold", 48e-6, False, 1003)
+    assert "cornerMOShv.lib mos_ff_mismatch" in text and ".option seed=1003 " in text and ".temp -40" in text
+    assert "cornerMOShv.lib mos_tt" not in text
 
 
 def test_only_draws_the_named_devices(tmp_path):

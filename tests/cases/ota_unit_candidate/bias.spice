@@ -8,13 +8,13 @@ XMPJ fx vbx vdd vdd sg13_hv_pmos w=4.34u l=0.5u          ; 20 uA, returns what M
 XMPF vss vbp fx fx sg13_hv_pmos w=10u l=0.5u            ; own well, so its vgs carries no body effect
 XMPG vss vbx fx fx sg13_hv_pmos w=10u l=0.5u            ; takes over where MFC is denser than MFF (ff_cold)
 XMPD vbpc vbpc fx vdd sg13_hv_pmos w=1.6u l=0.5u         ; MPC at about 3.5 times its balance density
-XMPS vbpc vbs vss vss sg13_hv_nmos w=8u l=1u             ; 20 uA
+XMPS vbpc vbs vss vss sg13_hv_nmos w=8u l=1u             ; 21 uA, 8/28 of the fold current
 
 * vbnc, sink drain one nmos follower below vbs
 XMNI vbnc vbx vdd vdd sg13_hv_pmos w=4.34u l=0.5u        ; 20 uA
 XMND vbnc vbnc nx vss sg13_hv_nmos w=0.55u l=1u          ; MNC at four times its density
 XMNF vdd vbs nx vss sg13_hv_nmos w=8u l=1u
-XMNS nx vbs vss vss sg13_hv_nmos w=10u l=1u ng=2         ; 25 uA, the follower keeps 5 uA
+XMNS nx vbs vss vss sg13_hv_nmos w=10u l=1u ng=2         ; 26 uA, the follower keeps 6 uA
 
 * bottom of the vcm window, pair on a tail in triode
 XMAI wa vbp vdd vdd sg13_hv_pmos w=2.106u l=1u           ; I1/16
@@ -26,8 +26,8 @@ XMBI wb vbx vdd vdd sg13_hv_pmos w=1.085u l=0.5u         ; 5 uA
 XMBC vss vbpc wb vdd sg13_hv_pmos w=7.4u l=0.5u
 
 * window midpoint
-XRWB wb wm vss rhigh w=0.5u l=184u                       ; about 500 kOhm
-XRWA wm wa vss rhigh w=0.5u l=184u
+XRWB wb wm vss rhigh w=0.5u l=178u                       ; about 490 kOhm; 12 um shorter than XRWA, to split the ss_hot window evenly between the tails and the PMOS cascode
+XRWA wm wa vss rhigh w=0.5u l=190u
 
 * vcm buffer input stage
 XBT bt vbs vss vss sg13_hv_nmos w=4u l=1u                ; 10 uA

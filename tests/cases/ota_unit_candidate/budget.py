@@ -28,25 +28,27 @@ CORNERS = {
 # Calibration holds g/C, and the cap corners move cap_cmim by 10%.
 G_NOMINAL = 120e-6
 CAP_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
-FOLD_CURRENT = 70e-6
+# 74 uA, so that with iref 5% low the PMOS cascode still keeps about 4 uA at ss_hot
+# when the unit delivers 66 uA (132 uS times 0.5 V)
+FOLD_CURRENT = 74e-6
 FIXED_PMOS_CURRENT = 20e-6
 REFERENCE_RATIO = 0.1
 SINK_OFFSET_V = 0.6
 CASCODE_OFFSET_V = 0.55
 SWING_V = 0.25
 HD3_PEAK_V = 0.2
-TRIODE = ("xmr1", "xmr2", "xmrdb")
-DEVICES = {"xmt1": "n", "xmt2": "n", "xm1": "n", "xm2": "n", "xmff1": "p", "xmff2": "p", "xmfc1": "p",
-           "xmfc2": "p", "xmpc1": "p", "xmpc2": "p", "xmnc1": "n", "xmnc2": "n", "xmns1": "n", "xmns2": "n",
-           "xmrda": "n", "xmrdb": "n", "xmpr": "p", "xmrs": "n", "xmr1": "n", "xmr2": "n"}
+# MR and every diode of the chain below its top one run in triode by design
+TRIODE = ("xmr1a", "xmr1b", "xmr2a", "xmr2b", "xmrdb", "xmrdc", "xmrdd", "xmrde", "xmrdf")
 FREQUENCY = 25e6
 MISMATCH_SEED = 1000
 INIT = HERE.parents[2] / "build/ota_unit_candidate_init"
 REPLICA = HERE / "bias.spice"
+DEVICES = {f"x{name.lower()}": kind for name, kind in
+           re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", (HERE / "cell.spice").read_text(), re.M)}
 BENCH_LOAD_A = 10e-6
 LOADS = {"": 0.0, "sink": BENCH_LOAD_A, "source": -BENCH_LOAD_A}
 STABILITY_LOADS_F = (10e-12, 1e-12)
-SETTINGS = {"bias": "ideal", "vdd": {}, "replica": REPLICA, "probe": False}
+SETTINGS = {"bias": "ideal", "vdd": {}, "replica": REPLICA, "probe": False, "iref": 1.0}
 
 
 def supply_voltage(corner):
@@ -72,14 +74,14 @@ def bias(i1, cmfb):
     lines = f"""* bias from ideal currents
 Ibn vdd vbn {i1}
 XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
-Ibs vdd vbs {FOLD_CURRENT}
+Ibs vdd vbs {SETTINGS["iref"] * FOLD_CURRENT:.6g}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
-Ibx vbx 0 {FIXED_PMOS_CURRENT}
+Ibx vbx 0 {SETTINGS["iref"] * FIXED_PMOS_CURRENT:.6g}
 XDX vbx vbx vdd vdd sg13_hv_pmos w=4.34u l=0.5u
 Ibr vbpr 0 {REFERENCE_RATIO * i1}
-XDR vbpr vbpr vdd vdd sg13_hv_pmos w=16u l=4u ng=4
+XDR vbpr vbpr vdd vdd sg13_hv_pmos w=16u l=8u ng=4
 Ibrn vdd vbrn {REFERENCE_RATIO * i1}
-XDRN vbrn vbrn 0 0 sg13_hv_nmos w=16u l=8u ng=2
+XDRN vbrn vbrn 0 0 sg13_hv_nmos w=24u l=12u ng=4
 Ibp vbp 0 {i1}
 XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4"""
     if SETTINGS["bias"] == "replica":
@@ -96,7 +98,7 @@ Vcasc casc 0 {-CASCODE_OFFSET_V}
 Ebpc vbpc casc vbp 0 1"""
     if not cmfb:
         lines += f"""
-Icmi cmi 0 {FOLD_CURRENT}
+Icmi cmi 0 {SETTINGS["iref"] * FOLD_CURRENT:.6g}
 XDC cmi cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2"""
     return lines
 
@@ -367,16 +369,16 @@ def characterise(corner, out):
     }
 
 
-def spread(draws, out, jobs, only=None):
-    """Sigma of g over fixed-seed mismatch draws of the cell at tt, at the nominal I1, in percent.
+def spread(draws, out, jobs, only=None, corner="tt"):
+    """Sigma of g over fixed-seed mismatch draws of the cell at one corner, at its calibrated I1, in percent.
 
     With a set of device names, only those devices are drawn."""
-    i1 = characterise("tt", out / "nominal")["i1_ua"] * 1e-6
+    i1 = characterise(corner, out / "nominal")["i1_ua"] * 1e-6
     path = cell(out, only)
-    print(f"tt: {draws} mismatch draws at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
+    print(f"{corner}: {draws} mismatch draws at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         values = np.array(list(pool.map(
-            lambda seed: numbers(run(out / f"draw{seed}", "draw", deck("tt", i1, False, seed, path)), "g")[0],
+            lambda seed: numbers(run(out / f"draw{seed}", "draw", deck(corner, i1, False, seed, path)), "g")[0],
             range(MISMATCH_SEED, MISMATCH_SEED + draws))))
     return float(100 * values.std(ddof=1) / values.mean())
 
@@ -391,7 +393,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at tt")
+    parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at one corner")
     parser.add_argument("--only", nargs="+", metavar="DEVICE", help="with --mismatch, draw only these devices")
     parser.add_argument("--bias", choices=("ideal", "replica"), default="ideal",
                         help="ideal offsets and fixed vcm, or the replica subcircuit")
@@ -399,11 +401,16 @@ def main():
     parser.add_argument("--probe", action="store_true", help="log the replica's currents and levels")
     parser.add_argument("--corner", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     parser.add_argument("--vdd", type=float, help="supply for the chosen corners instead of their own")
+    parser.add_argument("--iref", type=float, default=1.0,
+                        help="scale of the fixed lines taken from iref (fold and vbx); I1 is set by calibration")
     args = parser.parse_args()
     args.out = args.out.resolve()
     SETTINGS["bias"] = args.bias
     SETTINGS["replica"] = args.replica.resolve()
     SETTINGS["probe"] = args.probe
+    if not 0.5 < args.iref < 1.5:
+        parser.error("--iref is a scale near 1")
+    SETTINGS["iref"] = args.iref
     if args.vdd is not None:
         SETTINGS["vdd"] = {corner: args.vdd for corner in args.corner}
     if args.mismatch and args.bias == "replica":
@@ -413,7 +420,11 @@ def main():
     if args.mismatch:
         if args.mismatch < 2:
             parser.error("--mismatch needs two draws or more")
-        print(f"g_sigma_pct={spread(args.mismatch, args.out / 'mismatch', args.jobs, args.only):.4g} draws={args.mismatch}")
+        if len(args.corner) != 1:
+            parser.error("--mismatch runs at one corner; name it with --corner")
+        (corner,) = args.corner
+        sigma = spread(args.mismatch, args.out / "mismatch" / corner, args.jobs, args.only, corner)
+        print(f"corner={corner} g_sigma_pct={sigma:.4g} draws={args.mismatch}")
         return
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda corner: characterise(corner, args.out), args.corner))
