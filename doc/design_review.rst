@@ -456,3 +456,96 @@ worst. The DAC range covers iref -+5% with the replica at 3 sigma (codes
 4.0 to 57), and node 1's parasitics are 36% of it (37% at ff_cold). With
 the 22.6 fF a unit output that the trial's unit showed with its DDA, the
 budget now counts 40%.
+
+The budget was restated a third time for the six-device MR reference, the
+two-device MR, MRS at 24/12 um, the 74 uA fold with iref within +-5% and the
+re-centred vcm window, and given with the specification to a third reviewer
+who had no part in it. It reproduced the budget's runs and ran its own: the
+replica bias at 14 corners and crossings with iref at 0.95, 1.0 and 1.05,
+calibrated draws of the cell and its replica bias together (30 at ss_hot
+with iref 0.95, 20 with iref 1.0, 16 at ss 125 C 3.6 V, 30 at ff_cold), the
+input and output common mode moved together away from vcm, 16 draws of one
+loss unit with its DDA, g against the DAC code with iref +-5%, and a model
+of the ladder with one g a unit drawn 400 times, with seeds of its own. It
+did not run the whole filter, any product bench, the multi-unit common-mode
+loops, start-up, noise, resistor or capacitor mismatch, DAC mismatch or
+extracted parasitics. The ladder model has ideal integrators and one g
+error a unit, and leaves out capacitor mismatch, output conductance,
+excess phase, the output pole and parasitics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At ss_hot with iref 0.95, 6 of 30 calibrated draws of the cell and
+       its replica bias keep less than 0.1 V (0.0838 V on MPC1 at worst,
+       mean 0.104 V, sigma 8.6 mV), and 1 of 20 at nominal iref
+       (0.0982 V). The replica's vcm alone has 10.1 mV sigma. The
+       budget's 0.111 to 0.115 V has no mismatch in it.
+     - high
+     - Widen the ss_hot window to about 0.13 V nominal, with a lower Vdsat
+       on the tails or the PMOS cascode, or larger window and buffer
+       devices in the replica.
+     - The unit bench over 30 draws at ss_hot. Open.
+   * - V2
+     - The budget holds the outputs exactly at vcm. At ss_hot a node
+       common mode 35 mV low leaves 0.087 V (tail) and 35 mV high 0.085 V
+       (MPC1); with iref 0.95, +-50 mV leaves 0.080 and 0.059 V. One loss
+       unit's common mode has 17.0 mV sigma over 16 draws there (worst
+       -38.6 mV). U13's finding that the headroom does not move with the
+       common mode no longer holds for this cell.
+     - high
+     - Carry the common-mode error, nominal plus 3 sigma, in the window,
+       and raise the common-mode loop gain at ss_hot from 35 dB.
+     - The unit bench at vcm plus and minus the measured common-mode
+       error. Open, with R14.
+   * - V3
+     - With iref 0.95 and mismatch the PMOS cascode keeps 2.9% of its
+       balance current at worst at ss, 125 C and 3.6 V (mean 5.4%, 16
+       draws), and 3.4% at ss_hot (mean 6.8%, 30 draws), against U11's
+       10% line and the budget's 6.6%.
+     - medium
+     - A fold of about 78 uA, or a fold that follows I1 above a floor,
+       against the power of V4. Otherwise show that the 1% THD level
+       (about 55 uA of signal) stays clear.
+     - The same draws at ss 125 C 3.6 V. Open.
+   * - V4
+     - The budget counts 1.2 mW for the bias, replicas, string and DAC,
+       where the trial of the first form drew 2.4 mW for that share.
+       With 2.4 mW, the halved DDA leaves about 28.5 mW at tt.
+     - medium
+     - Budget the bias share from a run, and find about 0.6 mW more.
+     - The power row at tt on the whole circuit. Open.
+   * - V5
+     - The reviewer's draws give sigma of g 0.387% at tt, 0.533% at
+       ff_cold and 0.254% at ss_hot. In the ladder model at 0.43% the
+       worst of 8 draws, the row's sample, has a median of 3.87% of group
+       delay ripple and a 90th percentile of 5.24%, more than twice the
+       plan's 1.5% for mismatch, though most sets stay under 7% with the
+       plan's other items added.
+     - high
+     - Cut the unit's sigma (U9), and until then budget mismatch at 3.5 to
+       4% and cut the other ripple items to fit.
+     - The response bench's eight draws (gd_ripple_mismatch). Open.
+   * - V6
+     - The vcm buffer keeps 54.3 degrees with 10 pF at ss 125 C on bcs
+       caps and 54.5 degrees at ff 125 C 3.0 V, under the plan's 60.
+     - low
+     - Size the buffer against the real vcm load, or raise its
+       compensation.
+     - The loops bench at every corner. Open.
+
+The third review found these held: without mismatch on the replica bias the
+least headroom over the 14 corners and crossings and three iref values was
+0.1097 V (ss_hot, iref 1.05, tail). HD3 at 200 mV was -51.04 dBc at worst
+over 30 draws at ff_cold, and -51.16 dBc at ff, -40 C and 3.0 V. The DC
+gain was 59.6 dB or more and the excess phase 0.371 degrees or less, g moved
+by 0.49% at most with the input common mode, the calibrated codes ran from
+6 (ff_cold, iref 1.05) to 51 (ss_hot, iref 0.95), and the largest half-step
+at a reached code was 1.35% (code 6), with no allowance for DAC error.
