@@ -243,7 +243,9 @@ Operating point of the whole circuit with the folded unit
    gmin stepping, and a .nodeset from it let reltol 1e-4 converge in 12.
    Under mismatch the filter with the bias, and the replica with the bias,
    converged alone but not together, with more iterations and stepping
-   either. The cause is not found yet.
+   either. The cause is not found yet. The build of the present form, with its new bias
+   generator, converges at tt and ss_hot but fails the same way at ss_cold
+   and ff_cold, at ff_cold also with the default reltol.
 
 MR's reference stack spread g by 1.07% a unit
    The first form of the folded cell referred MR's gates through a diode of
@@ -265,3 +267,21 @@ The vcm window split unevenly with a larger fold current
    at ss_hot with iref 5% high. The window's top resistor is now 12 um
    shorter than its bottom one, which leaves 0.11 V on the tails and the
    PMOS cascode alike.
+
+The folded build over 28 mW at tt
+   Built into the whole circuit, the folded unit drew 29.5 mW at tt after
+   calibration, on code 22. The calibrated I1 is 82 uA, not the 75.5 uA of
+   the one-unit budget, so each unit takes 335 uA with its DDA, and the
+   replica, bias and DAC take 2.9 mW between them; the DAC steers its whole
+   200 uA to vss whatever the code. The build stays out of ``ip/`` until
+   about 2 mW is found.
+
+Three times the simulation time with the folded build
+   The folded unit has 37 devices against 21, and each time point of the
+   whole circuit cost about three times as much: the calibration runs took
+   891 to 1008 CPU seconds against 275 to 350, and the system bench ran past
+   its 20 minutes at tt. In a 300 ns transient of the filter with its bias
+   (``rusage all``), loading the matrix, that is evaluating the devices,
+   took 26.5 of the 34.2 seconds, and the KLU solver was far slower than
+   SPARSE. The benches' time limits and the length of CI must be settled
+   before the build can land.

@@ -129,6 +129,9 @@ The unit in `ip/ota_unit.spice` is still the first circuit's telescopic cell.
 The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
 `doc/blocks/ota_unit.rst`, with its open points. Its figures come from
 `python3 tests/cases/ota_unit_candidate/budget.py`, runs of one candidate cell
-on ideal or replica bias at the four corners, outside CI. A review of that
-budget found one unit's g mismatch (1.07% sigma) about five times too large
-for the group delay ripple under mismatch, so the cell is not built yet.
+on ideal or replica bias at the four corners, outside CI. The cell's g
+mismatch is now 0.43% a unit at tt. The cell built into the whole circuit,
+with its bias generator and DAC, is staged as a patch in
+`tests/cases/folded_build`: it calibrates at ss_hot (-7.5% cut-off, 0.45 dB
+shape error, -55.1 dBc THD) but draws 29.5 mW at tt, over the 28 mW row, so
+it is not in `ip/` yet.
