@@ -20,6 +20,7 @@ What the patch changes:
 | `benches/startup.py`, `benches/cmfb.py`, `benches/gout.py` | the new lines |
 | `signoff/leapfrog.toml` | the unit's HD3 row at -50 dBc in place of the peak-current rule, headroom at every corner |
 | `tests/cases/bias_gen/`, `tests/cases/tune_dac/` | block benches, with their pytest files |
+| `doc/blocks/bias_gen.rst`, `doc/blocks/tune_dac.rst` | the two blocks' pages |
 
 ## Figures
 
@@ -36,15 +37,18 @@ folder and read with the bench's own functions.
 | shape error | 0.60 dB | | 0.45 dB | |
 | group delay ripple | 1.36% | | 1.03% | |
 | DC gain | -0.07 dB | | -0.10 dB | |
-| THD, 5 MHz, 200 mV peak | not run | | -55.1 dBc | |
+| THD, 5 MHz, 200 mV peak | not run | -46.2 dBc | -55.1 dBc | -45.8 dBc |
 | power over the last 200 ns of calibration | 29.5 mW | 26.2 mW | 34.6 mW | 29.7 mW |
 | calibration run, CPU seconds | 972 | 1008 | 891 | not read |
 
 At ss_cold and ff_cold the filter deck's operating point (reltol 1e-4)
-failed gmin and source stepping, as in the trial of the first form, and
-fell back to a transient operating point that had not finished after 30
-minutes; an operating point of the same deck at ff_cold with the default
-reltol failed too, after 9.5 CPU minutes. The calibration transients, which
+failed gmin and source stepping, as in the trial of the first form, so the
+AC analyses have no result. The tone transient found its own starting point
+by a transient operating point, and its THD is in the table; the ff_cold run
+took 1985 CPU seconds and ended with a time step too small at the en level
+shifter. An operating point of the same deck at ff_cold with the default
+reltol failed too, after 9.5 CPU minutes. Without the replica it converges,
+and with one more unit hung on the lines it fails again. The calibration transients, which
 start from zero, ran at all four corners. At ff_cold the search ended at
 code 16, I1 about 68 uA, where the one-unit budget puts 48 uA: the replica
 integrated 469 mV at code 16 against 476 mV at tt on code 22, so its g per
