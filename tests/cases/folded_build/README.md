@@ -50,10 +50,18 @@ shifter. An operating point of the same deck at ff_cold with the default
 reltol failed too, after 9.5 CPU minutes. Without the replica it converges,
 and with one more unit hung on the lines it fails again. The calibration transients, which
 start from zero, ran at all four corners. At ff_cold the search ended at
-code 16, I1 about 68 uA, where the one-unit budget puts 48 uA: the replica
-integrated 469 mV at code 16 against 476 mV at tt on code 22, so its g per
-unit of C_R is about the same, and its unit needs about 40% more I1 there
-than the budget's cell. Why is not analysed yet.
+code 16, I1 about 68 uA, where the one-unit budget puts 48 uA for the cap
+corner's g. The calibration records show why the searches land where they
+do. The replica is precharged to -2 V_R and compared with +2 V_R, but the
+decisions change between replica outputs of 269 and 275 mV at tt (where
++2 V_R, read from the precharge, is 207 mV), 261 and 268 mV at ss_hot
+(228 mV) and 280 and 312 mV at ff_cold (189 mV). The search therefore
+judges the swing against a threshold 36 to 120 mV above 2 V_R that moves
+with the corner, which sets g about 8% high at ss_hot, 16% at tt and 28% at
+ff_cold against the nominal swing. The StrongARM's kickback onto the
+replica outputs, already open for the present circuit, is the likely cause,
+but it is not shown yet. One unit of the budget gives 136 uS at ff_cold
+with 71.5 uA, the I1 the build's tail carried there.
 
 The power row reads the calibration record after done: 29.5 mW at tt,
 against 25.6 mW for the present circuit. An operating point of the whole
