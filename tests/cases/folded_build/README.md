@@ -58,9 +58,12 @@ decisions change between replica outputs of 269 and 275 mV at tt (where
 (228 mV) and 280 and 312 mV at ff_cold (189 mV). The search therefore
 judges the swing against a threshold 36 to 120 mV above 2 V_R that moves
 with the corner, which sets g about 8% high at ss_hot, 16% at tt and 28% at
-ff_cold against the nominal swing. The StrongARM's kickback onto the
-replica outputs, already open for the present circuit, is the likely cause,
-but it is not shown yet. One unit of the budget gives 136 uS at ff_cold
+ff_cold against the nominal swing. The cause is the StrongARM's kickback
+onto the replica outputs, already open for the present circuit (46 mV
+there): in the same records the replica's differential output falls by
+73 mV at tt and by 113 to 120 mV at ff_cold within 1 ns of the strobe's
+rising edge, and at ss_hot by 40 to 60 mV a little later, while the
+comparator decides. One unit of the budget gives 136 uS at ff_cold
 with 71.5 uA, the I1 the build's tail carried there.
 
 The power row reads the calibration record after done: 29.5 mW at tt,
