@@ -39,7 +39,7 @@ folder and read with the bench's own functions.
 | DC gain | -0.07 dB | | -0.10 dB | |
 | THD, 5 MHz, 200 mV peak | not run | -46.2 dBc | -55.1 dBc | -45.8 dBc |
 | power over the last 200 ns of calibration | 29.5 mW | 26.2 mW | 34.6 mW | 29.7 mW |
-| calibration run, CPU seconds | 972 | 1008 | 891 | not read |
+| calibration run, CPU seconds | 972 | 1008 | 891 | 973 |
 
 At ss_cold and ff_cold the filter deck's operating point (reltol 1e-4)
 failed gmin and source stepping, as in the trial of the first form, so the
@@ -48,8 +48,8 @@ by a transient operating point, and its THD is in the table; the ff_cold run
 took 1985 CPU seconds and ended with a time step too small at the en level
 shifter. An operating point of the same deck at ff_cold with the default
 reltol failed too, after 9.5 CPU minutes. Without the replica it converges,
-and with one more unit hung on the lines it fails again. The calibration transients, which
-start from zero, ran at all four corners. At ff_cold the search ended at
+and with a test unit added to that deck it fails again. The calibration
+transients, which start from zero, ran at all four corners. At ff_cold the search ended at
 code 16, I1 about 68 uA, where the one-unit budget puts 48 uA for the cap
 corner's g. The calibration records show why the searches land where they
 do. The replica is precharged to -2 V_R and compared with +2 V_R, but the
@@ -58,9 +58,9 @@ decisions change between replica outputs of 269 and 275 mV at tt (where
 (228 mV) and 280 and 312 mV at ff_cold (189 mV). The search therefore
 judges the swing against a threshold 36 to 120 mV above 2 V_R that moves
 with the corner, which sets g about 8% high at ss_hot, 16% at tt and 28% at
-ff_cold against the nominal swing. The cause is the StrongARM's kickback
-onto the replica outputs, already open for the present circuit (46 mV
-there): in the same records the replica's differential output falls by
+ff_cold against the nominal swing. The StrongARM's kickback onto the
+replica outputs, already open for the present circuit (46 mV there),
+accounts for most of it: in the same records the replica's differential output falls by
 73 mV at tt and by 113 to 120 mV at ff_cold within 1 ns of the strobe's
 rising edge, and at ss_hot by 40 to 60 mV a little later, while the
 comparator decides. One unit of the budget gives 136 uS at ff_cold
