@@ -76,7 +76,10 @@ puts 0.86 mW in the comparator, but only because it lands on the SR latch's
 balance point, which the transient leaves at the first decision.
 
 The unit bench at ss_hot gave -63.1 dBc of HD3 and 0.117 V of least
-headroom (tail). The start-up bench at tt brought every line within 5 mV of
+headroom (tail). At tt the unit and cmfb benches, run by hand without their
+time limits (660 and 836 CPU seconds), failed in the search they replay:
+the transient of the trial at code 16 found no starting point (gmin
+stepping failed), although the trials at 32 and 8 ran. The start-up bench at tt brought every line within 5 mV of
 its final value 1.09 us after bias_on, against 1 us: vbpc rings by about
 +-60 mV until 1.3 us while the common-mode loops settle. The calibration
 runs took about three times the CPU time of the present circuit's, so the
