@@ -132,6 +132,7 @@ The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
 on ideal or replica bias at the four corners, outside CI. The cell's g
 mismatch is now 0.43% a unit at tt. The cell built into the whole circuit,
 with its bias generator and DAC, is staged as a patch in
-`tests/cases/folded_build`: it calibrates at ss_hot (-7.5% cut-off, 0.45 dB
+`tests/cases/folded_build`, with the runs that gave its figures: on the schematic it
+calibrates at ss_hot (-7.5% cut-off, 0.45 dB
 shape error, -55.1 dBc THD) but draws 29.5 mW at tt, over the 28 mW row, so
 it is not in `ip/` yet.
