@@ -6,9 +6,11 @@ One ngspice run replays the search to find the calibrated code, reads the output
 conductance of a test unit hung on the same bias lines, and then runs one trial
 at that code three times: as drawn, with a conductance across the replica's
 outputs equal to the unit's own (doubled), and with minus half of it (halved).
-The swing of the replica over the window, from integ's rising edge to strobe's,
-sets the g at which the search stops, so each swing gives the cut-off shift the
-search would make.
+The swing of the replica from integ's rising edge to the comparator's latch
+clock, which fires a few ns after strobe ends the window, sets the g at which
+the search stops, so each swing gives the cut-off shift the search would make.
+The hold between the window's end and the latch counts, because the unit's
+output conductance discharges C_R through it.
 """
 
 import argparse
@@ -53,7 +55,7 @@ alter @g.xtop.xrep.gpert[gain] = $&const.gpert
 tran 0.2n {bench.BIT_END} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 meas tran t_open when v(xtop.integ_hv)={half} rise=1
-meas tran t_close when v(xtop.strobe_hv)={half} rise=1
+meas tran t_close when v(xtop.xcmp.clk)={half} rise=1
 meas tran v_open find vrep at=$&t_open
 meas tran v_close find vrep at=$&t_close
 echo "swing {case} $&v_open $&v_close\"""")

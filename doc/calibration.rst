@@ -39,7 +39,8 @@ near 2.4 V, so en must stay low until vdd has reached 3.0 V.
      - integration of V_R opens on the rising edge of integ
      - integ
    * - 42 + 13 j + 11
-     - the rising edge of strobe closes the window and fires the StrongARM
+     - the rising edge of strobe closes the window inside the replica; the
+       comparator's latch fires 5 to 10 ns later
      - integ, strobe
    * - 42 + 13 j + 12
      - the decision is stored at the clock edge that ends the cycle
@@ -53,7 +54,9 @@ The search ends on the highest code whose g is not too high, and the half-LSB
 cell then centres the error within half a step. cal_err is set with done when
 the result is 0 or 63. The window is bounded by two rising edges through
 identical level shifters, one clock period apart, so their rise delays cancel.
-pre falls on the same edge as integ rises. Inside the replica the precharge
+Inside the replica each edge passes one inverter and switches the input plates
+between vcm and V_R, so the window ends on strobe's edge and not on the
+comparator's decision. pre falls on the same edge as integ rises. The precharge
 switches open on integ's rising edge too, so pre's fall delay stays out of the
 window.
 
@@ -66,16 +69,19 @@ the opposite input, so the unit settles in unity feedback with its own offset
 across the capacitors (design review, S1). The precharge switches close only
 once az has fallen. From then on the stored offset cancels the unit's own,
 both for the precharge, where the unit now sends only a residual offset current
-into the switches, and for the window. The capacitors pass about 96% of the input to
-the gates; C_R is trimmed for it.
+into the switches, and for the window. The capacitors pass cs/(cs + cgate),
+about 96%, of the input to the gates, so C_R is made smaller by the same share.
 
 During precharge the capacitors' outer plates are at vcm and the outputs
 are switched to the string taps vcm - 0.1 V and vcm + 0.1 V, that is -2 V_R
 differential with V_R = 100 mV (50 mV a string segment at 50 uA). In the window
-the outer plates see +V_R, and the output swings by 2 g V_R T / C_R. The comparator
-decides whether the output passed +2 V_R. The decision settles where
-C_R/(2g) = T/4, so with C_R = 1.5625 pF (total, per side) the calibrated g is
-0.125 mS.
+the outer plates see +V_R, and the output swings by 2 g V_R T / C_R. The replica
+then holds its output while the comparator decides whether it passed +2 V_R.
+The decision settles where C_R/(2g) = T/4, so with C_R = 1.75 pF (total, per
+side) the calibrated g is 0.14 mS. C_R's capacitor is 1.75 pF less the
+physical loads on each output (the unit's output, the comparator's input, the
+switches and the wire) and less the share that the series capacitors lose. No
+part of it is read from a search.
 
 The DAC gives I1 = 40 uA + code * 4 uA, from 40 to 292 uA, plus 2 uA once the
 half-LSB cell is on. At tt the search ends on code 19 (I1 near 118 uA).

@@ -229,8 +229,9 @@ unit, which is not built yet. Until then the rows they name stay in
    * - R17
      - The StrongARM's offset is 2.95 mV sigma.
      - medium
-     - Store the comparator's offset.
-     - Not started.
+     - Store the comparator's offset (see R23 and C1 below).
+     - The comparator bench over 16 draws at tt (row comparator_offset):
+       R17_SIGMA mV sigma. The 50-draw response run outside CI is not run yet.
    * - R18
      - The filter tracks the replica 2.5% fast at ff_cold, and node 1's
        parasitics are 51% of it.
@@ -258,7 +259,9 @@ unit, which is not built yet. Until then the rows they name stay in
      - A StrongARM pair large enough for 1 mV puts 0.4 pF on C_R.
      - high
      - Store the offset, keep the input capacitance within 5% of C_R.
-     - Not started.
+     - The replica sees 39 to 44 fF a side over the window at the four corners
+       (2.5 to 2.8% of C_R), from a transient of the comparator with an ideal
+       ramp source; 44 fF is part of C_R's physical trim.
    * - R22
      - Followers and a fold current sized for ss_hot take the power over
        budget.
@@ -549,3 +552,100 @@ gain was 59.6 dB or more and the excess phase 0.371 degrees or less, g moved
 by 0.49% at most with the input common mode, the calibrated codes ran from
 6 (ff_cold, iref 1.05) to 51 (ss_hot, iref 0.95), and the largest half-step
 at a reached code was 1.35% (code 6), with no allowance for DAC error.
+
+The folded build was then read and run by one reviewer (R23 to R31 of the
+plan's review). R23 is covered here; the others come with the folded unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - The StrongARM trips 51 to 78 mV above +2 V_R on the replica's 1.33 pF
+       node, depending on the corner, because its input devices draw their
+       channel charge from the replica at the strobe. The trim of C_R read at
+       tt hid it.
+     - critical
+     - A continuous preamplifier before a small latch, with the offset stored
+       at the trip point's bias. C_R's trim from physical loads only, and
+       delta from the output pole alone.
+     - The comparator bench on the replica's own node (rows comparator_trip,
+       comparator_kick, comparator_offset): trip R23_TRIP mV and kick
+       R23_KICK mV at tt, ss_cold and ff_cold. At ss_hot the replica cannot
+       reach +2 V_R at code 63, so both rows stand pending there. The system
+       bench's fc: R23_FC.
+
+The comparator's budget (``doc/blocks/strongarm.rst``, then two stages) was
+given with the specification and the plan to one reviewer who had no part in
+it. It ran the comparator with ideal sources and on the real replica at the
+four corners and at ff, 125 C, 3.0 V, with 16 fixed-seed draws at tt and at that
+crossing, and worked the rest by hand. It did not run the comparator bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ff, 125 C, 3.0 V the offset is 0.99 mV sigma over 16 draws, against
+       the budget's 0.71 mV, because the gain to the latch falls to 3.7.
+     - high
+     - A third stage. Its first cut saturated on the first stage's stored
+       offset (0.28 V at the second stage's output in one draw at tt, 1.37 mV
+       sigma), so the first stage's offset is now stored on the second
+       stage's inputs too, released about 5 ns before the latch inputs.
+     - 16 draws with ideal sources outside CI: 0.26 mV at tt and 0.57 mV at
+       the crossing. The comparator bench's 16 draws at tt: R17_SIGMA mV.
+   * - C2
+     - The precharge gates release channel charge onto C_R at the window's
+       start: a step of -2.1 to -3.3 mV over the corners, +0.46 to +0.88% of
+       the cut-off, seen by no bench.
+     - medium
+     - Dummies of three quarters of the gates' size on each output, clocked
+       in antiphase, counted in C_R's trim (30 fF a side).
+     - The replica with V_R tied to vcm, outside CI: -0.06 mV at tt and
+       -0.44 mV at ff_cold, against -3.0 and -3.5 mV.
+   * - C3
+     - The replica's common mode sits -19 to -24 mV from the taps' at the
+       corners, from the unit's CMFB offset, which moves the trip by a fixed
+       -0.13 to -0.26 mV, not a random 0.1 mV.
+     - low
+     - Stated as a fixed shift a corner, outside the offset's sum.
+     - The comparator bench's trip point at each corner.
+   * - C4
+     - The latch fires 4.4 ns after strobe at ff, 125 C, 3.0 V, not 5 ns.
+     - low
+     - The page states 4.4 to 9.7 ns; settling still holds there.
+     - The comparator bench prints latch_delay_ns.
+   * - C5
+     - The comparator draws 0.53 mW after done (0.66 mW with the third
+       stage), which the plan's power budget counts as switched off.
+     - low
+     - half, which rises with done, now cuts the comparator's tails from
+       their gate line, and the SR latch holds comp. The replica and the
+       string are powered down with the folded unit.
+     - The power row at tt, read after done (met, R23_POWER mW).
+   * - C6
+     - An offset run outside CI drew new mismatch at every bisection step,
+       because alterparam and reset draw again.
+     - low
+     - Step a DC source with alter and no reset. The comparator bench runs
+       under signoff, which keeps one draw across reset.
+     - The draws of C1.
+
+The review found these held: the preamplifier settles to within 8 uV at the
+latch, every preamplifier device keeps 0.168 V or more of headroom at
+vdd 3.0 V, the input charge over the window is 38.8 to 44.4 fF over the
+corners, the charge drawn from the replica after the window is under 4 uV on
+C_R, comp settles 10.6 ns after strobe for 0.2 mV at ss_cold (cal_sar samples it
+50 ns after), and the replica pair's switch charge lands while the precharge
+holds the outputs.

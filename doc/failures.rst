@@ -63,8 +63,10 @@ Precharge released with the window opening
 
 Calibrated g 6.7% high at tt
    The replica's parasitic estimate of 240 fF left out part of the
-   comparator's load. 345 fF, read from the schematic at tt, brings the
-   calibrated code to 19 and the cut-off to within 0.2%.
+   comparator's load. 345 fF, read from the schematic at tt, brought the
+   calibrated code to 19 and the cut-off to within 0.2%. Most of it was the
+   StrongARM's kick, and the reading has since given way to a trim from the
+   physical loads alone (below).
 
 THD read 7 dB worse than it was
    The first THD figure took every whole period of the record, including the
@@ -132,6 +134,92 @@ Mismatch draws that did not repeat
    ``.option seed``, which the runs now set for each draw, and repeated runs
    agree.
 
+StrongARM kickback on the replica
+   When strobe rose, the StrongARM's tails pulled its sources down from vdd,
+   and its 200 um2 input devices drew their channel charge from the replica
+   outputs, about 46 mV differential before the latch decided. Part of C_R's
+   trim, read at tt, absorbed it, but it moved with corner and mismatch. A
+   two-stage preamplifier now sits between the replica and a small latch, and
+   the comparator bench reads the kick on the replica's own node.
+
+StrongARM offset of 2.95 mV
+   Sixteen draws at tt against a 1 mV target, because a gain difference between
+   the two input pairs scaled the 200 mV reference. The preamplifier's output
+   offset is now stored while both of its pairs sit on the taps, at the trip
+   point's own bias, so the pairs' gain difference is stored with it.
+
+Window ending on a lagging preamplifier
+   A continuous preamplifier lags the replica's ramp (16 mV/ns at the window's
+   end) by its time constant, so a latch fired on strobe's edge would have
+   compared the replica as it was about 1 ns earlier, 4% of the period. strobe
+   now ends the window inside the replica, the replica holds, and the latch
+   fires 5 to 10 ns later through an RC delay.
+
+Comparator input of 80 fF
+   With 6/1 um devices in the first stage the replica saw 80 to 88 fF a side
+   over the window, a third of it the gate-drain overlap times the first
+   stage's output swing. Devices of 3/0.5 um at the same current give 40 to
+   45 fF over the four corners.
+
+Latch clock of the wrong sense
+   The first delay line had three inverters after its RC, so the latch sat in
+   evaluation whenever strobe was low. It has two.
+
+Comparator trial stopped at the latch's firing
+   At the default reltol a trial at tt stopped with 'timestep too small' at
+   the instant the latch fired. The comparator bench runs at reltol 1e-4, as
+   the other benches do.
+
+Cut-off -8.3% at tt with a physical C_R trim
+   With the kick gone and C_R trimmed from its physical loads, the search ended
+   on code 14 at tt and the cut-off read -8.28% with the ADC load, -2.55%
+   without it. delta had been 0.003, because the kick's share of the old trim
+   cancelled the output node's delay. delta now comes from the output pole
+   alone (6 g/C_out with the 1 pF load and the node's estimated parasitics),
+   computed by ``python3 -m leapfrog.delta``: 0.0872 at C_R 1.5625 pF, which
+   brought the cut-off to -0.48% at tt.
+
+THD of -39.0 dBc at ss_cold at the nominal g
+   Without the kick the search calibrated g to the 125 uS that C_R of
+   1.5625 pF asks for, where the first circuit had run about 11% higher. At
+   ss_cold the code fell from 16 to 11 and THD from -41.0 to -39.0 dBc.
+   C_R is now 1.75 pF (140 uS, delta 0.0783), which brings ss_cold back to
+   code 17 and -41.3 dBc.
+
+Power of 27.87 mW at tt
+   At 140 uS the search ended on code 21 at tt, and with the comparator's
+   0.66 mW the whole circuit drew 27.87 mW against 28. half, which rises with
+   done, now cuts the comparator's tails.
+
+Third comparator stage saturated
+   A third stage behind the first two, with one storage on the latch inputs,
+   took the first stage's offset at a gain of six: 280 mV at the second
+   stage's output in one draw at tt, which saturated the third stage and
+   left 1.37 mV of offset over 16 draws. The first stage's offset is now
+   stored on the second stage's inputs as well.
+
+Comparator offset of 1 to 2 mV on the replica's node
+   With ideal sources the comparator gave 0.26 mV sigma, but on the replica's
+   own node 0.89 mV with two stages and 1.11 mV with three. Both storages
+   ended as az fell, while the precharge pulled 0.17 pC a side through the
+   taps and they sagged 21 mV. The pairs' gain difference, a few percent for
+   3/0.5 um devices, turned the sag into offset. The storages now end 40 ns
+   into the precharge, once the taps are back within 0.4 mV.
+
+Trials stopped when the latch fired
+   The latch now fires 5 to 10 ns after strobe, when the time step has grown
+   back to its limit, and it regenerates in picoseconds. At the default
+   reltol the search trials of the cmfb and gout benches stopped there with
+   'timestep too small' at ff_cold, in the whole top. Every search replay
+   runs at reltol 1e-4, as the comparator bench does.
+
+Operating point of a trial lost with the new comparator
+   One mismatch draw of the comparator bench and the gout bench at ss_cold
+   lost a trial's operating point (gmin and source stepping failed), with
+   the comparator's SR latch at its balance point. Every search replay and
+   the comparator bench now set the latch's state and the replica outputs
+   near mid-supply with .nodeset.
+
 Open
 ----
 
@@ -150,19 +238,6 @@ Startup of 1.98 us at ss_cold
    During bias-up cal_sar holds code 32 (I1 near 168 uA). At 3.0 V and -40 C
    the unit is out of headroom at that code, so the output common mode sits
    near 2.5 V, 0.6 V above vcm, and wanders with the pmos cascode bias.
-
-StrongARM kickback on the replica
-   When strobe rises, the comparator's tails pull its sources down from vdd,
-   and the input devices' gate capacitance moves the replica outputs by about
-   46 mV differential within a nanosecond, before the latch has decided. The
-   reference side sits on 2.1 pF to attenuate its own kick alike, but C_R is
-   1.56 pF, so the two kicks differ. At tt the empirical part of C_R's
-   parasitic absorbs the difference, but it varies with mismatch and corner. A preamplifier or followers between the replica and
-   the StrongARM would isolate it.
-
-StrongARM offset of 2.95 mV
-   Sixteen draws at tt against a 1 mV target. A 1% gain difference between
-   the two pairs gives 2 mV, because the reference is 200 mV.
 
 Node common modes off vcm with the folded unit
    The folded candidate was tried in the whole circuit, outside CI. At

@@ -1,13 +1,13 @@
 * leap-frog filter core
 
-.subckt filter_core inp inn outp outn vbn vbnc vbpc vcm vdd vss cr=1.5625p delta=0.003
+.subckt filter_core inp inn outp outn vbn vbnc vbpc vcm vdd vss cr=1.75p delta=0.0783
 
 * node capacitance
 * Every node's total per side is 1.0186*tau_k*C_R*(1-delta); the cmim is that
-* total less the estimated unit and wire parasitics. delta is read from the
-* schematic at tt with the 1 pF ADC load. It folds in the output node's delay
-* (the fitted cut-off reads about 6% lower with the load than without) together
-* with the error of the parasitic estimates, and is renewed after extraction.
+* total less the estimated unit and wire parasitics. delta folds in the output
+* node's delay alone: its pole, 6 g/C_out with the 1 pF ADC load and the
+* estimates below, sits near 3.9 fc. python3 -m leapfrog.delta computes it
+* from this file, and it is renewed after extraction.
 .param kc = '1.0186*cr*(1-delta)'
 .param cunit_out = 21.8f cunit_in = 38f
 .param cp1 = '3*cunit_out+2*cunit_in+cw1' cw1 = 15f

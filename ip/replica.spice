@@ -1,24 +1,29 @@
 * calibration replica integrator
 
-.subckt replica pre integ az outp outn vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5625p
+.subckt replica pre integ strobe az outp outn vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.75p
 
-* integrating capacitor, C_R less the unit, switch, comparator and wire loads
-* The known loads add up to 240 fF (unit 22, comparator input 200, switches and
-* wire 18). A further 105 fF was read from the schematic at tt as the gap
-* between the calibrated g and the g that C_R asks for. The series input
-* capacitors then pass about 96% of the input to the unit's gates, for which C_R
-* shrinks by a further 64 fF, read the same way at tt. Both readings are renewed
-* with layout.
-.param cpar = 409f
+* integrating capacitor, C_R less the physical loads on each output
+* C_R of 1.75 pF calibrates g to 140 uS. At 125 uS the unit's I1 at ss_cold
+* fell to where THD read -39.0 dBc.
+* The loads are the unit's output (21.8 fF), the comparator's input (44 fF,
+* its charge over the window at tt, Miller share included), the switches in
+* their window state (37 fF: precharge gate off, its dummy on, offset-storage
+* gate off, from a 1 MHz AC run of each at tt) and the wire below. The series
+* input capacitors (cs) pass cs/(cs+cgate) of the input to the unit's gates
+* (38 fF of unit input and 1 fF of offset-storage gate), so C_R shrinks by
+* the same share. Every figure is renewed with layout.
+.param cunit_out = 21.8f ccmp = 44f cswitch = 37f cwire = 5f
+.param cs = 979f cgate = 39f
+.param cpar = 'cunit_out+ccmp+cswitch+cwire+cr*cgate/(cs+cgate)'
 .func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
 XCRP outp vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
 XCRN outn vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
-CWP outp vss 5f   ; estimated wire load
-CWN outn vss 5f
+CWP outp vss {cwire}   ; estimated wire load
+CWN outn vss {cwire}
 
 * integrating unit, its inputs on series capacitors that store its offset
 XU gp gn outp outn cm cm vbn vbnc vbpc vcm vdd vss ota_unit
-XCSP inp gp cap_cmim w=25.5u l=25.5u    ; 1 pF, some 25 times the 40 fF of the pair and MR gates: 4% of g lost, trimmed with C_R
+XCSP inp gp cap_cmim w=25.5u l=25.5u    ; cs, some 25 times the 40 fF of the pair and MR gates
 XCSN inn gn cap_cmim w=25.5u l=25.5u
 
 * offset storage: the unit in unity feedback, outputs onto the opposite inputs
@@ -45,22 +50,46 @@ XNCN ny azb vss vss sg13_hv_nmos w=3u l=0.5u
 XPEP pe peb vdd vdd sg13_hv_pmos w=4u l=0.5u       ; drives the four precharge gates
 XPEN pe peb vss vss sg13_hv_nmos w=2u l=0.5u
 
+* window, from integ's rising edge to strobe's
+* Each edge passes one inverter and turns one transmission gate on and one off,
+* so the two edges match. The V_R path has two gates in series, each twice the
+* width of a zeroing gate, so the plates charge and discharge with one time
+* constant.
+XSTP strobeb strobe vdd vdd sg13_hv_pmos w=2u l=0.5u
+XSTN strobeb strobe vss vss sg13_hv_nmos w=1u l=0.5u
+
 * input plates zeroed outside the window
 XZPN inp integb vcm vss sg13_hv_nmos w=1u l=0.5u
 XZPP inp integ vcm vdd sg13_hv_pmos w=2u l=0.5u
 XZNN inn integb vcm vss sg13_hv_nmos w=1u l=0.5u
 XZNP inn integ vcm vdd sg13_hv_pmos w=2u l=0.5u
+XYPN inp strobe vcm vss sg13_hv_nmos w=1u l=0.5u
+XYPP inp strobeb vcm vdd sg13_hv_pmos w=2u l=0.5u
+XYNN inn strobe vcm vss sg13_hv_nmos w=1u l=0.5u
+XYNP inn strobeb vcm vdd sg13_hv_pmos w=2u l=0.5u
 
 * V_R applied in the window
-XVPN inp integ vrp1 vss sg13_hv_nmos w=1u l=0.5u
-XVPP inp integb vrp1 vdd sg13_hv_pmos w=2u l=0.5u
-XVNN inn integ vrm1 vss sg13_hv_nmos w=1u l=0.5u
-XVNP inn integb vrm1 vdd sg13_hv_pmos w=2u l=0.5u
+XVPN inp integ wp vss sg13_hv_nmos w=2u l=0.5u
+XVPP inp integb wp vdd sg13_hv_pmos w=4u l=0.5u
+XWPN wp strobeb vrp1 vss sg13_hv_nmos w=2u l=0.5u
+XWPP wp strobe vrp1 vdd sg13_hv_pmos w=4u l=0.5u
+XVNN inn integ wn vss sg13_hv_nmos w=2u l=0.5u
+XVNP inn integb wn vdd sg13_hv_pmos w=4u l=0.5u
+XWNN wn strobeb vrm1 vss sg13_hv_nmos w=2u l=0.5u
+XWNP wn strobe vrm1 vdd sg13_hv_pmos w=4u l=0.5u
 
 * precharge to -2 V_R
-XPPN outp pe vrm2 vss sg13_hv_nmos w=4u l=0.5u    ; about 1 kOhm, settles 1.5 pF well inside ten cycles
+XPPN outp pe vrm2 vss sg13_hv_nmos w=4u l=0.5u    ; about 1 kOhm, settles 1.5 pF well inside four cycles
 XPPP outp peb vrm2 vdd sg13_hv_pmos w=8u l=0.5u
 XPNN outn pe vrp2 vss sg13_hv_nmos w=4u l=0.5u
 XPNP outn peb vrp2 vdd sg13_hv_pmos w=8u l=0.5u
+
+* dummies that take back the precharge gates' channel charge at the window's start
+* Three quarters of the gate's size cancels it best, because C_R takes more than
+* half of the charge: the step on C_R fell from -3.0 mV to -0.06 mV at tt.
+XDPN outp peb outp vss sg13_hv_nmos w=3u l=0.5u
+XDPP outp pe outp vdd sg13_hv_pmos w=6u l=0.5u
+XDNN outn peb outn vss sg13_hv_nmos w=3u l=0.5u
+XDNP outn pe outn vdd sg13_hv_pmos w=6u l=0.5u
 
 .ends replica

@@ -110,7 +110,14 @@ def search_sources():
         "az": f"pwl(0 {{vdd_dig}} {AZ_END} {{vdd_dig}} {AZ_END + EDGE} 0)",
     }
     waves.update({f"code{bit}": "0" for bit in range(6)})
-    return logic_sources(waves)
+    return logic_sources(waves) + "\n" + SEARCH_NODESET
+
+
+# The operating point of a trial was lost under mismatch and at ss_cold, with
+# the comparator's SR latch at its balance point. A defined latch state and the
+# replica outputs near mid-supply bring it back.
+SEARCH_NODESET = (".nodeset v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd} v(xtop.xcmp.xp)={vdd} v(xtop.xcmp.xq)={vdd}"
+                  " v(xtop.rep_p)={vdd/2} v(xtop.rep_n)={vdd/2}")
 
 
 def logic_sources(waves):

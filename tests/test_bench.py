@@ -76,3 +76,11 @@ def test_durations_fails_on_a_bad_report(tmp_path, text):
 
 def test_durations_fails_on_a_missing_report(tmp_path):
     assert durations(tmp_path / "none.json").returncode == 1
+
+
+def test_search_sources_set_the_comparator_latch_and_replica():
+    text = bench.search_sources()
+    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    assert "v(xtop.xcmp.q1)=0" in nodeset[0] and "v(xtop.xcmp.qb)={vdd}" in nodeset[0]
+    assert "v(xtop.rep_p)={vdd/2}" in nodeset[0]

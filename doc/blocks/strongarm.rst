@@ -1,29 +1,89 @@
 strongarm
 =========
 
-strongarm decides at each rising edge of ``clk`` whether (inp - inn) is larger than
-(refp - refn), and holds the answer on ``out`` as a vdd_dig logic level until the next
-decision. It is a StrongARM latch with two sg13_hv NMOS input pairs on one tail and
-one source node. The signal pair and the crossed reference pair both drive the drain
-nodes of the regenerating latch, so the latch compares the sum of their currents.
-While ``clk`` is low, the drains, the latch outputs and the common source are reset to
-vdd. The input devices are then fully off, and their gate capacitance stays small and
-nearly constant while the replica integrates.
+strongarm is the calibration comparator. Once a bit, it decides whether the
+replica's differential output (``inp - inn``) has passed the reference
+``refp - refn`` (+2 V_R, 200 mV, from the V_R string), and it holds the answer on
+``out`` as a vdd_dig level. A three-stage continuous preamplifier drives a small
+single-pair StrongARM latch. The preamplifier's output offset is stored twice
+while ``az`` is high: on the second stage's input capacitors and on the latch's
+input capacitors. The latch drives an SR latch, a level-down inverter on vdd_dig
+and a low-voltage output inverter.
 
-Each latch output drives an sg13_hv inverter into a NOR SR latch, so the latch's stored
-state never loads the two regeneration nodes unequally. The SR latch output passes an
-sg13_hv inverter on vdd_dig and a low-voltage inverter to ``out``. A positive
-comparison sets ``out`` high.
+The first stage holds two NMOS pairs on separate tails, one on the replica's
+outputs and one, crossed, on the string taps, into one load. Every load is a
+pair of PMOS sources whose gates sit on the midpoint of two resistors across the
+outputs, so each stage sets its own common mode and needs no loop. The second and
+third stages are single pairs with the same kind of load. Every tail mirrors the
+20 uA master of ``iref`` in bias_gen (port ``vbc``), so the comparator is off while
+the bias is off. ``pd`` cuts the tails from that line once the search has ended,
+and the SR latch then holds the last decision on ``out``.
 
-The reference gates sit behind 20 kOhm of rppd on a 2.1 pF cap_cmim each, the value
-of the replica's integrating capacitor. At the clock edge the input devices draw
-channel charge from their gates. This kickback then attenuates the signal and the
-reference differential alike, and neither recovers noticeably during the decision. A
-stiff reference tap would keep its full 200 mV while the replica differential drops by
-about 40 mV, which moves the threshold by several mV. The replica's capacitor must
-therefore stay close to 2.1 pF per side. The 42 ns recovery of the reference nodes
-needs 250 ns or more between strobes. The search spaces its strobes 13 clock periods
-apart, which is enough.
+The replica sees the first stage's gate and overlap capacitance, about 44 fF a
+side over the integration window, and nothing of the latch, which reaches it only
+through three gain stages and the first stage's gate-drain overlap.
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase of the bit
+     - Replica pair gates
+     - Stored nodes
+     - Latch
+   * - offset storage (``az`` high, 6 cycles)
+     - on the taps, as the reference pair
+     - second-stage inputs at the first stage's output mean, latch inputs at
+       the third stage's output mean
+     - reset
+   * - precharge (4 cycles from ``az``'s fall)
+     - on the taps until 55 ns, then on the replica outputs
+     - second-stage inputs float 40 ns after ``az`` falls, latch inputs 8 ns
+       later
+     - reset
+   * - window (``integ`` high, ``strobe`` low)
+     - on the replica outputs
+     - floating
+     - reset
+   * - hold (from ``strobe``'s rising edge)
+     - on the replica outputs
+     - floating
+     - fires 4.4 to 9.7 ns after ``strobe``
+   * - decision stored by cal_sar
+     - on the replica outputs
+     - floating
+     - reset as long after ``strobe`` falls; the SR latch holds ``out``
+
+While the offset is stored, both pairs see the same 200 mV at the common mode
+of the string, which is the point at which the comparator trips. The stored
+output therefore holds the two pairs' offsets together with their difference in
+gain and in curvature at 200 mV, and all of them cancel at the decision. You need
+not match the pairs' gain. Zeroing both pairs to vcm instead would leave the gain
+difference times 200 mV in the trip point, 0.5 mV for every 0.25%.
+
+The two storages are released in order, in the middle of the precharge. When
+``az`` falls, the precharge pulls the replica outputs 200 mV apart through the
+same taps, and the taps sag by about 21 mV for some 20 ns. Both pairs see the
+sag, but the pairs' gain difference (a few percent for 3/0.5 um devices) turns
+it into offset if the storage ends then, 1 to 2 mV in the first cut. So the
+second stage's inputs float 40 ns after ``az`` falls (an RC of 180 kOhm of
+rhigh on 200 fF), when the taps are back within 0.4 mV. Their switches' charge
+passes through the second and third stages while the latch inputs are still
+held, so the latch inputs store it. The latch inputs float 8 ns later, and the
+replica pair leaves the taps 8 ns after that (each an RC of 60 kOhm on 100 fF).
+Its switches' charge lands on the replica outputs while the precharge still holds
+them for another 40 ns, so it is gone before the window. Without the first
+storage the first stage's offset, up to 280 mV at the second stage's output in a
+draw at tt, saturated the third stage.
+
+``strobe``'s rising edge ends the window inside the replica, where it opens the
+V_R path and zeroes the input plates. The replica then holds its output while the
+preamplifier settles. The latch clock is ``strobe`` delayed by a second RC of the
+same kind and two inverters. The delay is long enough for the preamplifier to
+settle from the 20 to 30 mV it lags at the window's end, and short so that the
+unit's output conductance moves the held output little.
 
 Ports
 -----
@@ -37,48 +97,105 @@ Ports
      - Function
    * - inp, inn
      - in
-     - 1.5 to 2.0 V common mode, up to ±0.3 V differential
-     - replica outputs, on about 2.1 pF each
+     - vcm (1.43 to 2.4 V over the corners), up to ±0.3 V differential
+     - replica outputs
    * - refp, refn
      - in
-     - same common mode, 0.2 V apart
-     - resistor-string taps
-   * - clk
+     - vcm ± 0.1 V
+     - string taps vrp2 and vrm2
+   * - strobe
      - in
      - 0 / vdd
-     - strobe from a level_up, rising edge decides
+     - from its level_up; the latch fires 4.4 to 9.7 ns after its rising edge
+   * - az
+     - in
+     - 0 / vdd
+     - from its level_up; high while the offset is stored
+   * - pd
+     - in
+     - 0 / vdd
+     - ``half`` from its level_up, high once done; cuts every tail from vbc
+   * - vbc
+     - in
+     - NMOS gate
+     - gate line of bias_gen's 20 uA master (the ``iref`` node)
    * - out
      - out
      - 0 / vdd_dig
-     - 1 when (inp - inn) > (refp - refn), held while clk is low
+     - 1 when (inp - inn) > (refp - refn), held until the next decision
    * - vdd, vdd_dig, vss
      - supply
      - 3.3 V, 1.2 V, 0 V
      - analog, logic side of the level-down, ground
 
+Offset budget
+-------------
+
+The cut-off moves by 0.25% for every mV of trip error, so the comparator's offset
+must stay within 1 mV at one sigma. The terms below are input-referred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Sigma (mV)
+     - How it is bounded
+   * - Offsets of the three stages, gain difference and curvature of the pairs
+     - 0
+     - stored at the trip point's own bias
+   * - Latch offset over the gain to the latch inputs
+     - 0.25 at tt, 0.55 at the ff, 125 C, 3.0 V crossing
+     - 8 um2 input devices, about 3.2 mV at tt and 3.6 mV at the crossing,
+       over a gain of about 16 at tt and 6 to 8 at the crossing, where the latch
+       fires before the third stage has fully settled
+   * - Charge of the second-stage input switches
+     - 0
+     - stored on the latch inputs
+   * - Charge of the latch-input switches
+     - 0.05
+     - 0.5/0.5 um transmission gates on 150 fF, over the whole gain
+   * - Sum, root of squares
+     - 0.26 at tt, 0.57 at the crossing
+     - against 1 mV
+
+The common mode of the replica differs from the string's by the unit's CMFB
+offset, -19 to -24 mV at the corners and +6 mV at the crossing. It moves the trip
+by a fixed amount a corner (-0.13 to -0.26 mV), not a random one, so it belongs
+to the cut-off's tracking budget, not to this one. Thermal noise is not an offset
+either: the preamplifier's input-referred noise over its bandwidth, about
+0.2 mV rms, only blurs the last step of the search.
+
+Systematic terms
+----------------
+
+These effects move the replica's held output rather than the comparator's
+threshold, so they count against the cut-off.
+
+- The hold between ``strobe`` and the latch lets the unit's output conductance
+  (0.61 uS a side at tt) discharge C_R, which raises the calibrated g by
+  t·g_out/(2·C_R): 0.13% at tt, 0.06% at ff_cold and 0.30% at the ff, 125 C,
+  3.0 V crossing. The gout bench reads the replica's swing at the latch's
+  firing, so its figure includes this term.
+- Each window edge passes one inverter in the replica and turns one transmission
+  gate on and another off. The plates' integral over the window differs from
+  V_R·T by -50 to +38 ps over the corners, -0.04% to +0.20% of the cut-off.
+- The precharge gates release channel charge onto C_R at the window's start.
+  Dummies of three quarters of their size take it back: the step fell from
+  -3.0 mV to -0.06 mV at tt and from -3.5 mV to -0.44 mV at ff_cold.
+
 Measured figures
 ----------------
 
-Every figure here is from the schematic, run with ngspice outside CI.
-
-Every testbench drives ``clk`` from a sg13g2_buf_1 on vdd_dig through a level_up and
-loads ``out`` with a sg13g2_buf_1.
-
-``tests/cases/strongarm_decision.sp`` runs six decisions 325 ns apart at a common mode
-of 1.5 V and again at 2.0 V: +100 mV, -1 mV, -500 mV, +1 mV, -1 mV and +1 mV of
-overdrive against the 200 mV reference. The replica outputs are 2.1 pF cap_cmim
-charged through 3.3 kOhm of rppd, and a testbench switch in place of the replica's
-precharge lets them float from 5 ns before each strobe. The reference taps see
-2 kOhm of rppd. The decision time runs from 50% of vdd at ``clk`` to 50% of vdd_dig
-at ``out`` for the four 1 mV decisions, and the table gives the worst of them. Every
-decision is read again in the following reset phase. The kickback figures are the
-largest excursions of inp, of (inp - inn) and of the refp port in the 10 ns (25 ns
-for the differential) after the +1 mV strobe.
-
-``tests/cases/strongarm_threshold.sp`` bisects the overdrive at which ``out`` flips, in
-14 steps. Each step is a 6 ns transient from an operating point, with the replica
-outputs on 2.1 pF behind 1 MOhm. The last row moves the signal common mode 50 mV above
-the reference common mode at 1.75 V and scales the threshold shift to 10 mV.
+Every figure here is from the schematic, by the comparator bench
+(``benches/comparator.sp``, run with ``signoff sim``). The bench holds the
+calibration path of the top: the twelve level shifters, bias_gen, tune_dac, the
+replica with its unit and the comparator, with the logic pins driven through kit
+buffers. It replays the search for the code, MSB first, and then bisects a bench
+current into the replica outputs, from the window's start to the decision, in ten
+steps over ±1.5 uA. The trip point is the replica's differential voltage, less
+the taps', when the latch clock rises, midway between the last steps on either
+side. The kick is the replica's largest move in the 10 ns after the latch fires,
+less the hold's slope.
 
 .. list-table::
    :header-rows: 1
@@ -88,140 +205,45 @@ the reference common mode at 1.75 V and scales the threshold shift to 10 mV.
      - ss_cold
      - ss_hot
      - ff_cold
-     - ss_cold_hv
-     - ff_hot_lv
-   * - decision time, 1 mV, vcm 1.5 V (ns)
-     - 1.41
-     - 1.66
-     - 2.07
-     - 1.04
-     - 1.58
-     - 1.62
-   * - decision time, 1 mV, vcm 2.0 V (ns)
-     - 1.28
-     - 1.54
-     - 1.97
-     - 0.90
-     - 1.40
-     - 1.49
-   * - wrong decisions (of 12)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - threshold, vcm 1.5 V (mV)
-     - 0.57
-     - 0.47
-     - 0.43
-     - 0.83
-     - 0.51
-     - 0.63
-   * - threshold, vcm 2.0 V (mV)
-     - 0.37
-     - 0.31
-     - 0.27
-     - 0.51
-     - 0.33
-     - 0.41
-   * - threshold shift per 10 mV of common-mode difference (mV)
-     - -2.5
-     - -3.0
-     - -2.3
-     - -2.8
-     - -2.9
-     - -2.2
-   * - common-mode kickback on inp, vcm 1.5 / 2.0 V (mV)
-     - -246 / -359
-     - -206 / -309
-     - -222 / -322
-     - -282 / -409
-     - -212 / -315
-     - -293 / -417
-   * - differential kickback on inp - inn (mV)
-     - 44
-     - 40
-     - 39
-     - 50
-     - 41
-     - 49
-   * - kickback at the refp port, vcm 1.5 V (mV)
-     - -24
-     - -20
-     - -21
-     - -27
-     - -21
-     - -28
+   * - code found
+     - TT_CODE
+     - 12
+     - 63
+     - 3
+   * - trip point against +2 V_R (mV)
+     - TT_TRIP
+     - -0.18
+     - not reached
+     - +0.16
+   * - kick on the replica (mV)
+     - TT_KICK
+     - 0.003
+     - not reached
+     - 0.020
+   * - latch delay after strobe (ns)
+     - TT_DELAY
+     - 9.64
+     - 7.87
+     - 4.92
 
-The crossings are ss at -40 °C with vdd_dig at 1.08 V and vdd at 3.6 V (ss_cold_hv),
-and ff at 125 °C with vdd_dig at 1.32 V and vdd at 3.0 V (ff_hot_lv).
+At ss_hot the search runs to code 63 and the replica's unit is out of headroom
+(its output conductance is some 200 uS a side), so the replica ends 70 to 120 mV
+short of +2 V_R over the whole bench current and cannot hold its output. The
+comparator's own gain there is 12.5 at a vcm of 2.4 V. The rows wait for the
+folded unit.
 
-The common-mode kickback pulls both replica outputs down together and recovers only
-at the next precharge. It does not disturb the decision, because the reference
-nodes drop alike. Most of the differential kickback comes from the same channel charge
-and is matched on the reference side. The rest follows the falling drains after the
-decision.
+Over 16 fixed-seed draws at tt the trip point has a sigma of TT_SIGMA mV (mean
+TT_MEAN mV, from TT_MIN to TT_MAX mV). Outside CI, the same comparator with ideal
+sources gave 0.26 mV at tt and 0.57 mV at ff, 125 C and 3.0 V, over 16 draws each.
 
-Note that the threshold moves by about 2.5 mV for every 10 mV by which the replica
-common mode differs from the reference common mode. Both must come from the same vcm
-to within a few mV, because 1 mV of threshold is 0.25% of the cut-off.
+Power
+-----
 
-Offset
-------
-
-``tests/cases/strongarm_offset.sp`` loads the kit's ``mos_tt_mismatch`` corners and
-draws 16 samples with fixed seeds 1 to 16 (``setseed`` before ``mc_source``). For
-each sample the threshold is bisected in 12 steps at a common mode of 1.75 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, 16 samples
-   * - offset mean (mV)
-     - 0.05
-   * - offset one sigma (mV)
-     - 2.95
-   * - largest offset (mV)
-     - 4.97
-
-The input devices alone give 1.0 mV at one sigma from the kit's figure of 7 mV um per
-sg13_hv NMOS. The rest comes from the other devices. The 200 mV reference turns any
-difference in gain between the two pairs into offset, so a 1% gain difference is
-2 mV.
-
-Input capacitance
------------------
-
-``tests/cases/strongarm_input_cap.sp`` reads the capacitance at ``inp`` from a 1 MHz
-AC analysis with ``clk`` held low, over a common mode of 1.5 and 2.0 V and
-differentials of -0.3, 0 and +0.3 V. It reads it again with ``clk`` held high after a
-decision, and reads the refp port at 10 kHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_cold
-   * - inp, reset phase (fF)
-     - 189 to 206
-     - 187 to 203
-   * - inp, after a decision (fF)
-     - 877
-     - 850
-   * - refp port at 10 kHz (pF)
-     - 2.31
-     - 2.51
-
-In the reset phase the capacitance moves by 7.6 fF over ±0.3 V at a fixed common mode
-(tt, 1.5 V), which is 0.36% of 2.1 pF.
+The comparator draws about 200 uA from vdd (0.66 mW at tt) from bias-up until
+done, and nothing after it.
 
 Not run
 -------
 
-- Mismatch at the other corners, and more than 16 samples.
-- Offset with the replica capacitor away from 2.1 pF, and kickback into a real
-  replica unit instead of a floating capacitor.
 - Metastability rate and input-referred noise.
+- Mismatch at corners other than tt in CI, and more than 16 draws.
