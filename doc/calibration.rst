@@ -83,5 +83,14 @@ physical loads on each output (the unit's output, the comparator's input, the
 switches and the wire) and less the share that the series capacitors lose. No
 part of it is read from a search.
 
+The precharge gates release their channel charge onto C_R when the window
+opens, which would move the start of the swing by 2 to 3.5 mV. Dummy gates of
+three quarters of their size, clocked in antiphase on each output, take it back
+to within 0.5 mV. The precharge itself lands within 0.05% to 0.31% of -2 V_R
+over eight draws at tt: the replica unit's common-mode loop pulls its outputs
+toward its own common mode against the precharge gates, and the gates'
+resistance differs at vcm - 0.1 V and vcm + 0.1 V. Half of that error reaches
+the cut-off.
+
 The DAC gives I1 = 40 uA + code * 4 uA, from 40 to 292 uA, plus 2 uA once the
-half-LSB cell is on. At tt the search ends on code 19 (I1 near 118 uA).
+half-LSB cell is on. At tt the search ends on code 21 (I1 near 124 uA).

@@ -231,7 +231,7 @@ unit, which is not built yet. Until then the rows they name stay in
      - medium
      - Store the comparator's offset (see R23 and C1 below).
      - The comparator bench over 16 draws at tt (row comparator_offset):
-       R17_SIGMA mV sigma. The 50-draw response run outside CI is not run yet.
+       0.39 mV sigma. The 50-draw response run outside CI is not run yet.
    * - R18
      - The filter tracks the replica 2.5% fast at ff_cold, and node 1's
        parasitics are 51% of it.
@@ -575,10 +575,10 @@ plan's review). R23 is covered here; the others come with the folded unit.
        at the trip point's bias. C_R's trim from physical loads only, and
        delta from the output pole alone.
      - The comparator bench on the replica's own node (rows comparator_trip,
-       comparator_kick, comparator_offset): trip R23_TRIP mV and kick
-       R23_KICK mV at tt, ss_cold and ff_cold. At ss_hot the replica cannot
+       comparator_kick, comparator_offset): trip +0.08, +0.32 and +0.41 mV and
+       kick 0.015 mV or less at tt, ss_cold and ff_cold. At ss_hot the replica cannot
        reach +2 V_R at code 63, so both rows stand pending there. The system
-       bench's fc: R23_FC.
+       bench's fc: -0.44% at tt, +0.11% at ss_cold and -2.30% at ff_cold.
 
 The comparator's budget (``doc/blocks/strongarm.rst``, then two stages) was
 given with the specification and the plan to one reviewer who had no part in
@@ -604,7 +604,7 @@ crossing, and worked the rest by hand. It did not run the comparator bench.
        sigma), so the first stage's offset is now stored on the second
        stage's inputs too, released about 5 ns before the latch inputs.
      - 16 draws with ideal sources outside CI: 0.26 mV at tt and 0.57 mV at
-       the crossing. The comparator bench's 16 draws at tt: R17_SIGMA mV.
+       the crossing. The comparator bench's 16 draws at tt: 0.39 mV.
    * - C2
      - The precharge gates release channel charge onto C_R at the window's
        start: a step of -2.1 to -3.3 mV over the corners, +0.46 to +0.88% of
@@ -633,7 +633,7 @@ crossing, and worked the rest by hand. It did not run the comparator bench.
      - half, which rises with done, now cuts the comparator's tails from
        their gate line, and the SR latch holds comp. The replica and the
        string are powered down with the folded unit.
-     - The power row at tt, read after done (met, R23_POWER mW).
+     - The power row at tt, read after done (met, 27.22 mW).
    * - C6
      - An offset run outside CI drew new mismatch at every bisection step,
        because alterparam and reset draw again.

@@ -206,34 +206,34 @@ less the hold's slope.
      - ss_hot
      - ff_cold
    * - code found
-     - TT_CODE
-     - 12
+     - 21
+     - 17
      - 63
-     - 3
+     - 6
    * - trip point against +2 V_R (mV)
-     - TT_TRIP
-     - -0.18
+     - +0.08
+     - +0.32
      - not reached
-     - +0.16
+     - +0.41
    * - kick on the replica (mV)
-     - TT_KICK
      - 0.003
+     - 0.004
      - not reached
-     - 0.020
+     - 0.015
    * - latch delay after strobe (ns)
-     - TT_DELAY
+     - 6.60
      - 9.64
      - 7.87
      - 4.92
 
 At ss_hot the search runs to code 63 and the replica's unit is out of headroom
-(its output conductance is some 200 uS a side), so the replica ends 70 to 120 mV
+(its output conductance is some 200 uS a side), so the replica ends 87 to 121 mV
 short of +2 V_R over the whole bench current and cannot hold its output. The
 comparator's own gain there is 12.5 at a vcm of 2.4 V. The rows wait for the
 folded unit.
 
-Over 16 fixed-seed draws at tt the trip point has a sigma of TT_SIGMA mV (mean
-TT_MEAN mV, from TT_MIN to TT_MAX mV). Outside CI, the same comparator with ideal
+Over 16 fixed-seed draws at tt the trip point has a sigma of 0.39 mV (mean
+-0.02 mV, from -0.71 to +0.66 mV). Outside CI, the same comparator with ideal
 sources gave 0.26 mV at tt and 0.57 mV at ff, 125 C and 3.0 V, over 16 draws each.
 
 Power
