@@ -52,7 +52,7 @@ def deck(corner, folder):
     for case, gain in CASES.items():
         trials.append(f"""let const.gpert = {gain}*const.gside
 alter @g.xtop.xrep.gpert[gain] = $&const.gpert
-tran 0.2n {bench.BIT_END} 0 0.5n
+tran 0.2n {bench.BIT_END} 0 {bench.TRIAL_STEP}
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 meas tran t_open when v(xtop.integ_hv)={half} rise=1
 meas tran t_close when v(xtop.xcmp.clk)={half} rise=1
@@ -79,7 +79,7 @@ Von toutn tco dc 0 ac {DRIVE_V} 180
 let gside = 0
 let gpert = 0
 {bench.search_control(corner['vdd_dig'], settle=False)}
-{bench.set_code("code", corner['vdd_dig'])}
+{bench.set_code("code")}
 
 * the unit's output conductance at the calibrated code
 ac lin 1 1k 1k

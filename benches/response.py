@@ -47,7 +47,7 @@ def rail_deck(corner):
     """First trial's precharge with the replica outputs started at the rails."""
     return deck(corner, f"""let test = 32
 let level = 0
-{bench.set_code("test", corner['vdd_dig'])}
+{bench.set_code("test")}
 tran 0.2n {bench.PRE_END} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let vref = v(xtop.vrp2)-v(xtop.vrm2)

@@ -624,8 +624,12 @@ crossing, and worked the rest by hand. It did not run the comparator bench.
    * - C4
      - The latch fires 4.4 ns after strobe at ff, 125 C, 3.0 V, not 5 ns.
      - low
-     - The page states 4.4 to 9.7 ns; settling still holds there.
-     - The comparator bench prints latch_delay_ns.
+     - The RC delays gave way to capacitors discharged by mirrors of the bias
+       line (they also stopped the whole top's transients at ff_cold): the
+       latch fires 8.4 to 8.7 ns after strobe at the four corners. The longer
+       hold raises the hold's share of g, estimated at 0.6% at the crossing.
+     - The comparator bench prints latch_delay_ns; the gout bench reads the
+       hold.
    * - C5
      - The comparator draws 0.53 mW after done (0.66 mW with the third
        stage), which the plan's power budget counts as switched off.

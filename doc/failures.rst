@@ -206,19 +206,21 @@ Comparator offset of 1 to 2 mV on the replica's node
    3/0.5 um devices, turned the sag into offset. The storages now end 40 ns
    into the precharge, once the taps are back within 0.4 mV.
 
-Trials stopped when the latch fired
-   The latch now fires 5 to 10 ns after strobe, when the time step has grown
-   back to its limit, and it regenerates in picoseconds. At the default
-   reltol the search trials of the cmfb and gout benches stopped there with
-   'timestep too small' at ff_cold, in the whole top. Every search replay
-   runs at reltol 1e-4, as the comparator bench does.
+Trials stopped in the whole top at ff_cold
+   With the comparator's delays made of rhigh RC sections (3.6 V across
+   23 um at ff_cold), the search replays of the cmfb, unit and gout benches
+   and the ramp case stopped with 'timestep too small' or a lost operating
+   point, mostly as the latch fired, and reltol 1e-4 did not help. The same
+   cmfb deck with ideal resistors in their place ran through. The delays are
+   now capacitors discharged by mirrors of the bias line.
 
-Operating point of a trial lost with the new comparator
-   One mismatch draw of the comparator bench and the gout bench at ss_cold
-   lost a trial's operating point (gmin and source stepping failed), with
-   the comparator's SR latch at its balance point. Every search replay and
-   the comparator bench now set the latch's state and the replica outputs
-   near mid-supply with .nodeset.
+Operating point of a trial lost under mismatch
+   One mismatch draw of the comparator bench lost a trial's operating point
+   (gmin and source stepping failed) with the comparator's SR latch at its
+   balance point. A .nodeset of the latch's state and of the replica outputs
+   near mid-supply brought it back. The search replays carry the same
+   .nodeset and reset the circuit before each trial, so each trial starts its
+   operating point from scratch.
 
 Open
 ----

@@ -4,35 +4,39 @@
 
 * control phases
 * The storages are released in the middle of the precharge, once the taps
-* have recovered from it: the second stage's inputs about 30 ns after az falls,
-* the latch inputs 5 ns later, once that charge has passed the stages behind,
-* and the replica pair leaves the taps 5 ns after that. Released at az's edge,
+* have recovered from it: the second stage's inputs about 40 ns after az falls,
+* the latch inputs 8 ns later, once that charge has passed the stages behind,
+* and the replica pair leaves the taps 8 ns after that. Released at az's edge,
 * the taps still sagged 21 mV under the precharge, which the pairs' gain
-* difference turned into 1 to 2 mV of offset.
-XRA az ar vss rhigh w=0.5u l=68u                  ; about 180 kOhm
-XCA ar vss cap_cmim w=11.5u l=11.5u               ; 200 fF
-XAZ1N arb ar vss vss sg13_hv_nmos w=0.5u l=1u
-XAZ1P arb ar vdd vdd sg13_hv_pmos w=1u l=1u
-XAZ2N az1 arb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ2P az1 arb vdd vdd sg13_hv_pmos w=1u l=0.5u
-XAZ3N az1b az1 vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ3P az1b az1 vdd vdd sg13_hv_pmos w=1u l=0.5u
-XRB az1 br vss rhigh w=0.5u l=23u                 ; about 60 kOhm
-XCB br vss cap_cmim w=8.2u l=8.2u                 ; 100 fF
-XAZ4N brb br vss vss sg13_hv_nmos w=0.5u l=1u
-XAZ4P brb br vdd vdd sg13_hv_pmos w=1u l=1u
-XAZ5N azs brb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ5P azs brb vdd vdd sg13_hv_pmos w=1u l=0.5u
-XAZ6N azsb azs vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ6P azsb azs vdd vdd sg13_hv_pmos w=1u l=0.5u
-XRC azs cr vss rhigh w=0.5u l=23u
-XCC cr vss cap_cmim w=8.2u l=8.2u
-XAZ7N crb cr vss vss sg13_hv_nmos w=0.5u l=1u
-XAZ7P crb cr vdd vdd sg13_hv_pmos w=1u l=1u
-XAZ8N azd crb vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ8P azd crb vdd vdd sg13_hv_pmos w=1u l=0.5u
-XAZ9N azdb azd vss vss sg13_hv_nmos w=0.5u l=0.5u
-XAZ9P azdb azd vdd vdd sg13_hv_pmos w=1u l=0.5u
+* difference turned into 1 to 2 mV of offset. Each delay is a capacitor
+* discharged by a mirror of the bias line and reset at once by a pmos. RC
+* delays of rhigh stopped the whole top's transients at ff_cold.
+XAZ0N azb az vss vss sg13_hv_nmos w=0.5u l=0.5u
+XAZ0P azb az vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY1S y1 azb dm1 vss sg13_hv_nmos w=1u l=0.5u
+XY1I dm1 vbl vss vss sg13_hv_nmos w=1u l=2u         ; 5 uA
+XY1R y1 azb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY1C y1 vss cap_cmim w=8.6u l=8.6u                 ; 110 fF, about 40 ns
+XAZ1N az1b y1 vss vss sg13_hv_nmos w=0.5u l=1u
+XAZ1P az1b y1 vdd vdd sg13_hv_pmos w=1u l=1u
+XAZ2N az1 az1b vss vss sg13_hv_nmos w=0.5u l=0.5u
+XAZ2P az1 az1b vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY2S y2 az1b dm2 vss sg13_hv_nmos w=1u l=0.5u
+XY2I dm2 vbl vss vss sg13_hv_nmos w=4u l=2u         ; 20 uA
+XY2R y2 az1b vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY2C y2 vss cap_cmim w=7.2u l=7.2u                 ; 80 fF, about 8 ns
+XAZ3N azsb y2 vss vss sg13_hv_nmos w=0.5u l=1u
+XAZ3P azsb y2 vdd vdd sg13_hv_pmos w=1u l=1u
+XAZ4N azs azsb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XAZ4P azs azsb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY3S y3 azsb dm3 vss sg13_hv_nmos w=1u l=0.5u
+XY3I dm3 vbl vss vss sg13_hv_nmos w=4u l=2u
+XY3R y3 azsb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY3C y3 vss cap_cmim w=7.2u l=7.2u
+XAZ5N azdb y3 vss vss sg13_hv_nmos w=0.5u l=1u
+XAZ5P azdb y3 vdd vdd sg13_hv_pmos w=1u l=1u
+XAZ6N azd azdb vss vss sg13_hv_nmos w=0.5u l=0.5u
+XAZ6P azd azdb vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * power-down, tails cut from vbc while pd is high
 XPDIN pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
@@ -41,16 +45,20 @@ XPSN vbl pdb vbc vss sg13_hv_nmos w=1u l=0.5u
 XPSP vbl pd vbc vdd sg13_hv_pmos w=2u l=0.5u
 XPDN vbl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* latch clock, strobe delayed by 4.4 to 9.7 ns
-* The replica holds from strobe's rising edge; the preamplifier settles to
-* 0.1 mV before the latch fires, and the hold stays short against the unit's
-* output conductance.
-XRD strobe sd vss rhigh w=0.5u l=23u              ; about 60 kOhm
-XCD sd vss cap_cmim w=8.2u l=8.2u                 ; 100 fF
-XD1N sdb sd vss vss sg13_hv_nmos w=0.5u l=1u
-XD1P sdb sd vdd vdd sg13_hv_pmos w=1u l=1u
-XD2N clk sdb vss vss sg13_hv_nmos w=2u l=0.5u
-XD2P clk sdb vdd vdd sg13_hv_pmos w=4u l=0.5u
+* latch clock, strobe delayed by about 7 ns
+* The replica holds from strobe's rising edge; the preamplifier settles before
+* the latch fires, and the hold stays short against the unit's output
+* conductance.
+XY4S y4 strobe dm4 vss sg13_hv_nmos w=1u l=0.5u
+XY4I dm4 vbl vss vss sg13_hv_nmos w=4u l=2u
+XY4R y4 strobe vdd vdd sg13_hv_pmos w=1u l=0.5u
+XY4C y4 vss cap_cmim w=7.2u l=7.2u
+XD1N c1 y4 vss vss sg13_hv_nmos w=0.5u l=1u
+XD1P c1 y4 vdd vdd sg13_hv_pmos w=1u l=1u
+XD2N c2 c1 vss vss sg13_hv_nmos w=0.5u l=0.5u
+XD2P c2 c1 vdd vdd sg13_hv_pmos w=1u l=0.5u
+XD3N clk c2 vss vss sg13_hv_nmos w=2u l=0.5u
+XD3P clk c2 vdd vdd sg13_hv_pmos w=4u l=0.5u
 
 * replica pair gates, on the taps while the offset is stored
 * Both pairs then see the same 200 mV, so the stored output holds their gain

@@ -93,6 +93,9 @@ STROBE_AT = 11 * PERIOD
 DECIDE_AT = 12 * PERIOD + 20e-9
 BIT_END = 13 * PERIOD
 EDGE = 0.5e-9
+# Largest step of a trial. With 0.5 ns a trial at ff_cold stopped with
+# 'timestep too small' as the comparator's latch fired after a quiet hold.
+TRIAL_STEP = 0.2e-9
 
 
 def _pulse(at, until):
@@ -109,13 +112,14 @@ def search_sources():
         "strobe": _pulse(STROBE_AT, 12 * PERIOD),
         "az": f"pwl(0 {{vdd_dig}} {AZ_END} {{vdd_dig}} {AZ_END + EDGE} 0)",
     }
-    waves.update({f"code{bit}": "0" for bit in range(6)})
-    return logic_sources(waves) + "\n" + SEARCH_NODESET
+    waves.update({f"code{bit}": f"{{vdd_dig*c{bit}}}" for bit in range(6)})
+    codes = ".param " + " ".join(f"c{bit}=0" for bit in range(6))
+    return "\n".join([codes, logic_sources(waves), SEARCH_NODESET])
 
 
-# The operating point of a trial was lost under mismatch and at ss_cold, with
-# the comparator's SR latch at its balance point. A defined latch state and the
-# replica outputs near mid-supply bring it back.
+# The operating point of a trial was lost under mismatch with the comparator's
+# SR latch at its balance point. A defined latch state and the replica outputs
+# near mid-supply bring it back.
 SEARCH_NODESET = (".nodeset v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd} v(xtop.xcmp.xp)={vdd} v(xtop.xcmp.xq)={vdd}"
                   " v(xtop.rep_p)={vdd/2} v(xtop.rep_n)={vdd/2}")
 
@@ -147,10 +151,19 @@ Clp outp 0 1p
 Cln outn 0 1p"""
 
 
-def set_code(variable, vdd_dig, indent=""):
-    return "\n".join(
-        f"{indent}let const.level = {vdd_dig}*(floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit}))\n"
-        f"{indent}alter v_code{bit} dc = $&const.level" for bit in range(6))
+def set_code(variable, indent=""):
+    """Control lines that set the code pins to const.<variable> and reset the circuit.
+
+    Each trial then takes its operating point from scratch rather than from
+    the previous trial's end.
+    """
+    lines = []
+    for bit in range(6):
+        lines.append(f"{indent}let const.level = floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit})")
+        lines.append(f"{indent}set level = \"$&const.level\"")
+        lines.append(f"{indent}alterparam c{bit} = $level")
+    lines.append(f"{indent}reset")
+    return "\n".join(lines)
 
 
 def search_control(vdd_dig, settle=True):
@@ -167,8 +180,8 @@ let test = 0
 let level = 0
 while const.trial >= 1
   let const.test = const.code + const.trial
-{set_code("test", vdd_dig, "  ")}
-  tran 0.2n {BIT_END} 0 0.5n
+{set_code("test", "  ")}
+  tran 0.2n {BIT_END} 0 {TRIAL_STEP}
   let vrep = v(xtop.rep_p)-v(xtop.rep_n)
   let vref = v(xtop.vrp2)-v(xtop.vrm2)
   meas tran vprecharge find vrep at={PRE_END - 1e-9}
@@ -186,7 +199,7 @@ echo "search ended on code $&const.code"
         return search
     return search + f"""
 * filter at the found code, half-LSB on, replica idle
-{set_code("code", vdd_dig)}
+{set_code("code")}
 alter v_half dc = {vdd_dig}
 alter v_pre dc = 0
 alter v_integ dc = 0

@@ -41,10 +41,17 @@ def test_search_result_rejects_incomplete_logs(log):
 
 
 def test_set_code_drives_each_bit():
-    lines = bench.set_code("code", 1.2).splitlines()
-    assert len(lines) == 12
-    assert "floor(const.code/32) - 2*floor(const.code/64)" in lines[10]
-    assert lines[11] == "alter v_code5 dc = $&const.level"
+    lines = bench.set_code("code").splitlines()
+    assert len(lines) == 19
+    assert "floor(const.code/32) - 2*floor(const.code/64)" in lines[15]
+    assert lines[17] == "alterparam c5 = $level"
+    assert lines[-1] == "reset"
+
+
+def test_search_sources_take_the_code_from_parameters():
+    text = bench.search_sources()
+    assert ".param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0" in text
+    assert "V_code4 s_code4 0 {vdd_dig*c4}" in text
 
 
 def test_environment_needs_signoff(monkeypatch):

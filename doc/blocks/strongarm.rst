@@ -39,9 +39,9 @@ Sequence
        the third stage's output mean
      - reset
    * - precharge (4 cycles from ``az``'s fall)
-     - on the taps until 55 ns, then on the replica outputs
-     - second-stage inputs float 40 ns after ``az`` falls, latch inputs 8 ns
-       later
+     - on the taps until 57 to 64 ns, then on the replica outputs
+     - second-stage inputs float 40 to 46 ns after ``az`` falls, latch inputs
+       9 ns later
      - reset
    * - window (``integ`` high, ``strobe`` low)
      - on the replica outputs
@@ -50,7 +50,7 @@ Sequence
    * - hold (from ``strobe``'s rising edge)
      - on the replica outputs
      - floating
-     - fires 4.4 to 9.7 ns after ``strobe``
+     - fires 8.4 to 8.7 ns after ``strobe``
    * - decision stored by cal_sar
      - on the replica outputs
      - floating
@@ -68,20 +68,23 @@ The two storages are released in order, in the middle of the precharge. When
 same taps, and the taps sag by about 21 mV for some 20 ns. Both pairs see the
 sag, but the pairs' gain difference (a few percent for 3/0.5 um devices) turns
 it into offset if the storage ends then, 1 to 2 mV in the first cut. So the
-second stage's inputs float 40 ns after ``az`` falls (an RC of 180 kOhm of
-rhigh on 200 fF), when the taps are back within 0.4 mV. Their switches' charge
-passes through the second and third stages while the latch inputs are still
-held, so the latch inputs store it. The latch inputs float 8 ns later, and the
-replica pair leaves the taps 8 ns after that (each an RC of 60 kOhm on 100 fF).
-Its switches' charge lands on the replica outputs while the precharge still holds
-them for another 40 ns, so it is gone before the window. Without the first
+second stage's inputs float 40 to 46 ns after ``az`` falls, when the taps are
+back within 0.4 mV. Their switches' charge passes through the second and third
+stages while the latch inputs are still held, so the latch inputs store it. The
+latch inputs float 9 ns later, and the replica pair leaves the taps 9 ns after
+that. Its switches' charge lands on the replica outputs while the precharge
+still holds them for another 35 ns or more, so it is gone before the window.
+Each delay is a capacitor discharged by a mirror of the bias line (5 uA on
+110 fF, 20 uA on 80 fF) and reset at once by a PMOS, so the delays follow iref
+rather than the corner. RC delays of rhigh, with 3.6 V across 23 um, stopped the
+whole top's transients at ff_cold. Without the first
 storage the first stage's offset, up to 280 mV at the second stage's output in a
 draw at tt, saturated the third stage.
 
 ``strobe``'s rising edge ends the window inside the replica, where it opens the
 V_R path and zeroes the input plates. The replica then holds its output while the
-preamplifier settles. The latch clock is ``strobe`` delayed by a second RC of the
-same kind and two inverters. The delay is long enough for the preamplifier to
+preamplifier settles. The latch clock is ``strobe`` delayed by a third such
+delay (20 uA on 80 fF) and three inverters. The delay is long enough for the preamplifier to
 settle from the 20 to 30 mV it lags at the window's end, and short so that the
 unit's output conductance moves the held output little.
 
@@ -106,7 +109,7 @@ Ports
    * - strobe
      - in
      - 0 / vdd
-     - from its level_up; the latch fires 4.4 to 9.7 ns after its rising edge
+     - from its level_up; the latch fires 8.4 to 8.7 ns after its rising edge
    * - az
      - in
      - 0 / vdd
@@ -172,10 +175,12 @@ These effects move the replica's held output rather than the comparator's
 threshold, so they count against the cut-off.
 
 - The hold between ``strobe`` and the latch lets the unit's output conductance
-  (0.61 uS a side at tt) discharge C_R, which raises the calibrated g by
-  t·g_out/(2·C_R): 0.13% at tt, 0.06% at ff_cold and 0.30% at the ff, 125 C,
-  3.0 V crossing. The gout bench reads the replica's swing at the latch's
-  firing, so its figure includes this term.
+  (0.67 uS a side at tt) discharge C_R, which raises the calibrated g by
+  t·g_out/(2·C_R), 0.16% at tt for the 8.5 ns hold. A run with a 4.4 ns hold
+  gave 0.30% at the ff, 125 C, 3.0 V crossing, where the unit's output
+  conductance is highest, so the present hold is estimated at about 0.6%
+  there. The gout bench reads the replica's swing at the latch's firing, so
+  its figure includes this term.
 - Each window edge passes one inverter in the replica and turns one transmission
   gate on and another off. The plates' integral over the window differs from
   V_R·T by -50 to +38 ps over the corners, -0.04% to +0.20% of the cut-off.

@@ -31,40 +31,32 @@ figure in bold misses its limit; such rows stand in `signoff/pending`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | 0.53 |  |  |  |
-| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.38 | **37.8** | 0.42 |
-| Cut-off error after calibration (fc) | system | ±5 % | −0.13 | +1.55 | **−17.6** | +4.05 |
-| Cut-off error without the ADC load | system |  | +6.13 | +7.49 | −15.9 | +11.2 |
-| Calibrated code / cal_err | system | 1 to 62 | 19 / 0 | 16 / 0 | **63 / 1** | 7 / 0 |
-| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.43 | 1.58 | **61.8** | 1.18 |
-| DC gain | system |  | −0.28 dB | −0.18 dB | −37.8 dB | −0.12 dB |
-| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −44.8 | −41.0 | −65.5 (filter dead) | **−37.1** |
-| Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
-| Supply power | system | ≤ 28 mW at tt | 25.6 | 20.6 | 51.8 | 17.4 |
-| CMFB phase margin, least node | cmfb | ≥ 45° | 66.6 | 74.3 | **no crossing** | 52.9 |
-| Start-up of every loop | startup | ≤ 1 µs | 0.80 | **1.98** | 0.74 | 0.68 |
-| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.30 | 0.10 | 0.37 |
-| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.031 | **0.056** | **−0.88** | 0.045 |
-| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | 0.08 | 0.05 | **79.1** | 0.05 |
-| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | 1 (19 and 20) |  |  |  |
+| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | SYS_SHAPE_TT |  |  |  |
+| Self-calibrated shape error (function) | system | ≤ 1 dB | SYS_SHAPE |
+| Cut-off error after calibration (fc) | system | ±5 % | SYS_FC |
+| Cut-off error without the ADC load | system |  | SYS_FCNL |
+| Calibrated code / cal_err | system | 1 to 62 | SYS_CODE |
+| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | SYS_GD |
+| DC gain | system |  | SYS_DC |
+| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | SYS_THD |
+| Bias-up and calibration after enable | system | ≤ 5 µs | SYS_CAL |
+| Supply power after done | system | ≤ 28 mW at tt | SYS_POWER |
+| CMFB phase margin, least node | cmfb | ≥ 45° | CMFB_PM |
+| Start-up of every loop | startup | ≤ 1 µs | STARTUP |
+| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | UNIT_PEAK |
+| Unit headroom, least device | unit | ≥ 0.1 V at ss | UNIT_HEAD |
+| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | GOUT |
+| Comparator trip point against +2 V_R, on the replica | comparator | ±2 mV | CMP_TRIP |
+| Comparator kick on the replica | comparator | ≤ 2 mV | CMP_KICK |
+| Comparator offset, 16 draws at tt (sigma) | comparator | ≤ 1 mV | CMP_SIGMA |  |  |  |
+| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | RAMP |  |  |  |
 
 The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-ends on codes 19 to 22, against 19 without mismatch: the cut-off lands
-−2.3% to +1.6% (limit ±5%) and the group delay ripple reaches 6.99% at most
-(limit 7%). The replica stores its unit's offset on series input capacitors
-before each precharge (`doc/calibration.rst`); without that, the same draws
-had ended on codes 19 to 29, up to 14% high. The untrimmed output offset
-spans −24.7 to +42.0 mV, and the replica's precharge lands 0.07% to 0.33%
-from −2 V_R (0.1% is the aim). The logic bench and the Icarus reset test pass
+RESPONSE_TEXT The logic bench and the Icarus reset test pass
 (0 failures, 0 unknown outputs). The model, the drawn unit and the logic's
 flow are not built yet; their rows stand in `signoff/pending`.
 
-The whole run took 28 minutes on 8 cores (`spec`, 1670 s) with the stock
-ngspice build, with the benches sharing the cores. In that run the system
-bench took 5.7 to 7.4 CPU minutes a corner (calibration 275 to 350 s, filter
-65 to 91 s), and the ramp case 19 CPU minutes (355 s for the normal
-calibration, 777 s for the ramp). Each ngspice run prints its CPU seconds in
-the bench's log.
+RUNTIME_TEXT
 
 ![Calibration at tt](doc/calibration_tt.png)
 

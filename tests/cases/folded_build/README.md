@@ -2,9 +2,14 @@
 
 `folded_build.patch` holds the product netlists and benches of the folded
 unit, as budgeted in `doc/blocks/ota_unit.rst`, built into the whole circuit.
-It is generated, by `git diff` of the build against the commit that landed the
-budget, and applies to the present tree with `git apply
-tests/cases/folded_build/folded_build.patch`. It is not in `ip/` yet, because
+It is generated, by `git diff` of the build against the present tree, and
+applies to it with `git apply tests/cases/folded_build/folded_build.patch`.
+It was first made against the tree with the StrongARM and the C_R trim read at
+tt, then carried onto the comparator with stored offset: its replica takes the
+window switches, the physical trim with the folded unit's own loads (22.6 fF
+out, 17.7 fF in) and C_R of 1.5 pF, and its filter core the delta that
+`python3 -m leapfrog.delta` gives for its estimates (0.0873). The figures
+below were taken before that and were not run again. It is not in `ip/` yet, because
 the whole circuit with it misses the power row at tt and its benches do not
 fit their time limits (below).
 
