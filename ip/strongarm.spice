@@ -5,8 +5,8 @@
 * control phases
 * The storages are released in the middle of the precharge, once the taps
 * have recovered from it: the second stage's inputs about 40 ns after az falls,
-* the latch inputs 8 ns later, once that charge has passed the stages behind,
-* and the replica pair leaves the taps 8 ns after that. Released at az's edge,
+* the latch inputs 9 ns later, once that charge has passed the stages behind,
+* and the replica pair leaves the taps 9 ns after that. Released at az's edge,
 * the taps still sagged 21 mV under the precharge, which the pairs' gain
 * difference turned into 1 to 2 mV of offset. Each delay is a capacitor
 * discharged by a mirror of the bias line and reset at once by a pmos. RC
@@ -24,7 +24,7 @@ XAZ2P az1 az1b vdd vdd sg13_hv_pmos w=1u l=0.5u
 XY2S y2 az1b dm2 vss sg13_hv_nmos w=1u l=0.5u
 XY2I dm2 vbl vss vss sg13_hv_nmos w=4u l=2u         ; 20 uA
 XY2R y2 az1b vdd vdd sg13_hv_pmos w=1u l=0.5u
-XY2C y2 vss cap_cmim w=7.2u l=7.2u                 ; 80 fF, about 8 ns
+XY2C y2 vss cap_cmim w=7.2u l=7.2u                 ; 80 fF, about 9 ns
 XAZ3N azsb y2 vss vss sg13_hv_nmos w=0.5u l=1u
 XAZ3P azsb y2 vdd vdd sg13_hv_pmos w=1u l=1u
 XAZ4N azs azsb vss vss sg13_hv_nmos w=0.5u l=0.5u
@@ -45,7 +45,7 @@ XPSN vbl pdb vbc vss sg13_hv_nmos w=1u l=0.5u
 XPSP vbl pd vbc vdd sg13_hv_pmos w=2u l=0.5u
 XPDN vbl pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* latch clock, strobe delayed by about 7 ns
+* latch clock, strobe delayed by about 8.5 ns
 * The replica holds from strobe's rising edge; the preamplifier settles before
 * the latch fires, and the hold stays short against the unit's output
 * conductance.

@@ -31,32 +31,40 @@ figure in bold misses its limit; such rows stand in `signoff/pending`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | SYS_SHAPE_TT |  |  |  |
-| Self-calibrated shape error (function) | system | ≤ 1 dB | SYS_SHAPE |
-| Cut-off error after calibration (fc) | system | ±5 % | SYS_FC |
-| Cut-off error without the ADC load | system |  | SYS_FCNL |
-| Calibrated code / cal_err | system | 1 to 62 | SYS_CODE |
-| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | SYS_GD |
-| DC gain | system |  | SYS_DC |
-| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | SYS_THD |
-| Bias-up and calibration after enable | system | ≤ 5 µs | SYS_CAL |
-| Supply power after done | system | ≤ 28 mW at tt | SYS_POWER |
-| CMFB phase margin, least node | cmfb | ≥ 45° | CMFB_PM |
-| Start-up of every loop | startup | ≤ 1 µs | STARTUP |
-| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | UNIT_PEAK |
-| Unit headroom, least device | unit | ≥ 0.1 V at ss | UNIT_HEAD |
-| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | GOUT |
-| Comparator trip point against +2 V_R, on the replica | comparator | ±2 mV | CMP_TRIP |
-| Comparator kick on the replica | comparator | ≤ 2 mV | CMP_KICK |
-| Comparator offset, 16 draws at tt (sigma) | comparator | ≤ 1 mV | CMP_SIGMA |  |  |  |
-| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | RAMP |  |  |  |
+| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | 0.53 |  |  |  |
+| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.38 | **37.79** | 0.40 |
+| Cut-off error after calibration (fc) | system | ±5 % | −0.44 | +0.11 | **−19.52** | +0.82 |
+| Cut-off error without the ADC load | system |  | +5.60 | +5.76 | −17.89 | +7.50 |
+| Calibrated code / cal_err | system | 1 to 62 | 21 / 0 | 17 / 0 | **63 / 1** | 7 / 0 |
+| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.44 | 1.58 | **62.32** | 1.12 |
+| DC gain | system |  | −0.30 dB | −0.19 dB | −37.79 dB | −0.12 dB |
+| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −45.4 | −41.3 | −65.5 | **−36.9** |
+| Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
+| Supply power after done | system | ≤ 28 mW at tt | 27.21 | 21.28 | 51.80 | 17.38 |
+| CMFB phase margin, least node | cmfb | ≥ 45° | 69.4 | 73.9 | no figure | 53.9 |
+| Start-up of every loop | startup | ≤ 1 µs | 0.80 | **1.92** | 0.73 | 0.67 |
+| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.28 | 0.10 | 0.37 |
+| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.027 | **0.059** | **−0.881** | 0.045 |
+| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | 0.17 | 0.10 | **107.87** | 0.09 |
+| Comparator trip point against +2 V_R, on the replica | comparator | ±2 mV | +0.73 | +0.91 | **+447.54** | +1.03 |
+| Comparator kick on the replica | comparator | ≤ 2 mV | 0.006 | 0.004 | **16.558** | 0.034 |
+| Comparator offset, 16 draws at tt (sigma) | comparator | ≤ 1 mV | 0.36 (16 draws) |  |  |  |
+| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | 0 (21 and 21) |  |  |  |
 
 The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-RESPONSE_TEXT The logic bench and the Icarus reset test pass
+ends on codes 20 to 23: the cut-off lands −1.82% to +1.62% (limit ±5%), and
+the group delay ripple reaches **7.14%** in one draw (limit 7%), where the
+first comparator's draws had reached 6.99%. The new comparator's devices
+change the order in which the units are drawn, so these are eight new draws;
+the spread is the units' g mismatch (design review, R7). The untrimmed output
+offset spans the draws as before, and the replica's precharge lands 0.07% to
+0.34% from −2 V_R (0.1% is the aim). The logic bench and the Icarus reset test pass
 (0 failures, 0 unknown outputs). The model, the drawn unit and the logic's
 flow are not built yet; their rows stand in `signoff/pending`.
 
-RUNTIME_TEXT
+The whole run took 38 minutes on 8 cores (`spec`, 2256 s) with the stock
+ngspice build, with the benches sharing the cores. Each ngspice run prints its
+CPU seconds in the bench's log.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
@@ -125,6 +133,7 @@ on ideal or replica bias at the four corners, outside CI. The cell's g
 mismatch is now 0.43% a unit at tt. The cell built into the whole circuit,
 with its bias generator and DAC, is staged as a patch in
 `tests/cases/folded_build`, with the runs that gave its figures: on the schematic it
-calibrates at ss_hot (-7.5% cut-off, 0.45 dB
-shape error, -55.1 dBc THD) but draws 29.5 mW at tt, over the 28 mW row, so
-it is not in `ip/` yet.
+calibrated at ss_hot (-7.5% cut-off, 0.45 dB shape error, -55.1 dBc THD) but
+drew 29.5 mW at tt, over the 28 mW row, so it is not in `ip/` yet. Those runs
+used the StrongARM; the patch now applies on top of the present comparator and
+C_R trim, and has not been run again.
