@@ -34,7 +34,7 @@ def opened(path, lines, instance):
     text = (bench.ROOT / path).read_text()
     sources = []
     for line in lines:
-        text, count = re.subn(rf"^(X\S+ .*) {line} {line} (vbn .*ota_unit)$", rf"\1 {line} {line}_i \2",
+        text, count = re.subn(rf"^(X\S+ .*) {line} {line} (vbp vbn .*ota_unit)$", rf"\1 {line} {line}_i \2",
                               text, flags=re.M)
         if count == 0:
             raise bench.BenchError(f"{path}: no unit on line {line}")

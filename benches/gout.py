@@ -68,7 +68,7 @@ Vdig vdd_dig 0 {{vdd_dig}}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * a test unit on the top's bias lines, inputs at vcm, outputs held around vcm
-XTEST tinp tinp toutp toutn tcm tcm xtop.vbn xtop.vbnc xtop.vbpc vcm vdd 0 ota_unit
+XTEST tinp tinp toutp toutn tcm tcm xtop.vbp xtop.vbn xtop.vbs xtop.vbx xtop.vbnc xtop.vbpc xtop.vbpr xtop.vbrn vcm vdd 0 ota_unit
 Eci tinp 0 vcm 0 1
 Eco tco 0 vcm 0 1
 Vop toutp tco dc 0 ac {DRIVE_V} 0

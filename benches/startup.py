@@ -18,6 +18,11 @@ TOLERANCE = 0.005  # volts around the final value
 SIGNALS = {
     "vcm": "v(vcm)",
     "vbn": "v(xtop.vbn)",
+    "vbp": "v(xtop.vbp)",
+    "vbs": "v(xtop.vbs)",
+    "vbx": "v(xtop.vbx)",
+    "vbpr": "v(xtop.vbpr)",
+    "vbrn": "v(xtop.vbrn)",
     "vbnc": "v(xtop.vbnc)",
     "vbpc": "v(xtop.vbpc)",
     "vr": "v(xtop.vrp2)-v(xtop.vrm2)",

@@ -15,15 +15,19 @@ from leapfrog import bench, measure  # noqa: E402
 # ngspice names a flattened inner net instance.net, so a top-level net called xtop.vbn is the
 # top's own vbn. A wrong name would make a new floating net instead, so the names are checked
 # against the netlist and XTEST's tail current is compared with a filter unit's.
-BIAS_LINES = ("vbn", "vbnc", "vbpc")
+BIAS_LINES = ("vbp", "vbn", "vbs", "vbx", "vbnc", "vbpc", "vbpr", "vbrn")
 SWEEP_V = 0.205
 SWEEP_STEP_V = 0.005
+HD3_PEAK_V = 0.2
 SWING_V = 0.25
-INPUT_SWING_V = 0.125
-CASES = {"plus": 1, "minus": -1}
+INPUT_SWING_V = 0.25
+SIGNS = {"high": 1, "low": -1}
+CASES = {f"in_{name_in}_out_{name_out}": (sign_in, sign_out)
+         for name_in, sign_in in SIGNS.items() for name_out, sign_out in SIGNS.items()}
 
-# The degeneration devices work in triode by design, so they are read and printed but kept out of the minimum.
-TRIODE = ("xmr1", "xmr2")
+# MR and the lower devices of its reference chain work in triode by design, so they are read and printed
+# but kept out of the minimum.
+TRIODE = ("xmr1a", "xmr1b", "xmr2a", "xmr2b", "xmrdb", "xmrdc", "xmrdd", "xmrde", "xmrdf")
 
 CORE_TAIL = "xtop.xcore.xu1i.xmt1"
 CORE_TAIL_TOLERANCE = 0.1
@@ -88,10 +92,10 @@ def device_lines(case, devices):
 def deck(corner, devices):
     bias = " ".join(f"xtop.{line}" for line in BIAS_LINES)
     cases = []
-    for case, sign in CASES.items():
-        cases.append(f"""alter vop dc = {sign * SWING_V}
-alter von dc = {-sign * SWING_V}
-alter vd dc = {2 * sign * INPUT_SWING_V}
+    for case, (sign_in, sign_out) in CASES.items():
+        cases.append(f"""alter vop dc = {sign_out * SWING_V}
+alter von dc = {-sign_out * SWING_V}
+alter vd dc = {2 * sign_in * INPUT_SWING_V}
 op
 {device_lines(case, devices)}""")
     body = "\n".join(cases)
@@ -207,7 +211,7 @@ def run_unit():
 
     bench.figure("code", code)
     bench.figure("g_us", 1e6 * g)
-    bench.figure("peak_current_ratio", float(np.max(np.abs(current))) / tail)
+    bench.figure("hd3_dbc", measure.static_hd3_dbc(record.scale, current, HD3_PEAK_V))
     bench.figure("headroom_min_v", headroom[worst])
     bench.figure("headroom_device", [name for name, _ in devices].index(worst[1]))
 

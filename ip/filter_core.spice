@@ -1,15 +1,15 @@
 * leap-frog filter core
 
-.subckt filter_core inp inn outp outn vbn vbnc vbpc vcm vdd vss cr=1.75p delta=0.0783
+.subckt filter_core inp inn outp outn vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss cr=1.5p delta=0.0873
 
 * node capacitance
 * Every node's total per side is 1.0186*tau_k*C_R*(1-delta); the cmim is that
 * total less the estimated unit and wire parasitics. delta folds in the output
 * node's delay alone: its pole, 6 g/C_out with the 1 pF ADC load and the
-* estimates below, sits near 3.9 fc. python3 -m leapfrog.delta computes it
+* estimates below, sits near 3.5 fc. python3 -m leapfrog.delta computes it
 * from this file, and it is renewed after extraction.
 .param kc = '1.0186*cr*(1-delta)'
-.param cunit_out = 21.8f cunit_in = 38f
+.param cunit_out = 22.6f cunit_in = 17.7f
 .param cp1 = '3*cunit_out+2*cunit_in+cw1' cw1 = 15f
 .param cp2 = '2*cunit_out+2*cunit_in+cw2' cw2 = 13f
 .param cp3 = '2*cunit_out+2*cunit_in+cw3' cw3 = 13f
@@ -26,37 +26,37 @@
 .func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
 
 * node 1: input, loss, feedback from node 2
-XU1I inp inn n1p n1n cm1 cm1 vbn vbnc vbpc vcm vdd vss ota_unit
-XU1L n1n n1p n1p n1n cm1 cm1 vbn vbnc vbpc vcm vdd vss ota_unit
-XU1F n2n n2p n1p n1n cm1 cm1 vbn vbnc vbpc vcm vdd vss ota_unit
+XU1I inp inn n1p n1n cm1 cm1 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU1L n1n n1p n1p n1n cm1 cm1 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU1F n2n n2p n1p n1n cm1 cm1 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
 
 * nodes 2 to 6: previous node in, next node back
-XU2F n1p n1n n2p n2n cm2 cm2 vbn vbnc vbpc vcm vdd vss ota_unit
-XU2B n3n n3p n2p n2n cm2 cm2 vbn vbnc vbpc vcm vdd vss ota_unit
-XU3F n2p n2n n3p n3n cm3 cm3 vbn vbnc vbpc vcm vdd vss ota_unit
-XU3B n4n n4p n3p n3n cm3 cm3 vbn vbnc vbpc vcm vdd vss ota_unit
-XU4F n3p n3n n4p n4n cm4 cm4 vbn vbnc vbpc vcm vdd vss ota_unit
-XU4B n5n n5p n4p n4n cm4 cm4 vbn vbnc vbpc vcm vdd vss ota_unit
-XU5F n4p n4n n5p n5n cm5 cm5 vbn vbnc vbpc vcm vdd vss ota_unit
-XU5B n6n n6p n5p n5n cm5 cm5 vbn vbnc vbpc vcm vdd vss ota_unit
-XU6F n5p n5n n6p n6n cm6 cm6 vbn vbnc vbpc vcm vdd vss ota_unit
-XU6B n7n n7p n6p n6n cm6 cm6 vbn vbnc vbpc vcm vdd vss ota_unit
+XU2F n1p n1n n2p n2n cm2 cm2 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU2B n3n n3p n2p n2n cm2 cm2 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU3F n2p n2n n3p n3n cm3 cm3 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU3B n4n n4p n3p n3n cm3 cm3 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU4F n3p n3n n4p n4n cm4 cm4 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU4B n5n n5p n4p n4n cm4 cm4 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU5F n4p n4n n5p n5n cm5 cm5 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU5B n6n n6p n5p n5n cm5 cm5 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU6F n5p n5n n6p n6n cm6 cm6 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU6B n7n n7p n6p n6n cm6 cm6 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
 
 * node 7
-XU7F n6p n6n n7p n7n cm7 cm7 vbn vbnc vbpc vcm vdd vss ota_unit
+XU7F n6p n6n n7p n7n cm7 cm7 vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
 
 * output summer, +2 V5 and -5 V7 into three unit loads
 * The summer inverts, so its positive current goes to outn and the DC gain is +1.
-XO5A n5p n5n outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO5B n5p n5n outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO7A n7n n7p outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO7B n7n n7p outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO7C n7n n7p outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO7D n7n n7p outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XO7E n7n n7p outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XOLA outp outn outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XOLB outp outn outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
-XOLC outp outn outn outp cmo cmo vbn vbnc vbpc vcm vdd vss ota_unit
+XO5A n5p n5n outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO5B n5p n5n outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO7A n7n n7p outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO7B n7n n7p outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO7C n7n n7p outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO7D n7n n7p outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XO7E n7n n7p outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XOLA outp outn outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XOLB outp outn outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XOLC outp outn outn outp cmo cmo vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
 
 * node capacitors, one per side
 XC1P n1p vss cap_cmim w={side(cmim1)} l={side(cmim1)}

@@ -1,48 +1,88 @@
 * OTA unit
 
-.subckt ota_unit inp inn outp outn cmo cmi vbn vbnc vbpc vcm vdd vss
+.subckt ota_unit inp inn outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss
+
+* tails
+XMT1 s1 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16   ; 3 um, because their conductance loads the common mode; longer loads vbn
+XMT2 s2 vbn vss vss sg13_hv_nmos w=72u l=3u ng=16
 
 * input pair
-XM1 d1 inp s1 vss sg13_hv_nmos w=5u l=1u ng=2   ; 0.6 V overdrive at 125 uA for linearity, L for output resistance
-XM2 d2 inn s2 vss sg13_hv_nmos w=5u l=1u ng=2
+XM1 f1 inp s1 vss sg13_hv_nmos w=16u l=0.5u ng=4    ; gm1 near 6 g at 75 uA
+XM2 f2 inn s2 vss sg13_hv_nmos w=16u l=0.5u ng=4
 
-* triode degeneration
-* Gates sit on the inputs, so each MR conducts more as its side's pair device
-* conducts less; g then follows the square root of I1.
-XMR1 s1 inp sm vss sg13_hv_nmos w=8u l=0.5u     ; W/L 16 against 5 of the pair, flattest g over +-0.2 V
-XMR2 s2 inn sm vss sg13_hv_nmos w=8u l=0.5u
+* triode degeneration, two 1 um devices in series a side
+* One 2 um device spreads I1 from mobility loss; one 1 um device adds its own lateral-field
+* distortion, which two in series halve (about 6 dB of HD3 at ff_cold at the same I1).
+XMR1A s1 vgr m1 vss sg13_hv_nmos w=15u l=1u       ; 30 um of 1 um gate a side sets MR's share of g near 0.65
+XMR1B m1 vgr sm vss sg13_hv_nmos w=15u l=1u
+XMR2A s2 vgr m2 vss sg13_hv_nmos w=15u l=1u
+XMR2B m2 vgr sm vss sg13_hv_nmos w=15u l=1u
 
-* tail sinks
-XMT1 s1 vbn vss vss sg13_hv_nmos w=32u l=1u ng=8   ; same size as the vbn master, Vdsat under 0.35 V at 250 uA
-XMT2 s2 vbn vss vss sg13_hv_nmos w=32u l=1u ng=8
+* MR gate reference, one diode above the mean of the two sources
+* The diode is a chain of six 1 um devices: their threshold mismatch falls on MR's overdrive,
+* and a longer chain averages it. A single long device does not track the 1 um MR over
+* temperature, and more than six spread I1 further through the body effect of the upper ones.
+XMRDA vgr vgr ra vss sg13_hv_nmos w=4.8u l=1u     ; the top one saturates
+XMRDB ra vgr rb vss sg13_hv_nmos w=4.8u l=1u
+XMRDC rb vgr rc vss sg13_hv_nmos w=4.8u l=1u
+XMRDD rc vgr rd vss sg13_hv_nmos w=4.8u l=1u
+XMRDE rd vgr re vss sg13_hv_nmos w=4.8u l=1u
+XMRDF re vgr c vss sg13_hv_nmos w=4.8u l=1u
+XMPR vgr vbpr vdd vdd sg13_hv_pmos w=16u l=8u ng=4  ; Ir = I1/10, 128 um2 so that its error on Ir stays near 0.2% of g
+XMRS c vbrn vss vss sg13_hv_nmos w=24u l=12u ng=4   ; returns Ir, at half the density of 16/16 um for 0.2 V of headroom at ss_hot; its error shifts c
+XRC1 s1 c vss rhigh w=0.5u l=14.5u                ; about 40 kOhm
+XRC2 s2 c vss rhigh w=0.5u l=14.5u
 
-* nmos cascodes
-XMC1 outn vbnc d1 vss sg13_hv_nmos w=10u l=0.5u ng=2   ; short L keeps the drain pole above 1 GHz
-XMC2 outp vbnc d2 vss sg13_hv_nmos w=10u l=0.5u ng=2
+* phase lead for the fold pole, two plates each way
+XCL1 s1 s2 cap_cmim w=1.6u l=1.6u                 ; 4 fF, the longer MR chain leads by itself
+XCL2 s2 s1 cap_cmim w=1.6u l=1.6u
 
-* pmos loads and cascodes
-XMP1 p1 cmi vdd vdd sg13_hv_pmos w=32u l=1u ng=8     ; 4 times the diode MD, so I1 at balance
-XMP2 p2 cmi vdd vdd sg13_hv_pmos w=32u l=1u ng=8
-XMPC1 outn vbpc p1 vdd sg13_hv_pmos w=24u l=0.5u ng=4 ; about 0.3 V Vdsat at 250 uA
-XMPC2 outp vbpc p2 vdd sg13_hv_pmos w=24u l=0.5u ng=4
+* fold sources, a fixed part and a part under cmfb
+XMFF1 f1 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4    ; I1
+XMFF2 f2 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
+XMFC1 f1 cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2  ; the fold current, short to keep cmi fast
+XMFC2 f2 cmi vdd vdd sg13_hv_pmos w=15.2u l=0.5u ng=2
 
-* differential-difference cmfb amplifier, I1/4 a pair
-* Each pair is split into two tails with rhigh between the sources. The
-* degeneration cuts the loop's crossover to suit the 0.3 pF of node 1 and keeps
-* the sensing linear over the full swing.
-XMA1 vdd outp sa1 vss sg13_hv_nmos w=2u l=2u    ; 0.3 V overdrive, tail headroom at the lowest vcm
+* pmos cascodes
+XMPC1 outn vbpc f1 vdd sg13_hv_pmos w=32u l=0.5u ng=4
+XMPC2 outp vbpc f2 vdd sg13_hv_pmos w=32u l=0.5u ng=4
+
+* nmos cascodes and sinks
+* The sinks carry a fixed fold current of 74 uA from the reference, not a share of I1.
+* A unit must deliver g times 0.5 V, 66 uA at 132 uS, and g is held by calibration
+* while I1 spreads over 2.85 to 1. 74 uA keeps about 4 uA in the PMOS cascode with iref 5% low.
+XMNC1 outn vbnc n1 vss sg13_hv_nmos w=8u l=1u ng=2
+XMNC2 outp vbnc n2 vss sg13_hv_nmos w=8u l=1u ng=2
+XMNS1 n1 vbs vss vss sg13_hv_nmos w=28u l=1u ng=4
+XMNS2 n2 vbs vss vss sg13_hv_nmos w=28u l=1u ng=4
+
+* differential-difference amplifier
+XMA1 dump outp sa1 vss sg13_hv_nmos w=2u l=2u
 XMA2 cmo vcm sa2 vss sg13_hv_nmos w=2u l=2u
-XMB1 vdd outn sb1 vss sg13_hv_nmos w=2u l=2u
+XMB1 dump outn sb1 vss sg13_hv_nmos w=2u l=2u
 XMB2 cmo vcm sb2 vss sg13_hv_nmos w=2u l=2u
-XRA sa1 sa2 vss rhigh w=0.5u l=40u              ; about 110 kOhm, gm down by five
-XRB sb1 sb2 vss rhigh w=0.5u l=40u
-XMTA1 sa1 vbn vss vss sg13_hv_nmos w=4u l=1u    ; one tail finger each, I1/8
-XMTA2 sa2 vbn vss vss sg13_hv_nmos w=4u l=1u
-XMTB1 sb1 vbn vss vss sg13_hv_nmos w=4u l=1u
-XMTB2 sb2 vbn vss vss sg13_hv_nmos w=4u l=1u
+XRA sa1 sa2 vss rhigh w=0.5u l=1.09u                ; about 3 kOhm, the loop's back path is set by the pairs' own gm
+XRB sb1 sb2 vss rhigh w=0.5u l=1.09u
 
-* load master
-* Two load fingers at I1/4 keep the mirror pole near 100 MHz at the lowest code.
-XMD cmo cmo vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ; takes I1/4 from the two DDA halves
+* tails from the fold current's line, so that the mirror's balance does not move with I1
+XMTA1 sa1 vbs vss vss sg13_hv_nmos w=1.75u l=2u     ; an eighth of a sink finger, 2.3 uA, long so its current follows the ratio
+XMTA2 sa2 vbs vss vss sg13_hv_nmos w=1.75u l=2u
+XMTB1 sb1 vbs vss vss sg13_hv_nmos w=1.75u l=2u
+XMTB2 sb2 vbs vss vss sg13_hv_nmos w=1.75u l=2u
+
+* dump side load
+* A copy of the cmo load keeps both sides of each pair at the same drain voltage.
+XMDD dump dump vdd vdd sg13_hv_pmos w=0.95u l=0.5u
+
+* cmfb mirror master and bleed
+* The bleed supplies 0.4 of the cmo current, which raises the mirror's DC gain.
+XMD cmo cmo vdd vdd sg13_hv_pmos w=0.63u l=0.5u      ; 0.6 of 4.6 uA, 10% over the density of XMFC to centre the offset
+XMBL cmo vbx vdd vdd sg13_hv_pmos w=0.38u l=0.5u     ; 0.4 of 4.6 uA from the fixed line
+
+* lag on cmo
+* The network halves the loop gain above a few MHz and adds 1/R to the node
+* conductance, so the mirror pole stays above the crossover.
+XRL cmo lag vss rhigh w=0.5u l=3.64u                 ; about 10 kOhm
+XCLG lag vdd cap_cmim w=32u l=32u                    ; about 1.5 pF, bottom plate on vdd
 
 .ends ota_unit

@@ -1,19 +1,17 @@
 * calibration replica integrator
 
-.subckt replica pre integ strobe az outp outn vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.75p
+.subckt replica pre integ strobe az outp outn vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5p
 
 * integrating capacitor, C_R less the physical loads on each output
-* C_R of 1.75 pF calibrates g to 140 uS. At 125 uS the unit's I1 at ss_cold
-* fell to where THD read -39.0 dBc.
-* The loads are the unit's output (21.8 fF), the comparator's input (44 fF,
+* The loads are the unit's output (22.6 fF), the comparator's input (44 fF,
 * its charge over the window at tt, Miller share included), the switches in
 * their window state (37 fF: precharge gate off, its dummy on, offset-storage
 * gate off, from a 1 MHz AC run of each at tt) and the wire below. The series
 * input capacitors (cs) pass cs/(cs+cgate) of the input to the unit's gates
-* (38 fF of unit input and 1 fF of offset-storage gate), so C_R shrinks by
+* (17.7 fF of unit input and 1 fF of offset-storage gate), so C_R shrinks by
 * the same share. Every figure is renewed with layout.
-.param cunit_out = 21.8f ccmp = 44f cswitch = 37f cwire = 5f
-.param cs = 979f cgate = 39f
+.param cunit_out = 22.6f ccmp = 44f cswitch = 37f cwire = 5f
+.param cs = 979f cgate = 18.7f
 .param cpar = 'cunit_out+ccmp+cswitch+cwire+cr*cgate/(cs+cgate)'
 .func side(c) '(-0.16e-15+sqrt(0.0256e-30+6e-15*c))/3e-15*1e-6'
 XCRP outp vss cap_cmim w={side(cr-cpar)} l={side(cr-cpar)}
@@ -22,8 +20,8 @@ CWP outp vss {cwire}   ; estimated wire load
 CWN outn vss {cwire}
 
 * integrating unit, its inputs on series capacitors that store its offset
-XU gp gn outp outn cm cm vbn vbnc vbpc vcm vdd vss ota_unit
-XCSP inp gp cap_cmim w=25.5u l=25.5u    ; cs, some 25 times the 40 fF of the pair and MR gates
+XU gp gn outp outn cm cm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XCSP inp gp cap_cmim w=25.5u l=25.5u    ; cs, some 50 times the 19 fF of the unit input and switch
 XCSN inn gn cap_cmim w=25.5u l=25.5u
 
 * offset storage: the unit in unity feedback, outputs onto the opposite inputs

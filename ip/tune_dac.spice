@@ -2,62 +2,67 @@
 
 .subckt tune_dac code0 code1 code2 code3 code4 code5 half iref_dac vbn vdd vss
 
-* reference diode, five unit cells for the 20 uA from bias_gen
-XMREF iref_dac iref_dac vdd vdd sg13_hv_pmos w=10u l=2u ng=5   ; 4 uA a finger, the LSB
+* Every current source is built from one finger, 2u/4u at iref/17 (1.18 uA), and an LSB is
+* two fingers. The LSB's 16 um2 give about 0.56% sigma of current at tt, so the DNL at the
+* 31 to 32 step stays near 0.13 LSB at 3 sigma.
 
-* fixed part, I_min of 40 uA
-XMMIN vbn iref_dac vdd vdd sg13_hv_pmos w=20u l=2u ng=10  ; sets the bottom of the range at ff_cold
+* reference diode
+XMREF iref_dac iref_dac vdd vdd sg13_hv_pmos w=34u l=4u ng=17   ; 17 fingers, so the LSB is 2 iref/17 (2.35 uA)
+
+* fixed part, I_min
+XMMIN cmin iref_dac vdd vdd sg13_hv_pmos w=50u l=4u ng=25   ; 25 fingers, 29.4 uA, leaves 4% of gain either way at codes 4 and 59
+XSMIN cmin vss vbn vdd sg13_hv_pmos w=8u l=0.5u             ; always on, gives I_min the steering drop of the bits
 
 * half-LSB cell, on with done
-XMHALF ch iref_dac vdd vdd sg13_hv_pmos w=2u l=4u        ; 2 uA, a unit finger at twice the length
+XMHALF ch iref_dac vdd vdd sg13_hv_pmos w=2u l=4u   ; one finger
 XSHON ch halfb vbn vdd sg13_hv_pmos w=1u l=0.5u
 XSHOFF ch half vss vdd sg13_hv_pmos w=1u l=0.5u
 XIHP halfb half vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIHN halfb half vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 0, 1 unit
-XMB0 c0 iref_dac vdd vdd sg13_hv_pmos w=2u l=2u ng=1   ; unit cell, 2u/2u at 4 uA
-XSON0 c0 cb0 vbn vdd sg13_hv_pmos w=1u l=0.5u   ; steering pair, cell stays in saturation when off
+* bit 0, one LSB
+XMB0 c0 iref_dac vdd vdd sg13_hv_pmos w=4u l=4u ng=2
+XSON0 c0 cb0 vbn vdd sg13_hv_pmos w=1u l=0.5u   ; steering pair, the off side keeps the cell in saturation
 XSOFF0 c0 code0 vss vdd sg13_hv_pmos w=1u l=0.5u
 XIP0 cb0 code0 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN0 cb0 code0 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 1, 2 units
-XMB1 c1 iref_dac vdd vdd sg13_hv_pmos w=4u l=2u ng=2
+* bit 1, two LSB
+XMB1 c1 iref_dac vdd vdd sg13_hv_pmos w=8u l=4u ng=4
 XSON1 c1 cb1 vbn vdd sg13_hv_pmos w=1u l=0.5u
 XSOFF1 c1 code1 vss vdd sg13_hv_pmos w=1u l=0.5u
 XIP1 cb1 code1 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN1 cb1 code1 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 2, 4 units
-XMB2 c2 iref_dac vdd vdd sg13_hv_pmos w=8u l=2u ng=4
-XSON2 c2 cb2 vbn vdd sg13_hv_pmos w=2u l=0.5u
+* bit 2, four LSB
+XMB2 c2 iref_dac vdd vdd sg13_hv_pmos w=16u l=4u ng=8
+XSON2 c2 cb2 vbn vdd sg13_hv_pmos w=2u l=0.5u   ; switch width follows the bit current above two LSB
 XSOFF2 c2 code2 vss vdd sg13_hv_pmos w=2u l=0.5u
 XIP2 cb2 code2 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN2 cb2 code2 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 3, 8 units
-XMB3 c3 iref_dac vdd vdd sg13_hv_pmos w=16u l=2u ng=8
+* bit 3, eight LSB
+XMB3 c3 iref_dac vdd vdd sg13_hv_pmos w=32u l=4u ng=16
 XSON3 c3 cb3 vbn vdd sg13_hv_pmos w=4u l=0.5u
 XSOFF3 c3 code3 vss vdd sg13_hv_pmos w=4u l=0.5u
 XIP3 cb3 code3 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN3 cb3 code3 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 4, 16 units
-XMB4 c4 iref_dac vdd vdd sg13_hv_pmos w=32u l=2u ng=16
+* bit 4, 16 LSB
+XMB4 c4 iref_dac vdd vdd sg13_hv_pmos w=64u l=4u ng=32
 XSON4 c4 cb4 vbn vdd sg13_hv_pmos w=8u l=0.5u
 XSOFF4 c4 code4 vss vdd sg13_hv_pmos w=8u l=0.5u
 XIP4 cb4 code4 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN4 cb4 code4 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* bit 5, 32 units
-XMB5 c5 iref_dac vdd vdd sg13_hv_pmos w=64u l=2u ng=32
+* bit 5, 32 LSB
+XMB5 c5 iref_dac vdd vdd sg13_hv_pmos w=128u l=4u ng=64
 XSON5 c5 cb5 vbn vdd sg13_hv_pmos w=16u l=0.5u
 XSOFF5 c5 code5 vss vdd sg13_hv_pmos w=16u l=0.5u
 XIP5 cb5 code5 vdd vdd sg13_hv_pmos w=1u l=0.5u
 XIN5 cb5 code5 vss vss sg13_hv_nmos w=0.5u l=0.5u
 
-* vbn master, one tail of the unit
-XMVBN vbn vbn vss vss sg13_hv_nmos w=32u l=1u ng=8
+* vbn master
+XMVBN vbn vbn vss vss sg13_hv_nmos w=72u l=3u ng=16   ; a copy of one unit tail, so each tail carries I1
 
 .ends tune_dac

@@ -30,9 +30,9 @@ XN1 x x 0 0 sg13_lv_nmos w=1u l=1u
 def test_every_unit_transistor_is_read():
     devices = unit.transistors((ROOT / "ip" / "ota_unit.spice").read_text())
     names = [name for name, _ in devices]
-    assert len(names) == 21
-    assert len(set(names)) == 21
-    assert {"xmr1", "xmr2", "xmt1", "xmd"} <= set(names)
+    assert len(names) == 37
+    assert len(set(names)) == 37
+    assert {"xmr1a", "xmr2b", "xmrdf", "xmpr", "xmrs", "xmt1", "xmd", "xmns2"} <= set(names)
     assert set(unit.TRIODE) <= set(names)
 
 

@@ -115,7 +115,7 @@ level shifters.
 |---|---|
 | `ip/ota_unit.spice` | nmos pair with triode degeneration gated by the inputs, cascodes, pmos loads, degenerated DDA common-mode feedback |
 | `ip/bias_gen.spice` | mirrors from iref, vcm from a replica of the pair and tail, cascode biases, V_R string at 50 µA, supply detector for bias_ok |
-| `ip/tune_dac.spice` | I1 = 40 µA + code × 4 µA, half-LSB cell on with done, vbn master |
+| `ip/tune_dac.spice` | I1 = iref × (25 + 2 code + half)/17, 29.4 µA + code × 2.35 µA, half-LSB cell on with done, master as one folded-unit tail (`doc/blocks/tune_dac.rst`) |
 | `ip/strongarm.spice` | the comparator: three-stage preamplifier with its offset stored at the trip point, single-pair StrongARM, SR latch, level-down to 1.2 V, off after done |
 | `ip/level_up.spice` | 1.2 V to 3.3 V shifter |
 | `ip/filter_core.spice` | 24 units, 14 node capacitors, estimated wire loads, delta for the output pole (`python3 -m leapfrog.delta`) |
