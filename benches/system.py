@@ -13,7 +13,7 @@ from leapfrog import bench, measure  # noqa: E402
 
 RAMP = 0.5e-6
 ENABLE_AT = 0.6e-6  # 0.1 us after vdd has reached its corner value, as the port rule asks
-CAL_END = 3.85e-6   # done comes 3.0 us after en; power is read over the last 200 ns
+CAL_END = 4.65e-6   # done comes 3.8 us after en; power is read over the last 200 ns
 POWER_WINDOW = 200e-9
 TONE = 5e6
 TONE_END = 2.0e-6

@@ -16,12 +16,14 @@ module cal_sar (
     output logic       cal_err
 );
 
-  localparam logic [5:0] BiasLast   = 6'd39;
-  localparam logic [5:0] AzLast     = 6'd5;
-  localparam logic [5:0] SettleLast = 6'd9;
-  localparam logic [5:0] IntegLast  = 6'd10;
-  localparam logic [5:0] StrobeLast = 6'd11;
-  localparam logic [5:0] BitLast    = 6'd12;
+  // Bias-up outlasts the lines' start-up at every corner, and each bit's offset
+  // storage and precharge (14 cycles, 350 ns) outlast a DAC step on vbn's tail gates.
+  localparam logic [5:0] BiasLast   = 6'd47;
+  localparam logic [5:0] AzLast     = 6'd9;
+  localparam logic [5:0] SettleLast = 6'd13;
+  localparam logic [5:0] IntegLast  = 6'd14;
+  localparam logic [5:0] StrobeLast = 6'd15;
+  localparam logic [5:0] BitLast    = 6'd16;
 
   logic       arst_n;
   logic [1:0] sync;

@@ -16,9 +16,9 @@ constexpr double CurrentMin = 1.0;
 constexpr double CurrentStep = (5.3 - 1.0) / 63.0;
 constexpr int ResetCode = 32;
 constexpr int SyncEdges = 2;
-constexpr int BiasCycles = 40;
-constexpr int BitCycles = 13;
-constexpr int AzCycles = 6;
+constexpr int BiasCycles = 48;
+constexpr int BitCycles = 17;
+constexpr int AzCycles = 10;
 constexpr int DoneEdge = SyncEdges + BiasCycles + 6 * BitCycles;
 constexpr int MaxReported = 20;
 
@@ -80,9 +80,9 @@ class Model {
       const int phase = step % BitCycles;
       out.code = decided_ | (1 << bit);
       out.az = phase < AzCycles;
-      out.pre = phase < 10;
-      out.integ = phase == 10 || phase == 11;
-      out.strobe = phase == 11;
+      out.pre = phase < AzCycles + 4;
+      out.integ = phase == AzCycles + 4 || phase == AzCycles + 5;
+      out.strobe = phase == AzCycles + 5;
       return out;
     }
 

@@ -7,7 +7,7 @@ module reset_tb;
   // Start states of clk, en, bias_ok and comp: every mix of 0, 1 and x
   localparam int Cases = 81;
   localparam int Outputs = 14;
-  localparam int RunCycles = 135;
+  localparam int RunCycles = 165;
   localparam int MaxReported = 20;
 
   logic [Cases-1:0] clk, en, bias_ok, comp, comp_start;
