@@ -64,7 +64,7 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources()}
+{bench.search_sources(corner)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * a test unit on the top's bias lines, inputs at vcm, outputs held around vcm

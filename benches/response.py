@@ -21,7 +21,7 @@ def deck(corner, control, initial=""):
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources()}
+{bench.search_sources(corner)}
 {bench.top_instance()}
 {initial}
 .control

@@ -113,6 +113,7 @@ Vdig vdd_dig 0 {{vdd_dig}}
 
 * logic held at the calibrated code
 {sources}
+{bench.nodeset(corner)}
 
 * differential input, 200 mV peak
 {bench.top_instance(f"Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})")}

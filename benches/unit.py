@@ -103,7 +103,7 @@ op
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources()}
+{bench.search_sources(corner)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * hang the test unit on the top's bias lines

@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,10 +40,32 @@ def includes(corner, parents=PARENTS, stdcells=True):
     return "\n".join(lines)
 
 
+# ngspice's notes when the DC operating point is not found
+# After gmin and source stepping fail, ngspice takes the end of a short
+# transient as the operating point without an error. That point need not be a
+# DC solution and can leave a latch metastable, so the run is stopped instead.
+LOST_OPERATING_POINT = ("gmin stepping failed", "source stepping failed", "transient op started")
+
+
+def lost_operating_point(text):
+    """The lines of an ngspice log that say the DC operating point was lost."""
+    return [line.strip() for line in text.splitlines()
+            if any(note in line.lower() for note in LOST_OPERATING_POINT)]
+
+
+def _read(stream, lines, process, lost):
+    for line in stream:
+        lines.append(line)
+        if not lost and lost_operating_point(line):
+            lost.append(line.strip())
+            process.kill()
+
+
 def run(deck_text, folder, name):
     """Run one deck with ngspice in folder and return its log; any error raises.
 
-    No wall-clock limit is set here: the bench's minutes in the signoff
+    ngspice is stopped as soon as it reports a lost operating point. No
+    wall-clock limit is set here: the bench's minutes in the signoff
     configuration bound the whole command. The CPU time of the run is printed.
     """
     deck = Path(folder) / f"{name}.sp"
@@ -50,17 +73,31 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     print(f"{name}: running ngspice", file=sys.stderr, flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+
+    # read both streams while ngspice runs
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    out, err, lost = [], [], []
+    readers = [threading.Thread(target=_read, args=(stream, lines, process, lost))
+               for stream, lines in ((process.stdout, out), (process.stderr, err))]
+    for reader in readers:
+        reader.start()
+    for reader in readers:
+        reader.join()
+    returncode = process.wait()
+
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"{name}: ngspice took {seconds:.0f} CPU seconds", file=sys.stderr, flush=True)
-    text = done.stdout + done.stderr
+    text = "".join(out) + "".join(err)
     log.write_text(text)
+    if lost:
+        raise BenchError(f"{name}: ngspice lost the DC operating point ({lost[0]}), stopped; see {log}")
     bad = [line for line in text.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
            or "simulation interrupted" in line.lower() or line.rstrip().endswith("failed!")]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(bad[:3])}; see {log}")
+    if returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(bad[:3])}; see {log}")
     return text
 
 
@@ -102,7 +139,7 @@ def _pulse(at, until):
     return f"pwl(0 0 {at} 0 {at + EDGE} {{vdd_dig}} {until} {{vdd_dig}} {until + EDGE} 0)"
 
 
-def search_sources():
+def search_sources(corner):
     """Bench drivers of the logic pins for one trial of the search, through kit buffers."""
     waves = {
         "bias_on": "{vdd_dig}",
@@ -114,14 +151,31 @@ def search_sources():
     }
     waves.update({f"code{bit}": f"{{vdd_dig*c{bit}}}" for bit in range(6)})
     codes = ".param " + " ".join(f"c{bit}=0" for bit in range(6))
-    return "\n".join([codes, logic_sources(waves), SEARCH_NODESET])
+    return "\n".join([codes, logic_sources(waves), nodeset(corner)])
 
 
-# The operating point of a trial was lost under mismatch with the comparator's
-# SR latch at its balance point. A defined latch state and the replica outputs
-# near mid-supply bring it back.
-SEARCH_NODESET = (".nodeset v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd} v(xtop.xcmp.xp)={vdd} v(xtop.xcmp.xq)={vdd}"
-                  " v(xtop.rep_p)={vdd/2} v(xtop.rep_n)={vdd/2}")
+# vcm at each corner, from the end of the start-up bench from 0 V
+VCM = {"tt": 1.80, "ss_cold": 1.70, "ss_hot": 1.62, "ff_cold": 1.95}
+
+# filter nodes and outputs, and the replica outputs, as seen from the bench
+SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side in "pn") \
+    + ("outp", "outn", "xtop.rep_p", "xtop.rep_n")
+
+# comparator latch reset: clock low, xp and xq precharged, SR latch cleared
+LATCH_STATE = (("xtop.xcmp.q1", "0"), ("xtop.xcmp.qb", "{vdd}"), ("xtop.xcmp.xp", "{vdd}"), ("xtop.xcmp.xq", "{vdd}"))
+
+
+def nodeset(corner):
+    """A .nodeset of every signal net at vcm and of the comparator's latch state.
+
+    Without it the whole top lost its DC operating point at ss_cold and
+    ff_cold, and a trial of the search at tt, although a solution exists: the
+    start-ups from 0 V and from the rail reach the same point.
+    """
+    if corner["corner"] not in VCM:
+        raise BenchError(f"no vcm estimate for corner {corner['corner']}")
+    values = [(net, f"{VCM[corner['corner']]:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
+    return ".nodeset " + " ".join(f"v({net})={value}" for net, value in values)
 
 
 def logic_sources(waves):

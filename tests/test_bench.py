@@ -1,8 +1,10 @@
 """Shared bench pieces: the search log and the corner environment."""
 
 import json
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -10,6 +12,7 @@ import pytest
 from leapfrog import bench
 
 ROOT = Path(__file__).resolve().parent.parent
+CORNER = {"corner": "ff_cold"}
 
 SEARCH_LOG = """trial 32 precharge -0.2144 threshold 0.2140 comp 1.2
 trial 16 precharge -0.2143 threshold 0.2141 comp 6.7E-08
@@ -49,7 +52,7 @@ def test_set_code_drives_each_bit():
 
 
 def test_search_sources_take_the_code_from_parameters():
-    text = bench.search_sources()
+    text = bench.search_sources(CORNER)
     assert ".param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0" in text
     assert "V_code4 s_code4 0 {vdd_dig*c4}" in text
 
@@ -86,8 +89,93 @@ def test_durations_fails_on_a_missing_report(tmp_path):
 
 
 def test_search_sources_set_the_comparator_latch_and_replica():
-    text = bench.search_sources()
+    text = bench.search_sources(CORNER)
     nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
     assert len(nodeset) == 1
     assert "v(xtop.xcmp.q1)=0" in nodeset[0] and "v(xtop.xcmp.qb)={vdd}" in nodeset[0]
-    assert "v(xtop.rep_p)={vdd/2}" in nodeset[0]
+    assert f"v(xtop.rep_p)={bench.VCM['ff_cold']:g}" in nodeset[0]
+
+
+def test_nodeset_holds_every_filter_node_at_vcm():
+    (line,) = bench.nodeset({"corner": "ss_cold"}).splitlines()
+    values = dict(item.split("=") for item in line.split()[1:])
+    core = [net for net in values if net.startswith("v(xtop.xcore.")]
+    assert len(core) == 14 and len(values) == 22
+    for net in core + ["v(outp)", "v(outn)", "v(xtop.rep_p)", "v(xtop.rep_n)"]:
+        assert float(values[net]) == bench.VCM["ss_cold"]
+
+
+def test_nodeset_names_inner_nets_of_the_filter():
+    text = (ROOT / "ip/filter_core.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt filter_core"))
+    nets = {net for line in text.splitlines() if line.startswith("X") for net in line.split()[1:]}
+    for net in bench.SIGNAL_NETS:
+        if net.startswith("xtop.xcore."):
+            name = net.split(".")[-1]
+            assert name in nets and name not in header.split()
+
+
+def test_nodeset_needs_a_known_corner():
+    with pytest.raises(bench.BenchError):
+        bench.nodeset({"corner": "sf_hot"})
+
+
+# ngspice 45's notes as it loses the operating point, each on its own line
+LOST = [
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: True gmin stepping failed",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+]
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+trial 32 precharge -0.2144 threshold 0.2140 comp 1.2
+Note: Starting true gmin stepping
+"""
+
+
+@pytest.mark.parametrize("line", LOST)
+def test_lost_operating_point_finds_each_note(line):
+    assert bench.lost_operating_point(CLEAN_LOG + line + "\n") == [line]
+
+
+def test_lost_operating_point_passes_a_clean_log():
+    assert bench.lost_operating_point(CLEAN_LOG) == []
+
+
+def fake_ngspice(folder, monkeypatch, log, returncode=0):
+    """An ngspice on PATH that prints log to stderr and exits."""
+    program = folder / "bin/ngspice"
+    program.parent.mkdir()
+    (folder / "log.txt").write_text(log)
+    program.write_text(f"#!/bin/sh\ncat {folder / 'log.txt'} >&2\nexit {returncode}\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("line", LOST)
+def test_run_fails_on_a_lost_operating_point(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + line + "\nNote: Transient op finished successfully\n")
+    with pytest.raises(bench.BenchError, match="operating point"):
+        bench.run("deck\n.end\n", tmp_path, "deck")
+    assert line in (tmp_path / "deck.log").read_text()
+
+
+def test_run_passes_a_clean_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    assert "trial 32" in bench.run("deck\n.end\n", tmp_path, "deck")
+
+
+def test_run_fails_on_an_error(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + "Error: no such vector\n")
+    with pytest.raises(bench.BenchError, match="no such vector"):
+        bench.run("deck\n.end\n", tmp_path, "deck")
+
+
+def test_run_stops_ngspice_at_a_lost_operating_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, LOST[2] + "\n")
+    program = tmp_path / "bin/ngspice"
+    program.write_text(program.read_text().replace("exit 0", "exec sleep 60"))
+    started = time.monotonic()
+    with pytest.raises(bench.BenchError, match="source stepping failed"):
+        bench.run("deck\n.end\n", tmp_path, "deck")
+    assert time.monotonic() - started < 30
