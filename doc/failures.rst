@@ -324,6 +324,26 @@ Operating point of the whole circuit with the folded unit
    generator, converges at tt and ss_hot but fails the same way at ss_cold
    and ff_cold, at ff_cold also with the default reltol.
 
+Operating point lost at the cold corners
+   With the folded unit the filter run found no DC operating point at
+   ss_cold and ff_cold, and at tt a trial of the search lost its point at
+   code 16. Dynamic and true gmin stepping and source stepping all failed,
+   and ngspice went on silently from a transient operating point, which
+   stopped with 'timestep too small' or left the comparator's SR latch
+   metastable. The cause is numerical, because the start-ups from 0 V and
+   from the rail reach one point. Every deck that needs an operating point
+   now sets the filter's fourteen nodes, its outputs and the replica
+   outputs at vcm by ``.nodeset``, with the latch reset, and the benches
+   stop ngspice and fail when it reports failed stepping or a transient
+   operating point. On the schematic the filter run (the system bench's
+   filter deck alone, at codes 22, 22, 43 and 16) now converges at every
+   corner, through dynamic gmin stepping. The search trials, with the
+   comparator's tails on, still fail: the unit and cmfb benches stop at
+   ss_cold and ff_cold. Note that gmin stepping loads every node to ground
+   and so clears the latch's state. In the trial's state at ff_cold with the
+   comparator's tails off, the point reached that way had q1 and qb both at
+   1.75 V.
+
 MR's reference stack spread g by 1.07% a unit
    The first form of the folded cell referred MR's gates through a diode of
    two 1.33/1 um devices, whose threshold mismatch falls straight on MR's
