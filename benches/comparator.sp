@@ -52,9 +52,9 @@ XLP l_pre pre_hv vdd vdd_dig 0 level_up
 XLA l_az az_hv vdd vdd_dig 0 level_up
 XLI l_integ integ_hv vdd vdd_dig 0 level_up
 XLS l_strobe strobe_hv vdd vdd_dig 0 level_up
-XBIAS iref en_hv vbn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig 0 bias_gen
+XBIAS iref en_hv half_hv vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig 0 bias_gen
 XDAC c0 c1 c2 c3 c4 c5 half_hv iref_dac vbn vdd 0 tune_dac
-XREP pre_hv integ_hv strobe_hv az_hv rep_p rep_n vbn vbnc vbpc vcm vrp1 vrm1 vrp2 vrm2 vdd 0 replica
+XREP pre_hv integ_hv strobe_hv az_hv half_hv rep_p rep_n vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd 0 replica
 XCMP rep_p rep_n vrp2 vrm2 strobe_hv az_hv half_hv iref comp vdd vdd_dig 0 strongarm
 XLOAD comp_load comp vdd_dig 0 sg13g2_buf_1
 CWCOMP comp 0 5f

@@ -1,10 +1,14 @@
 * bias generator
 
-.subckt bias_gen iref en vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig vss
+.subckt bias_gen iref en pd vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig vss
 
 * enable inverter
 XENP enb en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XENN enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* power-down inverter
+XPDP pdb pd vdd vdd sg13_hv_pmos w=1u l=0.5u
+XPDN pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * reference input
 * When disabled the reference current is dumped to vss, which also grounds every
@@ -16,12 +20,12 @@ XOFFN iref enb vss vss sg13_hv_nmos w=2u l=0.5u
 XMN1 iref_dac iref vss vss sg13_hv_nmos w=4u l=2u       ; 20 uA into the DAC reference
 XMN2 pg iref vss vss sg13_hv_nmos w=4u l=2u             ; 20 uA, pmos master
 XMN3 vbx iref vss vss sg13_hv_nmos w=4u l=2u            ; 20 uA, vbx master
-XMN5 strb iref vss vss sg13_hv_nmos w=10u l=2u ng=2     ; 50 uA, V_R string bottom
+XMN5 strb gsb vss vss sg13_hv_nmos w=10u l=2u ng=2      ; 50 uA, V_R string bottom
 
 * pmos master and legs
 XMP0 pg pg vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 XOFFP pg en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XMP3 strt pg vdd vdd sg13_hv_pmos w=20u l=2u ng=5       ; 50 uA, V_R string top
+XMP3 strt gst vdd vdd sg13_hv_pmos w=20u l=2u ng=5      ; 50 uA, V_R string top
 XMP4 vbs pg vdd vdd sg13_hv_pmos w=14.8u l=2u ng=4      ; 37 uA, half the fold current
 
 * fixed lines
@@ -118,13 +122,24 @@ XCC bz vcm cap_cmim w=40u l=40u                          ; about 2.4 pF, 60 degr
 * 150 mV above vcm, is below the window midpoint, this pair sinks another 10 uA
 * from bo. At rest it is 150 mV plus its 4:1 ratio off balance, but its residue on
 * bo still moves vcm by up to 3 mV (ss_hot).
-XWT assist_tail vbs vss vss sg13_hv_nmos w=4u l=1u      ; 10 uA
+XWT assist_tail gat vss vss sg13_hv_nmos w=4u l=1u      ; 10 uA
 XWA bo wm assist_tail vss sg13_hv_nmos w=8u l=1u ng=2
 XWB vdd strt assist_tail vss sg13_hv_nmos w=32u l=1u ng=8   ; wide, so that the pair switches fully within 150 mV
 
 * vcm buffer power-down
 XOFFO bo en vdd vdd sg13_hv_pmos w=1u l=0.5u
 XOFFZ vcm enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* string and slew assist off after calibration
+* pd cuts the string's two sources and the assist's tail at their gates. With
+* the string off its top falls to vcm, so the assist must go off with it, or it
+* would take half its tail from bo and move vcm.
+XJSB gsb pdb iref vss sg13_hv_nmos w=1u l=0.5u
+XKSB gsb pd vss vss sg13_hv_nmos w=1u l=0.5u
+XJST gst pd pg vdd sg13_hv_pmos w=1u l=0.5u
+XKST gst pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XJAT gat pdb vbs vss sg13_hv_nmos w=1u l=0.5u
+XKAT gat pd vss vss sg13_hv_nmos w=1u l=0.5u
 
 * V_R string, 50 mV a segment, centred on vcm
 XS1 strt vrp2 vss rppd w=1u l=3.7u                 ; 1 kOhm each

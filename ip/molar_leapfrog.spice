@@ -19,13 +19,14 @@ XLI integ integ_hv vdd vdd_dig vss level_up
 XLS strobe strobe_hv vdd vdd_dig vss level_up
 
 * bias and tuning
-XBIAS iref en_hv vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig vss bias_gen
+XBIAS iref en_hv half_hv vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vdd vdd_dig vss bias_gen
 XDAC c0 c1 c2 c3 c4 c5 half_hv iref_dac vbn vdd vss tune_dac
 
 * replica and comparator
-XREP pre_hv integ_hv strobe_hv az_hv rep_p rep_n vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd vss replica
+XREP pre_hv integ_hv strobe_hv az_hv half_hv rep_p rep_n vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd vss replica
 * The comparator's tails mirror the 20 uA iref master, so it is off with the
-* bias, and half rises with done, so it is off once the search has ended.
+* bias. half rises with done and powers down the comparator, the replica's unit
+* and the V_R string once the search has ended; it falls when cal_sar is reset.
 XCMP rep_p rep_n vrp2 vrm2 strobe_hv az_hv half_hv iref comp vdd vdd_dig vss strongarm
 CWCOMP comp vss 5f   ; estimated wire to cal_sar
 

@@ -1,6 +1,6 @@
 * calibration replica integrator
 
-.subckt replica pre integ strobe az outp outn vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5p
+.subckt replica pre integ strobe az pd outp outn vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vrp1 vrm1 vrp2 vrm2 vdd vss cr=1.5p
 
 * integrating capacitor, C_R less the physical loads on each output
 * The loads are the unit's output (22.6 fF), the comparator's input (44 fF,
@@ -20,9 +20,33 @@ CWP outp vss {cwire}   ; estimated wire load
 CWN outn vss {cwire}
 
 * integrating unit, its inputs on series capacitors that store its offset
-XU gp gn outp outn cm cm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd vss ota_unit
+XU gp gn outp outn cm cm ubp ubn ubs ubx ubnc ubpc ubpr ubrn vcm vdd vss ota_unit
 XCSP inp gp cap_cmim w=25.5u l=25.5u    ; cs, some 50 times the 19 fF of the unit input and switch
 XCSN inn gn cap_cmim w=25.5u l=25.5u
+
+* unit's bias lines, joined to the shared lines while calibrating
+* Once pd rises the unit's gates go to their off rails and the unit draws no
+* current. The switches sit on gates only, so they carry no DC current and
+* leave the unit's operating point and matching as they were; a switch in the
+* unit's stack would take headroom it does not have at ss_hot.
+XPDP pdb pd vdd vdd sg13_hv_pmos w=1u l=0.5u
+XPDN pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u
+XJBN ubn pdb vbn vss sg13_hv_nmos w=4u l=0.5u       ; about 1 kOhm on the two tails' 2 pF
+XJBS ubs pdb vbs vss sg13_hv_nmos w=2u l=0.5u
+XJNC ubnc pdb vbnc vss sg13_hv_nmos w=2u l=0.5u
+XJRN ubrn pdb vbrn vss sg13_hv_nmos w=2u l=0.5u
+XJBP ubp pd vbp vdd sg13_hv_pmos w=4u l=0.5u
+XJBX ubx pd vbx vdd sg13_hv_pmos w=2u l=0.5u
+XJPC ubpc pd vbpc vdd sg13_hv_pmos w=4u l=0.5u
+XJPR ubpr pd vbpr vdd sg13_hv_pmos w=2u l=0.5u
+XKBN ubn pd vss vss sg13_hv_nmos w=1u l=0.5u
+XKBS ubs pd vss vss sg13_hv_nmos w=1u l=0.5u
+XKNC ubnc pd vss vss sg13_hv_nmos w=1u l=0.5u
+XKRN ubrn pd vss vss sg13_hv_nmos w=1u l=0.5u
+XKBP ubp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XKBX ubx pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XKPC ubpc pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
+XKPR ubpr pdb vdd vdd sg13_hv_pmos w=1u l=0.5u
 
 * offset storage: the unit in unity feedback, outputs onto the opposite inputs
 * Small switches keep the charge they leave on the 1 pF small.

@@ -55,6 +55,7 @@ def test_dc_deck_holds_the_corner_enable_and_i1():
     assert "cornerMOShv.lib mos_ss" in text and "cap_wcs" in text and ".temp 125" in text
     assert ".param vdd=3.0" in text and ".param i1=0.000137 iref=2e-05" in text
     assert "Ven en 0 {vdd}" in text and "alter ven dc = 0" in text
+    assert "Vpd pd 0 0" in text and "alter vpd dc = 3.0" in text and "XBIAS iref en pd vbn" in text
     cold = bench.dc_deck("ff_cold", bench.I1["ff_cold"])
     assert "cornerMOSlv.lib mos_ff" in cold and ".temp -40" in cold and ".param i1=4.8e-05" in cold
 

@@ -47,3 +47,9 @@ def test_points_read_every_line_and_fail_on_garbage():
         sweep.points("point 1.0 0 5 4.1e-05 garbled\n")
     with pytest.raises(RuntimeError):
         sweep.points("point 1.0 0 5 nan 0.8\n")
+
+
+def test_on_cells_name_the_fixed_source_half_and_set_bits():
+    assert sweep.on_cells(0, 0) == [0]
+    assert sweep.on_cells(1, 0) == [0, 1]
+    assert [sweep.CELLS[cell] for cell in sweep.on_cells(0, 33)] == ["xmmin", "xmb0", "xmb5"]

@@ -50,6 +50,81 @@ The V_R string (50 mV a segment, 50 uA) is centred on vcm, and the supply
 detector drives bias_ok onto vdd_dig as before. With en low every line goes
 to its off rail and only the detector draws current.
 
+Power-down after calibration
+----------------------------
+
+``pd`` is ``half`` from its level shifter, high from ``done`` until cal_sar is
+reset. While it is high the string's two sources and the slew assist's tail
+lose their gates: each gate sits on a local net that a switch joins to its
+line (iref, pg or vbs) while ``pd`` is low and another switch pulls to the off
+rail while ``pd`` is high. The switches carry no DC current. With the string
+off its taps all sit at vcm, and so does its top, which is the gate of the
+slew assist. The assist must therefore go off with the string, because at
+balance it would take half of its 10 uA from the buffer's ``bo`` and move vcm.
+Every line the filter uses stays on. Taking ``en`` low and high again clears
+``pd``, so the string is back before the next search.
+
+The copies keep their current. vbp, vbs, vbpr, vbrn, vbpc and vbnc each
+carry 2 to 20 pF of gate, and their copies' current sets how fast they settle
+at start-up and, for the lines that follow I1, after each DAC step. The two
+masters with light loads (pg and vbx) were tried at a half and a quarter of
+their current and kept at 20 uA, because a smaller master no longer matches
+its mirrors. With pg at 10 uA through a 2 um leg, vbs rose by 0.85 mV and the
+filter's fold current by 24 uA, more than the 10 uA saved. With vbx at 5 uA,
+vbnc moved from its replica by 58 mV at ss_cold and 37 mV at ff_cold (8 and
+14 mV before), for 15 uA.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - iref
+     - in
+     - 20 uA
+     - reference current into the block; its node is the comparator's bias line
+   * - en
+     - in
+     - 0 / vdd
+     - ``bias_on`` from its level shifter, every line on while high
+   * - pd
+     - in
+     - 0 / vdd
+     - ``half`` from its level shifter, string and slew assist off while high
+   * - vbn
+     - in/out
+     - gate line
+     - the DAC's line, clamped at start-up only
+   * - vbp, vbs, vbx, vbpr, vbrn, vbnc, vbpc
+     - out
+     - gate lines
+     - the units' bias lines
+   * - vcm
+     - out
+     - 1.43 to 2.4 V over the corners
+     - common mode of every unit
+   * - vrp2, vrp1, vrm1, vrm2
+     - out
+     - vcm +100, +50, -50, -100 mV
+     - V_R string taps, all at vcm while ``pd`` is high
+   * - iref_dac
+     - out
+     - 20 uA
+     - reference current drawn out of the DAC's diode
+   * - bias_ok
+     - out
+     - 0 / vdd_dig
+     - high once vdd is above about 2.4 V
+   * - vdd, vdd_dig, vss
+     - supply
+     - 3.3 V, 1.2 V, 0 V
+     - analog supply, level-down supply of bias_ok, ground
+
 Results
 -------
 
@@ -86,6 +161,11 @@ without mismatch.
      - 1.03 mW
      - 1.25 mW
      - 1.16 mW
+   * - the same with ``pd`` high
+     - 0.94 mW
+     - 0.84 mW
+     - 1.07 mW
+     - 0.93 mW
    * - every line within 5 mV of its final value after en
      - 0.75 us
      - 0.73 us

@@ -17,7 +17,10 @@ outputs, so each stage sets its own common mode and needs no loop. The second an
 third stages are single pairs with the same kind of load. Every tail mirrors the
 20 uA master of ``iref`` in bias_gen (port ``vbc``), so the comparator is off while
 the bias is off. ``pd`` cuts the tails from that line once the search has ended,
-and the SR latch then holds the last decision on ``out``.
+and the SR latch then holds the last decision on ``out``. The latch clock stays
+low while ``strobe`` is low, so nothing can disturb that state, and the block
+draws only leakage (0.1 uA at tt). cal_sar clears ``pd`` on reset, so the
+comparator is back on before the next search.
 
 The replica sees the first stage's gate and overlap capacitance, about 44 fF a
 side over the integration window, and nothing of the latch, which reaches it only

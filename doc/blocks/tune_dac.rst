@@ -5,9 +5,10 @@ tune_dac sets I1, the tail current of every unit, from the calibration code.
 A PMOS diode of 17 fingers takes iref (20 uA from bias_gen), and every current
 source of the DAC is built from the same finger (2u/4u at iref/17, 1.18 uA).
 A fixed source of 25 fingers gives I_min, each bit k adds 2^(k+1) fingers, and
-the half cell adds one finger when ``half`` is high. Every switched source is
-steered either into the vbn master or to vss by a pair of PMOS switches, so
-the off source stays in saturation. The master is a copy of one unit tail
+the half cell adds one finger when ``half`` is high. Every switched source
+reaches the vbn master through one PMOS switch. An idle source is switched off
+rather than steered to vss: with its switch open its drain rises to vdd and its
+current stops, so the DAC draws iref and I1 and nothing more. The master is a copy of one unit tail
 (sg13_hv_nmos 72u/3u, 16 fingers), and the 50 tails of the 25 units hang on
 vbn from outside.
 
@@ -71,7 +72,8 @@ of its current at tt. The DNL is worst at the MSB step, where 63 LSB of
 sources change side, so its sigma is about 0.045 LSB. The sources are 4 um
 long so that their current hardly depends on the drain voltage, which sits
 about 1 V below the diode's. The fixed source passes through an always-on
-switch of the same kind, so it sees the same drain voltage as the bits.
+switch of the same kind, so it sees the same drain voltage as the bits. The
+saturation margin below is taken over the sources that are on at each code.
 
 Settling
 --------
@@ -79,10 +81,12 @@ Settling
 vbn carries the gate of 51 tails, about 32 pF, and is driven by the master's
 gm alone (0.25 to 0.35 mS at code 0, 0.7 to 1.0 mS at code 63). Its time
 constant is therefore about 100 ns at the lowest codes and 35 ns at the
-highest. After a step of one LSB the tail current is within 0.5% of I1 in 55
-to 111 ns, but it takes 230 to 350 ns to come within 0.5% of the step, and a
-full-scale step down takes up to 0.7 us. The search must wait for this, or
-vbn needs a buffered master.
+highest. When a switch closes, the source's drain falls from vdd to vbn and
+its charge lands on vbn, where it settles with the same time constant. After
+a step of one LSB the tail current is within 0.5% of I1 in 83 to 135 ns, and it
+takes 200 to 320 ns to come within 0.5% of the step. A full-scale step down
+takes up to 0.7 us. The search must wait for this, or vbn needs a buffered
+master.
 
 Testbench
 ---------
@@ -161,21 +165,23 @@ Results
      - 36.3 to 56.2
      - 4.6 to 11.6
    * - 0.5% of the step, 31 to 32 / 32 to 31
-     - 261 / 297 ns
-     - 232 / 270 ns
-     - 314 / 351 ns
-     - 236 / 271 ns
+     - 266 / 222 ns
+     - 240 / 209 ns
+     - 313 / 272 ns
+     - 245 / 202 ns
    * - 0.5% of the step, 0 to 63 / 63 to 0
-     - 240 / 441 ns
-     - 215 / 403 ns
-     - 287 / 515 ns
-     - 217 / 408 ns
+     - 275 / 417 ns
+     - 238 / 384 ns
+     - 321 / 489 ns
+     - 248 / 385 ns
    * - 0.5% of I1, 31 to 32 / 63 to 0
-     - 65 / 610 ns
-     - 56 / 559 ns
-     - 80 / 704 ns
-     - 58 / 566 ns
+     - 96 / 584 ns
+     - 83 / 539 ns
+     - 103 / 678 ns
+     - 91 / 543 ns
 
 The settling times are those of the mean tail current. Over the ten draws at
-tt the worst DNL is 0.145 LSB, every draw is monotonic, and I1 at code 20 is
-76.66 uA with 0.27% sigma (0.76 uA from lowest to highest).
+tt the worst DNL is 0.107 LSB, every draw is monotonic, and I1 at code 20 is
+76.69 uA with 0.22% sigma (0.49 uA from lowest to highest). The figures are
+from the schematic, in the run of ``sweep.py`` after the idle sources were
+switched off (run folder ``/work/runs/power/tune_dac``).

@@ -37,7 +37,7 @@ RECORD_S = 2.5e-6
 DRIFT_WINDOW_S = 0.5e-6
 LOOP_LOADS_F = (10e-12, 1e-12)
 PHASE_MARGIN_DEG = 45
-PORTS = "iref en vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vddb vdd_dig 0"
+PORTS = "iref en pd vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vddb vdd_dig 0"
 # every saturated device of the replica (its tail copy XMAT runs in triode), and of the block's own mirrors and followers
 REPLICA = [name.lower() for name in re.findall(r"^X(M\S+|B[TFALOS]\S*) ", (CANDIDATE / "bias.spice").read_text(), re.M)
            if name != "MAT"]
@@ -65,6 +65,7 @@ def supplies(enable):
     return f"""Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {VDD_DIG}
 Ven en 0 {enable}
+Vpd pd 0 0
 Vsense vddb vdd 0
 XBIAS {PORTS} bias_gen"""
 
@@ -119,6 +120,11 @@ let top = @n.xbias.xmp3.nsg13_hv_pmos[ids]
 let bottom = @n.xbias.xmn5.nsg13_hv_nmos[ids]
 echo "currents $&ff $&ns $&pr $&rs $&tail $&top $&bottom"
 {headroom_lines()}
+alter vpd dc = {budget.supply_voltage(corner)}
+op
+let supply = -i(vsense)
+echo "done $&supply"
+alter vpd dc = 0
 alter ven dc = 0
 op
 let supply = -i(vsense)
@@ -214,12 +220,13 @@ def dc(corner, folder):
     ff, ns, pr, rs, tail, top, bottom = np.abs(numbers(log, "currents"))
     supply, dac = numbers(log, "supply")
     (off,) = numbers(log, "off")
+    (done,) = numbers(log, "done")
     replica = [(abs(float(vds)) - abs(float(vdss)), name) for name, vds, vdss in
                re.findall(r"^headroom (\S+) (\S+) (\S+)$", log, re.M)]
     unit = [(abs(float(vds)) - abs(float(vdss)), name) for name, vds, vdss in
             re.findall(r"^unit (\S+) (\S+) (\S+)$", log, re.M)]
     result = {"corner": corner, "i1_ua": 1e6 * i1, "supply_ua": 1e6 * supply,
-              "power_mw": 1e3 * supply * budget.supply_voltage(corner), "off_ua": 1e6 * off, "iref_dac_ua": 1e6 * dac}
+              "power_mw": 1e3 * supply * budget.supply_voltage(corner), "off_ua": 1e6 * off, "done_ua": 1e6 * done, "iref_dac_ua": 1e6 * dac}
     for line in LINES:
         result[line] = lines[line]
         result[f"{line}_err_mv"] = 1e3 * (lines[line] - masters[line])

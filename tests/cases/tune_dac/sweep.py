@@ -93,6 +93,11 @@ def sweep_control(vdd, scales, halves):
     return "\n".join(lines)
 
 
+def on_cells(half, code):
+    """Indices into CELLS of the sources that carry current at this half and code; idle cells are off."""
+    return [0] + ([1] if half else []) + [2 + bit for bit, level in enumerate(bits(code)) if level]
+
+
 def points(log):
     found = re.findall(r"^point (\S+) (\S+) (\S+) (.*)$", log, re.M)
     table = {}
@@ -143,7 +148,7 @@ def characterise(corner, out):
                     for s in IREF_SCALES)
     lsb, inl, dnl = linearity(low)
     half_lsb = float(np.mean(high - low) / lsb)
-    margin = min(min(values[2:]) for values in table.values())
+    margin = min(min(values[2 + cell] for cell in on_cells(half, code)) for (_, half, code), values in table.items())
     vbn = [values[1] for values in table.values()]
 
     # land the targets with iref and margin at either side
