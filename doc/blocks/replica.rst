@@ -88,11 +88,11 @@ DAC is settled in each trial. With the switches in place the replica's voltage
 less the taps at the latch's firing rose by 0.08 to 0.18 mV in every trial,
 against about 7 mV a code, the search ended on the same code, and the trip
 point moved from +0.89 to +0.71 mV (runs ``/work/runs/power/cmp0`` and
-``cmp2``). In the system bench the
-search ended on code 18 as before. Its replica voltages at the strobes moved by
-0.2 to 0.3 mV in the last two trials and by up to 2.7 mV in the early trials,
-where the DAC's faster settling after its own change shows (runs
-``/work/runs/power/sys0`` and ``sys1``).
+``cmp2``). In the system bench the search ended on code 18 as before. Its
+replica voltages at the strobes moved by 0.3 mV in the last two trials and by
+up to 2.8 mV in the early trials, where the DAC's faster settling after its
+own change shows (runs
+``/work/runs/power/sys0`` and ``sys2``).
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +103,6 @@ where the DAC's faster settling after its own change shows (runs
    * - replica
      - 1.04 mW
      - 0.3 uW
-   * - whole circuit, with the DAC and bias_gen changes (system bench)
+   * - whole circuit, with the DAC and V_R string changes (system bench)
      - 27.85 mW
-     - 26.16 mW
+     - 26.21 mW
