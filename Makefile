@@ -8,6 +8,7 @@ CORNER ?= tt
 all: cosim
 
 include mk/logic.mk
+include mk/unit.mk
 
 # Whole circuit at one corner
 system: cosim

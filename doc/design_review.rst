@@ -210,7 +210,7 @@ unit, which is not built yet. Until then the rows they name stay in
      - 40 dB on every node, the whole filter's common mode shown stable, a
        loops bench.
      - Not started in the product. The candidate's own loop, as a loss unit
-       on 300 fF (``tests/cases/ota_unit_candidate/cmfb.py``), reaches 30.5
+       on 300 fF (``scripts/unit/cmfb.py``), reaches 30.5
        to 37.3 dB with 58 degrees or more, 2.7 to 9.5 dB short.
    * - R15
      - The output pole is below 4 fc and delta hides the parasitic error.
@@ -292,7 +292,7 @@ candidate, and worked the rest by hand.
      - high
      - The budget's table is recomputed at each corner's cap scale, and the
        DAC range restated. The fold current's sizing is open.
-     - ``tests/cases/ota_unit_candidate/budget.py``.
+     - ``scripts/unit/budget.py``.
    * - U2
      - At 0.5 V differential the PMOS cascode starves at ff_cold (3.2 uA of
        59 uA), g at 25 MHz falls 27% with 7 degrees of excess phase, and HD3

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog import measure  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("budget", CANDIDATE / "budget.py")
+spec = importlib.util.spec_from_file_location("budget", ROOT / "scripts/unit/budget.py")
 budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
 

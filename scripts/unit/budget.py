@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Budget runs of the folded unit candidate at the four corners, on ideal or replica bias."""
+"""Budget of the OTA unit at the four corners, on ideal bias or on bias_gen."""
 
 import argparse
 import os
 import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -11,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 
 from leapfrog import bench, measure  # noqa: E402
 
@@ -41,14 +42,21 @@ HD3_PEAK_V = 0.2
 TRIODE = ("xmr1a", "xmr1b", "xmr2a", "xmr2b", "xmrdb", "xmrdc", "xmrdd", "xmrde", "xmrdf")
 FREQUENCY = 25e6
 MISMATCH_SEED = 1000
-INIT = HERE.parents[2] / "build/ota_unit_candidate_init"
-REPLICA = HERE / "bias.spice"
+INIT = ROOT / "build/unit_budget_init"
+UNIT = ROOT / "ip/ota_unit.spice"
+BIAS_GEN = ROOT / "ip/bias_gen.spice"
 DEVICES = {f"x{name.lower()}": kind for name, kind in
-           re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", (HERE / "cell.spice").read_text(), re.M)}
+           re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", UNIT.read_text(), re.M)}
+IREF = 20e-6
+VDD_DIG = 1.2
+# every port of bias_gen by name; the block's supply has its own branch, to read its current
+BIAS_GEN_NETS = {port: port for port in ("iref", "en", "vbn", "vbp", "vbs", "vbx", "vbpr", "vbrn", "vcm", "vbnc",
+                                         "vbpc", "vrp2", "vrp1", "vrm1", "vrm2", "iref_dac", "bias_ok", "vdd_dig")}
+BIAS_GEN_NETS.update(vdd="vddr", vss="0")
 BENCH_LOAD_A = 10e-6
 LOADS = {"": 0.0, "sink": BENCH_LOAD_A, "source": -BENCH_LOAD_A}
 STABILITY_LOADS_F = (10e-12, 1e-12)
-SETTINGS = {"bias": "ideal", "vdd": {}, "replica": REPLICA, "probe": False, "iref": 1.0}
+SETTINGS = {"bias": "ideal", "vdd": {}, "probe": False, "iref": 1.0}
 
 
 def supply_voltage(corner):
@@ -56,9 +64,21 @@ def supply_voltage(corner):
 
 
 def replica_devices():
-    """Name and type of every transistor in the replica subcircuit, read from its file."""
-    found = re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", Path(SETTINGS["replica"]).read_text(), re.M)
+    """Name and type of every transistor in bias_gen, read from its file."""
+    found = re.findall(r"^X(\S+) .*?sg13_hv_([np])mos", BIAS_GEN.read_text(), re.M)
     return {f"x{name.lower()}": kind for name, kind in found}
+
+
+def bias_gen_instance(path=BIAS_GEN):
+    """The bias_gen instance, its ports connected by name from the subcircuit line."""
+    found = re.search(r"^\.subckt bias_gen (.*)$", path.read_text(), re.M | re.I)
+    if not found:
+        raise RuntimeError(f"no subcircuit bias_gen in {path}")
+    ports = found.group(1).split()
+    unknown = [port for port in ports if port not in BIAS_GEN_NETS]
+    if unknown:
+        raise RuntimeError(f"bias_gen ports {unknown} have no net in the budget deck")
+    return "XB " + " ".join(BIAS_GEN_NETS[port] for port in ports) + " bias_gen"
 
 
 def header(corner):
@@ -69,11 +89,25 @@ def header(corner):
                       ".option method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"])
 
 
-def bias(i1, cmfb):
-    """Bias lines of the cell from ideal currents; without the cmfb, a diode holds cmi."""
-    lines = f"""* bias from ideal currents
+def bias(i1, cmfb, netlist=BIAS_GEN):
+    """Bias lines of the unit from ideal currents or from bias_gen; without the cmfb, a diode holds cmi."""
+    lines = f"""* vbn from an ideal I1, as the DAC's master
 Ibn vdd vbn {i1}
-XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
+XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16"""
+    if SETTINGS["bias"] == "replica":
+        lines += f"""
+
+* bias_gen on its own supply branch
+Iref vdd iref {SETTINGS["iref"] * IREF:.6g}
+Ven en 0 {{vdd}}
+Vdig vdd_dig 0 {VDD_DIG}
+XDAC iref_dac iref_dac vdd vdd sg13_hv_pmos w=34u l=4u ng=17
+Vbias vddr vdd 0
+{bias_gen_instance(netlist)}"""
+    else:
+        lines += f"""
+
+* other lines from ideal currents
 Ibs vdd vbs {SETTINGS["iref"] * FOLD_CURRENT:.6g}
 XDS vbs vbs 0 0 sg13_hv_nmos w=28u l=1u ng=4
 Ibx vbx 0 {SETTINGS["iref"] * FIXED_PMOS_CURRENT:.6g}
@@ -83,15 +117,7 @@ XDR vbpr vbpr vdd vdd sg13_hv_pmos w=16u l=8u ng=4
 Ibrn vdd vbrn {REFERENCE_RATIO * i1}
 XDRN vbrn vbrn 0 0 sg13_hv_nmos w=24u l=12u ng=4
 Ibp vbp 0 {i1}
-XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4"""
-    if SETTINGS["bias"] == "replica":
-        lines += """
-
-* replica bias on its own supply branch
-Vreplica vddr vdd 0
-XB vbn vbp vbs vbx vcm vbpc vbnc vddr 0 bias_replica"""
-    else:
-        lines += f"""
+XDP vbp vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
 Vsink sink 0 {SINK_OFFSET_V}
 Ebnc vbnc sink vbs 0 1
 Vcasc casc 0 {-CASCODE_OFFSET_V}
@@ -112,35 +138,35 @@ def device_lines(tag):
     return "\n".join(lines)
 
 
-def cell(folder, only):
-    """The candidate cell; with a set of device names, the others are drawn without mismatch."""
+def unit_netlist(folder, only):
+    """The unit; with a set of device names, a copy in folder where the others are drawn without mismatch."""
     if only is None:
-        return HERE / "cell.spice"
-    text = (HERE / "cell.spice").read_text()
+        return UNIT
+    text = UNIT.read_text()
     names = {device.lower() for device in only}
     unknown = names - set(DEVICES)
     if unknown:
-        raise ValueError(f"no device {sorted(unknown)} in the cell")
+        raise ValueError(f"no device {sorted(unknown)} in the unit")
     text = re.sub(r"^(X(\S+) .*?sg13_hv_[np]mos [^;]*?)(\s*;.*)?$",
                   lambda m: m.group(0) if m.group(2).lower() in {n[1:] for n in names}
                   else f"{m.group(1)} mm_ok=0{m.group(3) or ''}", text, flags=re.M)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "cell.spice"
+    path = folder / "ota_unit.spice"
     path.write_text(text)
     return path
 
 
 def common_mode(corner):
-    """The vcm line: a fixed source, or the replica's buffer, which the deck only loads."""
+    """The vcm line: a fixed source, or bias_gen's buffer, which the deck only loads."""
     if SETTINGS["bias"] == "replica":
-        return "* vcm from the replica buffer\nIload vcm 0 dc 0 ac 0"
+        return "* vcm from bias_gen's buffer\nIload vcm 0 dc 0 ac 0"
     return f"Vcm vcm 0 {CORNERS[corner][4]}"
 
 
 def bias_readings():
     lines = ['echo "levels $&v(vcm) $&v(vbpc) $&v(vbnc) $&v(vbp) $&v(vbs) $&v(vbn) $&v(vbx)"']
     if SETTINGS["bias"] == "replica":
-        lines += ["let replica = -i(vreplica)", 'echo "replica $&replica"']
+        lines += ["let bias_supply = -i(vbias)", 'echo "bias_gen $&bias_supply"']
     if SETTINGS["probe"]:
         for name, kind in replica_devices().items():
             path = f"@n.xb.{name}.nsg13_hv_{kind}mos"
@@ -159,7 +185,7 @@ def output_resistance():
     return "\n".join(lines)
 
 
-def deck(corner, i1, full, seed=None, cell_path=HERE / "cell.spice"):
+def deck(corner, i1, full, seed=None, unit_path=UNIT):
     control = ["op", "let supply = -i(vunit)", 'echo "supply $&supply"', *bias_readings(), "ac lin 1 1k 1k",
                "let g = real(i(vop)-i(von))/2", 'echo "g $&g"']
     if full:
@@ -187,17 +213,18 @@ def deck(corner, i1, full, seed=None, cell_path=HERE / "cell.spice"):
                     control += [f"alter vd dc = {2 * SWING_V * sign_in}", f"alter vos dc = {SWING_V * sign_out}", "op",
                                 device_lines(f"swing{sign_in:+d}{sign_out:+d}{name}")]
     body = "\n".join(control)
-    text = f"""folded unit candidate at {corner}
+    text = f"""ota_unit budget at {corner}
 {header(corner)}
-{f".include {SETTINGS['replica']}" if SETTINGS["bias"] == "replica" else ""}
-.include {cell_path}
+{f".include {BIAS_GEN}" if SETTINGS["bias"] == "replica" else ""}
+.include {unit_path}
 Vdd vdd 0 {{vdd}}
 
 {bias(i1, cmfb=False)}
 
 * the unit on its own supply branch, to read its current
+* cmo has a net of its own and cmi is held by the diode, so the unit runs with its cmfb open.
 Vunit vddu vdd 0
-XU inp inn outp outn cmi vbp vbn vbs vbnc vbpc vbpr vbrn vddu 0 ota_candidate
+XU inp inn outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vddu 0 ota_unit
 
 * inputs around vcm
 {common_mode(corner)}
@@ -223,7 +250,7 @@ Von outn pn 0
 .end
 """
     if seed is not None:
-        # draw the cell's devices only, so the spread is the unit's own
+        # draw the unit's devices only, so the spread is its own
         text = text.replace(f"cornerMOShv.lib mos_{CORNERS[corner][0]}", f"cornerMOShv.lib mos_{CORNERS[corner][0]}_mismatch")
         text = text.replace(".option method=gear", f".option seed={seed} method=gear")
         text = re.sub(r"^(X(DN|DS|DX|DR|DRN|DP|DC) .*)$", r"\1 mm_ok=0", text, flags=re.M)
@@ -261,26 +288,33 @@ def transconductance(folder, corner, i1):
     return numbers(run(folder, f"g_{1e6 * i1:.2f}", deck(corner, i1, False)), "g")[0]
 
 
+def loop_copy(path):
+    """Write a copy of bias_gen with XBF's gate on a node of its own, driven from vcm by Vloop."""
+    text = BIAS_GEN.read_text()
+    text, count = re.subn(r"^(XBF \S+) vcm ", r"\1 loop ", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("no feedback device XBF gated by vcm in bias_gen")
+    text, count = re.subn(r"^\.ends bias_gen", "Vloop loop vcm dc 0 ac 1\n.ends bias_gen", text, flags=re.M)
+    if count != 1:
+        raise RuntimeError("no end of the subcircuit bias_gen")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
 def stability(corner, i1, load, folder):
     """Phase margin and unity frequency of the vcm buffer loop with load on vcm.
 
-    The loop is broken at the feedback gate (XBF) of a copy of the replica, where a
+    The loop is broken at the feedback gate (XBF) of a copy of bias_gen, where a
     series source injects; the gate draws no current, so -v(vcm)/v(loop) is the loop gain."""
-    text = Path(SETTINGS["replica"]).read_text()
-    text, count = re.subn(r"^(XBF \S+) vcm ", r"\1 loop ", text, flags=re.M)
-    if count != 1:
-        raise RuntimeError("no feedback device XBF gated by vcm in the replica")
-    text = text.replace(".ends bias_replica", "Vloop loop vcm dc 0 ac 1\n.ends bias_replica")
-    folder.mkdir(parents=True, exist_ok=True)
     name = f"loop_{1e12 * load:.0f}pf"
-    copy = folder / f"{name}_replica.spice"
-    copy.write_text(text)
+    copy = loop_copy(folder / f"{name}_bias_gen.spice")
     deck_text = f"""vcm buffer loop at {corner}
 {header(corner)}
 .include {copy}
 Vdd vdd 0 {{vdd}}
 
-{bias(i1, cmfb=False)}
+{bias(i1, cmfb=False, netlist=copy)}
 
 * gate load of the units
 Cload vcm 0 {load}
@@ -306,8 +340,8 @@ wrdata {name}.txt loop
     return measure.pm_deg(record.scale, loop), 1e-6 * record.scale[crossing[0]]
 
 
-def characterise(corner, out):
-    folder = out / corner
+def calibrate(corner, folder):
+    """I1 that gives this corner's target g, from a grid and two refinements."""
     target = G_NOMINAL * CAP_SCALE[CORNERS[corner][1]]
     print(f"{corner}: setting I1 for g = {1e6 * target:.0f} uS", file=sys.stderr, flush=True)
     grid = np.array([20e-6, 40e-6, 70e-6, 110e-6, 160e-6, 230e-6])
@@ -317,7 +351,12 @@ def characterise(corner, out):
     i1 = float(np.interp(target, values, grid))
     for _ in range(2):
         i1 *= (target / transconductance(folder, corner, i1)) ** 2
+    return i1
 
+
+def characterise(corner, out):
+    folder = out / corner
+    i1 = calibrate(corner, folder)
     print(f"{corner}: characterising at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
     log = run(folder, "full", deck(corner, i1, True))
     (g,) = numbers(log, "g")
@@ -345,11 +384,11 @@ def characterise(corner, out):
     vcm, vbpc, vbnc, *_ = numbers(log, "levels")
     extra = {"vdd": supply_voltage(corner), "vcm": vcm, "vbpc": vbpc, "vbnc": vbnc}
     if SETTINGS["bias"] == "replica":
-        (replica,) = numbers(log, "replica")
+        (bias_supply,) = numbers(log, "bias_gen")
         (vcm_sink,) = numbers(log, "buffer sink")
         (vcm_source,) = numbers(log, "buffer source")
         (rout,) = numbers(log, "rout")
-        extra.update(replica_ua=1e6 * replica, rout_ohm=rout,
+        extra.update(bias_gen_ua=1e6 * bias_supply, rout_ohm=rout,
                      vcm_sink_mv=1e3 * (vcm_sink - vcm), vcm_source_mv=1e3 * (vcm_source - vcm))
         for load in STABILITY_LOADS_F:
             extra[f"pm_{1e12 * load:.0f}pf_deg"], extra[f"unity_{1e12 * load:.0f}pf_mhz"] = stability(corner, i1, load, folder)
@@ -370,11 +409,11 @@ def characterise(corner, out):
 
 
 def spread(draws, out, jobs, only=None, corner="tt"):
-    """Sigma of g over fixed-seed mismatch draws of the cell at one corner, at its calibrated I1, in percent.
+    """Sigma of g over fixed-seed mismatch draws of the unit at one corner, at its calibrated I1, in percent.
 
     With a set of device names, only those devices are drawn."""
-    i1 = characterise(corner, out / "nominal")["i1_ua"] * 1e-6
-    path = cell(out, only)
+    i1 = calibrate(corner, out / "nominal")
+    path = unit_netlist(out, only)
     print(f"{corner}: {draws} mismatch draws at I1 = {1e6 * i1:.1f} uA", file=sys.stderr, flush=True)
     with ThreadPoolExecutor(jobs) as pool:
         values = np.array(list(pool.map(
@@ -383,30 +422,40 @@ def spread(draws, out, jobs, only=None, corner="tt"):
     return float(100 * values.std(ddof=1) / values.mean())
 
 
-def print_rows(results):
-    for result in results:
-        print(" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
-                       for key, value in result.items()))
+def print_rows(results, path=None):
+    rows = [" ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                     for key, value in result.items()) for result in results]
+    for row in rows:
+        print(row, flush=True)
+    if path is not None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("".join(f"{row}\n" for row in rows))
+
+
+def cpu_seconds():
+    """CPU time of every ngspice run of this process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, default=ROOT / "build/unit_budget")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--mismatch", type=int, metavar="DRAWS", help="print the sigma of g over this many draws at one corner")
     parser.add_argument("--only", nargs="+", metavar="DEVICE", help="with --mismatch, draw only these devices")
     parser.add_argument("--bias", choices=("ideal", "replica"), default="ideal",
-                        help="ideal offsets and fixed vcm, or the replica subcircuit")
-    parser.add_argument("--replica", type=Path, default=REPLICA, help="replica subcircuit file")
-    parser.add_argument("--probe", action="store_true", help="log the replica's currents and levels")
+                        help="ideal offsets and fixed vcm, or the lines of ip/bias_gen.spice")
+    parser.add_argument("--probe", action="store_true", help="log bias_gen's currents and levels")
     parser.add_argument("--corner", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     parser.add_argument("--vdd", type=float, help="supply for the chosen corners instead of their own")
     parser.add_argument("--iref", type=float, default=1.0,
-                        help="scale of the fixed lines taken from iref (fold and vbx); I1 is set by calibration")
+                        help="scale of iref and of the lines taken from it (fold, vbx); I1 is set by calibration")
     args = parser.parse_args()
+    if args.jobs > 2:
+        parser.error("at most two ngspice runs at a time")
     args.out = args.out.resolve()
     SETTINGS["bias"] = args.bias
-    SETTINGS["replica"] = args.replica.resolve()
     SETTINGS["probe"] = args.probe
     if not 0.5 < args.iref < 1.5:
         parser.error("--iref is a scale near 1")
@@ -424,11 +473,14 @@ def main():
             parser.error("--mismatch runs at one corner; name it with --corner")
         (corner,) = args.corner
         sigma = spread(args.mismatch, args.out / "mismatch" / corner, args.jobs, args.only, corner)
-        print(f"corner={corner} g_sigma_pct={sigma:.4g} draws={args.mismatch}")
+        print_rows([{"corner": corner, "g_sigma_pct": sigma, "draws": args.mismatch}],
+                   args.out / "mismatch" / corner / "sigma.txt")
+        print(f"ngspice took {cpu_seconds():.0f} CPU seconds in all", file=sys.stderr, flush=True)
         return
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda corner: characterise(corner, args.out), args.corner))
-    print_rows(results)
+    print_rows(results, args.out / f"budget_{args.bias}.txt")
+    print(f"ngspice took {cpu_seconds():.0f} CPU seconds in all", file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

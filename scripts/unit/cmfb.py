@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Common-mode loop of the unit candidate with its cmfb, as a loss unit on a node capacitor."""
+"""Common-mode loop of the OTA unit, as a loss unit on a node capacitor."""
 
 import argparse
 import importlib.util
@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parents[2]))
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
 
 from leapfrog import measure  # noqa: E402
 
@@ -18,7 +19,6 @@ spec = importlib.util.spec_from_file_location("budget", HERE / "budget.py")
 budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
 
-RHIGH_OHM_PER_UM = 2750
 DIFFERENTIAL_V = 0.5
 
 
@@ -35,21 +35,18 @@ let i2 = -i(vinj)
 wrdata i2{suffix}.txt i2"""
 
 
-def deck(corner, i1, degeneration, capacitance):
+def deck(corner, i1, capacitance):
     vcm = budget.CORNERS[corner][4]
-    length = degeneration / RHIGH_OHM_PER_UM
-    return f"""cmfb loop of the unit candidate at {corner}
+    return f"""cmfb loop of ota_unit at {corner}
 {budget.header(corner)}
-.param degeneration={length:.3f}u
-.include {HERE / "cell.spice"}
-.include {HERE / "cell_cmfb.spice"}
+.include {budget.UNIT}
 Vdd vdd 0 {{vdd}}
 
 {budget.bias(i1, cmfb=True)}
 Vcm vcm 0 {vcm}
 
 * loss unit on its node, the cmfb line opened
-XU outn outp outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
+XU outn outp outp outn cmo cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit
 VINJ cmi cmo dc 0 ac 0
 IINJ 0 cmo dc 0 ac 0
 Cp outp 0 {capacitance}
@@ -81,9 +78,10 @@ echo "swing $&spread $&shift"
 """
 
 
-def loop(corner, i1, degeneration, out, capacitance):
-    folder = out / f"{corner}_{degeneration / 1e3:.0f}k_{capacitance * 1e15:.0f}f"
-    log = budget.run(folder, "cmfb", deck(corner, i1, degeneration, capacitance))
+def loop(corner, i1, out, capacitance):
+    folder = out / f"{corner}_{capacitance * 1e15:.0f}f"
+    print(f"{corner}: cmfb loop on {capacitance * 1e15:.0f} fF", file=sys.stderr, flush=True)
+    log = budget.run(folder, "cmfb", deck(corner, i1, capacitance))
     (offset,) = budget.numbers(log, "offset")
     frequency, gain = injection(folder, "v1.txt", "i2.txt")
     spread, level = budget.numbers(log, "swing")
@@ -91,13 +89,22 @@ def loop(corner, i1, degeneration, out, capacitance):
     if abs(spread - DIFFERENTIAL_V) > 0.01:
         raise RuntimeError(f"{corner}: outputs spread by {spread:.3f} V, not {DIFFERENTIAL_V} V")
     _, swung = injection(folder, "v1s.txt", "i2s.txt")
-    return {"corner": corner, "degeneration_kohm": degeneration / 1e3, "cap_ff": capacitance * 1e15,
+    return {"corner": corner, "cap_ff": capacitance * 1e15, "i1_ua": 1e6 * i1,
             "offset_mv": 1e3 * offset,
             "dc_loop_db": float(20 * np.log10(abs(gain[0]))),
             "pm_deg": measure.pm_deg(frequency, gain),
+            "unity_mhz": 1e-6 * crossover(corner, frequency, gain),
             "shift_mv": 1e3 * shift,
             "swing_loop_db": float(20 * np.log10(abs(swung[0]))),
             "swing_pm_deg": measure.pm_deg(frequency, swung)}
+
+
+def crossover(corner, frequency, gain):
+    magnitude = np.abs(gain)
+    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not crossing.size:
+        raise RuntimeError(f"{corner}: the cmfb loop has no unity crossing")
+    return frequency[crossing[0]]
 
 
 def injection(folder, voltage_file, current_file):
@@ -110,18 +117,23 @@ def injection(folder, voltage_file, current_file):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=HERE.parents[2] / "build/ota_unit_candidate_cmfb")
-    parser.add_argument("--degeneration", type=float, nargs="+", default=[3e3])
+    parser.add_argument("--out", type=Path, default=ROOT / "build/unit_budget/cmfb")
+    parser.add_argument("--corner", nargs="+", choices=list(budget.CORNERS), default=list(budget.CORNERS))
     parser.add_argument("--capacitance", type=float, nargs="+", default=[300e-15, 100e-15])
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
     args = parser.parse_args()
+    if args.jobs > 2:
+        parser.error("at most two ngspice runs at a time")
+    out = args.out.resolve()
+
+    # set I1 on the ideal bias, then close each loop
     with ThreadPoolExecutor(args.jobs) as pool:
-        currents = dict(zip(budget.CORNERS, pool.map(
-            lambda corner: budget.characterise(corner, args.out / "bias")["i1_ua"] * 1e-6, budget.CORNERS)))
-        jobs = [(corner, degeneration, capacitance) for corner in budget.CORNERS
-                for degeneration in args.degeneration for capacitance in args.capacitance]
-        results = list(pool.map(lambda job: loop(job[0], currents[job[0]], job[1], args.out, job[2]), jobs))
-    budget.print_rows(results)
+        currents = dict(zip(args.corner, pool.map(
+            lambda corner: budget.calibrate(corner, out / "bias" / corner), args.corner)))
+        jobs = [(corner, capacitance) for corner in args.corner for capacitance in args.capacitance]
+        results = list(pool.map(lambda job: loop(job[0], currents[job[0]], out, job[1]), jobs))
+    budget.print_rows(results, out / "cmfb.txt")
+    print(f"ngspice took {budget.cpu_seconds():.0f} CPU seconds in all", file=sys.stderr, flush=True)
 
 
 if __name__ == "__main__":

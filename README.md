@@ -128,12 +128,11 @@ are in `doc/calibration.rst`, `doc/failures.rst` and `doc/design_review.rst`.
 The unit in `ip/ota_unit.spice` is still the first circuit's telescopic cell.
 The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
 `doc/blocks/ota_unit.rst`, with its open points. Its figures come from
-`python3 tests/cases/ota_unit_candidate/budget.py`, runs of one candidate cell
-on ideal or replica bias at the four corners, outside CI. The cell's g
+`scripts/unit/budget.py` and `scripts/unit/cmfb.py`, runs of one cell on ideal
+or replica bias at the four corners, outside CI. `make unit-budget` runs them on
+`ip/ota_unit.spice` and `ip/bias_gen.spice`. The cell's g
 mismatch is now 0.43% a unit at tt. The cell built into the whole circuit,
-with its bias generator and DAC, is staged as a patch in
-`tests/cases/folded_build`, with the runs that gave its figures: on the schematic it
-calibrated at ss_hot (-7.5% cut-off, 0.45 dB shape error, -55.1 dBc THD) but
-drew 29.5 mW at tt, over the 28 mW row, so it is not in `ip/` yet. Those runs
-used the StrongARM; the patch now applies on top of the present comparator and
-C_R trim, and has not been run again.
+with its bias generator and DAC, calibrated on the schematic at ss_hot (-7.5%
+cut-off, 0.45 dB shape error, -55.1 dBc THD) but drew 29.5 mW at tt, over the
+28 mW row. Those runs used the StrongARM and have not been repeated with the
+present comparator and C_R trim.
