@@ -175,7 +175,12 @@ def nodeset(corner):
     if corner["corner"] not in VCM:
         raise BenchError(f"no vcm estimate for corner {corner['corner']}")
     values = [(net, f"{VCM[corner['corner']]:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
-    return ".nodeset " + " ".join(f"v({net})={value}" for net, value in values)
+    # Hold the SR latch during a transient's operating point as well. gmin
+    # stepping clears a .nodeset, and with the latch at its balance point the
+    # search trials at ss_cold and ff_cold found no operating point at all.
+    held = [(net, value) for net, value in LATCH_STATE if net.endswith((".q1", ".qb"))]
+    return "\n".join([".nodeset " + " ".join(f"v({net})={value}" for net, value in values),
+                      ".ic " + " ".join(f"v({net})={value}" for net, value in held)])
 
 
 def logic_sources(waves):

@@ -14,7 +14,7 @@ LIBRARY = ROOT / "build" / "cosim" / "cal_sar_cosim.so"
 PERIOD_NS = 25.0
 CLOCK_EDGE_NS = 0.25
 EN_EDGE_NS = 115.25
-DONE_EDGE = 120
+DONE_EDGE = 152  # two synchroniser edges, 48 cycles of bias-up and six bits of 17
 SMOKE_CODE = 45
 
 FIGURE = re.compile(r"^(\w+) = (\S*)\s*$")

@@ -41,19 +41,19 @@ rload sum 0 64k
 .control
 set num_threads=1
 cd $ROOT
-tran 0.1n 3.5u
+tran 0.1n 4.4u
 
 * Report the result, with thresholds at vdd_dig/2
 meas tran done_time when v(done)=0.6 rise=1
 meas tran bias_time when v(bias_on)=0.6 rise=1
-meas tran v5 find v(c5) at=3.45u
-meas tran v4 find v(c4) at=3.45u
-meas tran v3 find v(c3) at=3.45u
-meas tran v2 find v(c2) at=3.45u
-meas tran v1 find v(c1) at=3.45u
-meas tran v0 find v(c0) at=3.45u
-meas tran verr find v(cal_err) at=3.45u
-meas tran vhalf find v(half) at=3.45u
+meas tran v5 find v(c5) at=4.35u
+meas tran v4 find v(c4) at=4.35u
+meas tran v3 find v(c3) at=4.35u
+meas tran v2 find v(c2) at=4.35u
+meas tran v1 find v(c1) at=4.35u
+meas tran v0 find v(c0) at=4.35u
+meas tran verr find v(cal_err) at=4.35u
+meas tran vhalf find v(half) at=4.35u
 let code = 32*(v5 gt 0.6) + 16*(v4 gt 0.6) + 8*(v3 gt 0.6) + 4*(v2 gt 0.6) + 2*(v1 gt 0.6) + (v0 gt 0.6)
 let error = verr gt 0.6
 let halfcell = vhalf gt 0.6
