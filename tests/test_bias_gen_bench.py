@@ -50,19 +50,41 @@ def test_device_kind_reads_the_block():
         bench.device_kind(text, "mzz")
 
 
-def test_dc_deck_holds_the_corner_enable_and_i1():
-    text = bench.dc_deck("ss_hot", bench.I1["ss_hot"])
+def test_dc_deck_holds_the_corner_enable_and_i1(tmp_path):
+    text = bench.dc_deck("ss_hot", bench.I1["ss_hot"], tmp_path)
     assert "cornerMOShv.lib mos_ss" in text and "cap_wcs" in text and ".temp 125" in text
     assert ".param vdd=3.0" in text and ".param i1=0.000137 iref=2e-05" in text
     assert "Ven en 0 {vdd}" in text and "alter ven dc = 0" in text
     assert "Vpd pd 0 0" in text and "alter vpd dc = 3.0" in text and "XBIAS iref en pd vbn" in text
-    cold = bench.dc_deck("ff_cold", bench.I1["ff_cold"])
+    cold = bench.dc_deck("ff_cold", bench.I1["ff_cold"], tmp_path)
     assert "cornerMOSlv.lib mos_ff" in cold and ".temp -40" in cold and ".param i1=4.8e-05" in cold
+
+
+def test_dc_deck_runs_on_the_product_netlists(tmp_path):
+    text = bench.dc_deck("tt", bench.I1["tt"], tmp_path)
+    assert f".include {bench.ROOT / 'ip/ota_unit.spice'}" in text and f".include {bench.ROOT / 'ip/bias_gen.spice'}" in text
+    assert f".include {tmp_path / 'bias_replica.spice'}" in text and f".include {tmp_path / 'loads.spice'}" in text
+    assert "XREF vbn vbp_m vbs_m vbx_m vcm_m vbpc_m vbnc_m vdd 0 bias_replica" in text
+    assert "@n.xl1.xu.xmff1.nsg13_hv_pmos[ids]" in text and "@n.xbias.xmns.nsg13_hv_nmos[vds]" in text
+    assert "xcore" not in text and "degeneration" not in text
+
+
+def test_replica_is_cut_from_bias_gen_without_its_switches():
+    text = bench.replica_text(bench.BLOCK.read_text())
+    assert ".subckt bias_replica vbn vbp vbs vbx vcm vbpc vbnc vdd vss" in text and text.rstrip().endswith(".ends bias_replica")
+    assert re.search(r"^XMPI fx vbp ", text, re.M) and re.search(r"^XCC bz vcm ", text, re.M)
+    assert "XOFF" not in text and "XWA" not in text and "strt" not in text
+    assert "mns" in bench.REPLICA and "bo" in bench.REPLICA and "mat" not in bench.REPLICA and "mpi" in bench.REPLICA
+    with pytest.raises(RuntimeError):
+        bench.replica_text(".subckt bias_gen vcm\n* vbpc, lines\nXMPD vbpc vbpc fx vdd sg13_hv_pmos\n.ends bias_gen\n")
+    with pytest.raises(RuntimeError):
+        bench.replica_text("* vbpc, lines\nXMPD vbpc en fx vdd sg13_hv_pmos\n* vcm slew assist\n")
 
 
 def test_loads_hold_25_units_i1_and_the_dac_sense(tmp_path):
     text = bench.loads_text()
     assert len(re.findall(r"^XL\d+ .* unit_load$", text, re.M)) == 25
+    assert "XU cmx cmx cmx cmx cm cm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit" in text
     assert "Ii1 vdd vbn {i1}" in text
     assert "Vsense_dac dacd iref_dac 0\nXMREF dacd dacd" in text
     deck = bench.startup_deck("tt", bench.I1["tt"], False, tmp_path)

@@ -52,7 +52,7 @@ VDD_DIG = 1.2
 # every port of bias_gen by name; the block's supply has its own branch, to read its current
 BIAS_GEN_NETS = {port: port for port in ("iref", "en", "vbn", "vbp", "vbs", "vbx", "vbpr", "vbrn", "vcm", "vbnc",
                                          "vbpc", "vrp2", "vrp1", "vrm1", "vrm2", "iref_dac", "bias_ok", "vdd_dig")}
-BIAS_GEN_NETS.update(vdd="vddr", vss="0")
+BIAS_GEN_NETS.update(pd="0", vdd="vddr", vss="0")
 BENCH_LOAD_A = 10e-6
 LOADS = {"": 0.0, "sink": BENCH_LOAD_A, "source": -BENCH_LOAD_A}
 STABILITY_LOADS_F = (10e-12, 1e-12)

@@ -9,9 +9,9 @@ XMVBN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16
 * unit inputs and outputs held at vcm
 Ecm cmx 0 vcm 0 1
 
-* 25 units with their cmfb, each with its own cmi
+* 25 units, each with its own cmo and cmi joined as in the filter
 .subckt unit_load cmx vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd
-XU cmx cmx cmx cmx cmi cmi vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_candidate_cmfb
+XU cmx cmx cmx cmx cm cm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit
 .ends unit_load
 XL1 cmx vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd unit_load
 XL2 cmx vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd unit_load

@@ -12,7 +12,6 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
-CANDIDATE = ROOT / "tests/cases/ota_unit_candidate"
 sys.path.insert(0, str(ROOT))
 
 from leapfrog import measure  # noqa: E402
@@ -22,11 +21,10 @@ budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
 
 BLOCK = ROOT / "ip/bias_gen.spice"
+UNIT = ROOT / "ip/ota_unit.spice"
 I1 = {"tt": 75e-6, "ss_cold": 77e-6, "ss_hot": 137e-6, "ff_cold": 48e-6}
 IREF = 20e-6
 VDD_DIG = 1.2
-# DDA degeneration of 3 kOhm in rhigh
-DEGENERATION_UM = 3e3 / 2750
 LINES = ("vbp", "vbs", "vbx", "vbpr", "vbrn", "vcm", "vbpc", "vbnc")
 RECORDED = ("vbn", *LINES, "vrp2", "vrm2")
 NMOS_LINES = ("vbn", "vbs", "vbrn", "vbnc")
@@ -38,8 +36,32 @@ DRIFT_WINDOW_S = 0.5e-6
 LOOP_LOADS_F = (10e-12, 1e-12)
 PHASE_MARGIN_DEG = 45
 PORTS = "iref en pd vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vddb vdd_dig 0"
+REPLICA_PORTS = "vbn vbp vbs vbx vcm vbpc vbnc vdd vss"
+OFF_NETS = {"en", "enb", "pd", "pdb"}
+
+
+def replica_text(text):
+    """The cascode lines, the vcm window and its buffer of bias_gen, without their off switches, as bias_replica."""
+    found = re.search(r"^\* vbpc,.*?(?=^\* vcm slew assist)", text, re.M | re.S)
+    if not found:
+        raise RuntimeError("no section from vbpc to the vcm slew assist in bias_gen")
+    body = [line for line in found.group(0).splitlines() if not line.startswith("XOFF")]
+    for line in body:
+        if line.startswith("X") and OFF_NETS & set(line.split(";")[0].split()[1:]):
+            raise RuntimeError(f"bias_replica would leave a control net open: {line}")
+    return "\n".join(["* bias_gen replica cut from the block", "", f".subckt bias_replica {REPLICA_PORTS}",
+                      *body, ".ends bias_replica", ""])
+
+
+def write_replica(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "bias_replica.spice"
+    path.write_text(replica_text(BLOCK.read_text()))
+    return path
+
+
 # every saturated device of the replica (its tail copy XMAT runs in triode), and of the block's own mirrors and followers
-REPLICA = [name.lower() for name in re.findall(r"^X(M\S+|B[TFALOS]\S*) ", (CANDIDATE / "bias.spice").read_text(), re.M)
+REPLICA = [name.lower() for name in re.findall(r"^X(M\S+|B[TFALOS]\S*) ", replica_text(BLOCK.read_text()), re.M)
            if name != "MAT"]
 OWN = ("mn1", "mn2", "mn3", "mn5", "mp3", "mp4", "mtp", "mtr", "mrd", "mrb", "msf", "msd", "msb", "vf", "vd", "wt", "wa")
 
@@ -50,14 +72,14 @@ def device_kind(text, name):
 
 
 def header(corner, i1):
-    return "\n".join([budget.header(corner), f".param i1={i1} iref={IREF}",
-                      f".param degeneration={DEGENERATION_UM:.3f}u"])
+    return "\n".join([budget.header(corner), f".param i1={i1} iref={IREF}"])
 
 
-def includes(block=BLOCK, units=True):
+def includes(folder, block=BLOCK, units=True):
+    """The block, and with units the 25 loads and the replica, both written into folder."""
     files = [block]
     if units:
-        files = [CANDIDATE / "cell.spice", CANDIDATE / "cell_cmfb.spice", CANDIDATE / "bias.spice", block, HERE / "loads.spice"]
+        files = [UNIT, block, write_replica(folder), write_loads(folder)]
     return "\n".join(f".include {path}" for path in files)
 
 
@@ -78,19 +100,19 @@ def headroom_lines():
         lines += [f"let vds = {path}[vds]", f"let vdss = {path}[vdss]", f'echo "headroom x{name} $&vds $&vdss"']
     for name, kind in budget.DEVICES.items():
         if name not in budget.TRIODE:
-            path = f"@n.xl1.xu.xcore.{name}.nsg13_hv_{kind}mos"
+            path = f"@n.xl1.xu.{name}.nsg13_hv_{kind}mos"
             lines += [f"let vds = {path}[vds]", f"let vdss = {path}[vdss]", f'echo "unit {name} $&vds $&vdss"']
     return "\n".join(lines)
 
 
-def dc_deck(corner, i1):
-    unit = "@n.xl1.xu.xcore"
+def dc_deck(corner, i1, folder):
+    unit = "@n.xl1.xu"
     return f"""bias_gen lines at {corner}
 {header(corner, i1)}
-{includes()}
+{includes(folder)}
 {supplies("{vdd}")}
 
-* ideal masters and a replica on them, for comparison
+* ideal masters and bias_gen's own replica section on them, for comparison
 Ibp vbp_m 0 {{i1}}
 XDP vbp_m vbp_m vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4
 Ibs vdd vbs_m {budget.FOLD_CURRENT}
@@ -148,9 +170,6 @@ def loads_text():
 
 
 def startup_deck(corner, i1, rail, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    loads = folder / "loads.spice"
-    loads.write_text(loads_text())
     start = ""
     if rail:
         start = "* lines precharged to the far rail\n.ic " + " ".join(
@@ -158,7 +177,7 @@ def startup_deck(corner, i1, rail, folder):
     name = "rail" if rail else "zero"
     return f"""bias_gen start-up from {"the far rail" if rail else "power-down"} at {corner}
 {header(corner, i1)}
-{includes().replace(str(HERE / "loads.spice"), str(loads))}
+{includes(folder)}
 {supplies("pwl(0 0 2n {vdd})")}
 {start}
 
@@ -187,7 +206,7 @@ def loop_deck(corner, i1, load, folder):
     stand_in = loads_text().split("* unit inputs")[0]
     return name, f"""vcm buffer loop of bias_gen at {corner}
 {header(corner, i1)}
-{includes(copy, units=False)}
+{includes(folder, copy, units=False)}
 {supplies("{vdd}")}
 {stand_in}
 Cload vcm 0 {load}
@@ -210,8 +229,7 @@ def numbers(log, key):
 
 def dc(corner, folder):
     i1 = I1[corner]
-    log = budget.run(folder, "dc", dc_deck(corner, i1).replace(
-        f".include {HERE / 'loads.spice'}", f".include {write_loads(folder)}"))
+    log = budget.run(folder, "dc", dc_deck(corner, i1, folder))
     lines, masters = numbers(log, "lines"), numbers(log, "masters")
     if len(lines) != len(LINES) or len(masters) != len(LINES):
         raise RuntimeError(f"{corner}: {len(lines)} lines and {len(masters)} masters read, expected {len(LINES)}")

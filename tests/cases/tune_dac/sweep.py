@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from leapfrog import measure  # noqa: E402
 
-# share the candidate's runner, which writes the kit's start-up file
+# share the unit budget's runner, which writes the kit's start-up file
 spec = importlib.util.spec_from_file_location("budget", ROOT / "scripts/unit/budget.py")
 budget = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(budget)
