@@ -103,7 +103,7 @@ def test_only_draws_the_named_devices(tmp_path):
 def test_replica_bias_runs_on_bias_gen(replica):
     text = budget.deck("ss_hot", 120e-6, True)
     assert f".include {ROOT / 'ip/bias_gen.spice'}" in text
-    assert "XB iref en vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vddr vdd_dig 0 bias_gen" in text
+    assert "XB iref en 0 vbn vbp vbs vbx vbpr vbrn vcm vbnc vbpc vrp2 vrp1 vrm1 vrm2 iref_dac bias_ok vddr vdd_dig 0 bias_gen" in text
     assert "Iref vdd iref 2e-05" in text and "Ven en 0 {vdd}" in text and "Vdig vdd_dig 0 1.2" in text
     # vbn from an ideal I1 into one tail's diode, the DAC's master
     assert "Ibn vdd vbn 0.00012" in text and "XDN vbn vbn 0 0 sg13_hv_nmos w=72u l=3u ng=16" in text

@@ -98,7 +98,7 @@ scipy, matplotlib and pytest (`requirements.txt`).
 | outp, outn | out | vcm common mode | signal to the ADC, 1 pF load per side |
 | vcm | out | 1.5 to 2.3 V | common-mode reference, tracks the pair's Vgs over code and corner |
 | iref | in | 20 µA | reference current into the IP |
-| en | in | 1.2 V | enable; must stay low until vdd has reached 3.0 V |
+| en | in | 1.2 V | enable; must stay low until vdd has reached 3.0 V. Taking en low and then high again re-tunes the filter |
 | clk | in | 1.2 V | 40 MHz calibration clock; the cut-off scales with its period |
 | done, cal_err, code[5:0] | out | 1.2 V | calibration finished, code at either end, calibrated code |
 | vdd, vdd_dig, vss | supply | 3.3 V, 1.2 V, 0 V | analog, logic and shifter low side, ground |
@@ -113,26 +113,19 @@ level shifters.
 
 | File | Contents |
 |---|---|
-| `ip/ota_unit.spice` | nmos pair with triode degeneration gated by the inputs, cascodes, pmos loads, degenerated DDA common-mode feedback |
-| `ip/bias_gen.spice` | mirrors from iref, vcm from a replica of the pair and tail, cascode biases, V_R string at 50 µA, supply detector for bias_ok |
-| `ip/tune_dac.spice` | I1 = iref × (25 + 2 code + half)/17, 29.4 µA + code × 2.35 µA, half-LSB cell on with done, master as one folded-unit tail (`doc/blocks/tune_dac.rst`) |
+| `ip/ota_unit.spice` | folded cascode: nmos pair on two tails with triode degeneration gated from a per-unit reference, pmos fold sources and cascodes, cascoded nmos sinks at a fixed fold current, DDA common-mode feedback (`doc/blocks/ota_unit.rst`) |
+| `ip/bias_gen.spice` | mirrors from iref, every line from a replica of what it protects, vcm from a replica of the window between the tails and the pmos cascode, V_R string at 50 µA, supply detector for bias_ok; string and slew assist off after done (`doc/blocks/bias_gen.rst`) |
+| `ip/tune_dac.spice` | I1 = iref × (25 + 2 code + half)/17, 29.4 µA + code × 2.35 µA, half-LSB cell on with done, idle cells switched off, master as one unit tail (`doc/blocks/tune_dac.rst`) |
 | `ip/strongarm.spice` | the comparator: three-stage preamplifier with its offset stored at the trip point, single-pair StrongARM, SR latch, level-down to 1.2 V, off after done |
 | `ip/level_up.spice` | 1.2 V to 3.3 V shifter |
 | `ip/filter_core.spice` | 24 units, 14 node capacitors, estimated wire loads, delta for the output pole (`python3 -m leapfrog.delta`) |
-| `ip/replica.spice` | one unit behind series input capacitors that store its offset, C_R trimmed from its physical loads, offset-storage, precharge and window switches |
+| `ip/replica.spice` | one unit behind series input capacitors that store its offset, C_R trimmed from its physical loads, offset-storage, precharge and window switches; its unit's gates are switched off after done (`doc/blocks/replica.rst`) |
 | `ip/molar_leapfrog.spice` | the analog top |
-| `rtl/cal_sar.sv` | the search: reset until en and bias_ok, 40 cycles of bias-up, 13 cycles a bit (offset storage, precharge, window, decision) |
+| `rtl/cal_sar.sv` | the search: reset until en and bias_ok, 48 cycles of bias-up, 17 cycles a bit (10 of offset storage, 4 of precharge, window, decision) |
 
 The calibration sequence, the design failures met so far and the design review
 are in `doc/calibration.rst`, `doc/failures.rst` and `doc/design_review.rst`.
-The unit in `ip/ota_unit.spice` is still the first circuit's telescopic cell.
-The budget of its redesign, a folded cell that fits 3.0 V at 125 °C, is in
-`doc/blocks/ota_unit.rst`, with its open points. Its figures come from
-`scripts/unit/budget.py` and `scripts/unit/cmfb.py`, runs of one cell on ideal
-or replica bias at the four corners, outside CI. `make unit-budget` runs them on
-`ip/ota_unit.spice` and `ip/bias_gen.spice`. The cell's g
-mismatch is now 0.43% a unit at tt. The cell built into the whole circuit,
-with its bias generator and DAC, calibrated on the schematic at ss_hot (-7.5%
-cut-off, 0.45 dB shape error, -55.1 dBc THD) but drew 29.5 mW at tt, over the
-28 mW row. Those runs used the StrongARM and have not been repeated with the
-present comparator and C_R trim.
+The unit's budget at the four corners, its reviews and its open points are in
+`doc/blocks/ota_unit.rst`. Its figures come from `scripts/unit/budget.py` and
+`scripts/unit/cmfb.py`, runs of one unit on ideal or replica bias outside CI,
+which `make unit-budget` runs on `ip/ota_unit.spice` and `ip/bias_gen.spice`.
