@@ -2,6 +2,8 @@
 """System bench: power-up, calibration by cal_sar, then the filter at the found code."""
 
 import argparse
+import multiprocessing
+import re
 import sys
 from pathlib import Path
 
@@ -22,8 +24,18 @@ TONE_PERIODS = 4    # read at the end, after the filter and its loops have settl
 # Ramp case of the design review (R8): vdd rises over 10 us with en high from
 # time 0, so cal_sar leaves reset on bias_ok alone. The digital supply rises as
 # in the normal run. At tt bias_ok tripped near 2.1 V and done came at 9.5 us.
+# At ss_cold it trips near 2.5 V, at 8.4 us, too late for the search to end by
+# SLOW_END. The row is at tt alone. Note that bias_ok was also high early, from
+# 0.31 to 2.15 us at tt with vdd under 0.71 V, and the search it started then
+# was reset when it fell.
 SLOW_RAMP = 10e-6
 SLOW_END = 9.8e-6
+
+# calibration path of the ramp case
+CORE_LINES = ("vbp", "vbn", "vbs", "vbx", "vbnc", "vbpc", "vbpr", "vbrn", "vcm")
+CORE_UNITS = 24
+LOAD_FREQUENCY = 1e6
+LOAD_CODE = 32
 
 
 def logic_drivers(enable_at):
@@ -63,12 +75,20 @@ XEN en_b en_r vdd_dig 0 sg13g2_buf_1
 """
 
 
-def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt"):
+def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt", path=None):
+    """A calibration of the whole top, or with path (a file of calibration_path) of the calibration path alone."""
+    if path is None:
+        circuit = bench.includes(corner)
+        top = "* filter top, input held at vcm\n" + bench.top_instance("Vsig sig 0 dc 0")
+    else:
+        circuit = bench.includes(corner, parents=("ip/replica.spice",)) + f"\n.include {path}"
+        top = "* calibration path, the filter core replaced by its line loads\n" + path_instance()
+
     # reltol 3e-4 against 1e-4 moved the replica's voltage at the deciding strobes
     # by 0.5 mV or less at tt, ss_cold and ff_cold, about 7 mV a code, and saved a
     # fifth of the time
     return f"""system calibration at {corner['corner']}, vdd ramp {ramp * 1e6:g} us
-{bench.includes(corner)}
+{circuit}
 .option method=gear reltol=3e-4
 
 * supplies ramp from zero
@@ -76,8 +96,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
 Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
 {logic_drivers(enable_at)}
 
-* filter top, input held at vcm
-{bench.top_instance("Vsig sig 0 dc 0")}
+{top}
 .control
 * With the d_cosim and bridge devices in the circuit ngspice lowers trtol from
 * its default 7 to 1, which took 2.5 times the time steps for the same result:
@@ -87,7 +106,10 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_cal_err)
-+ v(xtop.rep_p) v(xtop.rep_n) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(vdd) v(vdd_dig) i(vdd) i(vdig)
++ v(xtop.rep_p) v(xtop.rep_n) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok) v(vdd) v(vdd_dig) i(vdd) i(vdig)
+* The largest step stays at 0.5 ns. On the calibration path at tt, 1 and 2 ns
+* took the same CPU time (154 and 158 s against 160 s), because the clock's
+* edges set the steps, and at 2 ns the ramp run stopped on 'timestep too small'.
 tran 0.1n {end} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
@@ -97,10 +119,141 @@ let code2 = v(l_code2)
 let code3 = v(l_code3)
 let code4 = v(l_code4)
 let code5 = v(l_code5)
-wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp)
+wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok)
 .endc
 .end
 """
+
+
+def calibration_path(loads=None):
+    """The analog top of ip/molar_leapfrog.spice as subcircuit calibration_path, without its filter core.
+
+    loads maps each bias line of the core to its capacitance to vss and to vdd,
+    which take the core's place. With loads None the lines become ports instead.
+    """
+    source = bench.ROOT / "ip/molar_leapfrog.spice"
+    text = source.read_text()
+    header = re.search(r"^\.subckt molar_leapfrog\b(.*(?:\n\+.*)*)", text, re.M | re.I)
+    core = re.search(r"^xcore\b(.*(?:\n\+.*)*)\n", text, re.M | re.I)
+    ends = re.search(r"^\.ends molar_leapfrog\b.*$", text, re.M | re.I)
+    if not (header and core and ends):
+        raise bench.BenchError(f"{source}: no molar_leapfrog subcircuit with an XCORE instance")
+    ports = header.group(1).replace("\n+", " ").split()
+    nodes = core.group(1).replace("\n+", " ").split()
+    if len(nodes) != 16 or nodes[-1].lower() != "filter_core" or tuple(nodes[4:13]) != CORE_LINES:
+        raise bench.BenchError(f"{source}: XCORE is not filter_core on the lines {' '.join(CORE_LINES)}")
+
+    # drop the filter's signal ports, which nothing else may use
+    body = text[header.end():core.start()] + text[core.end():ends.start()]
+    signals = nodes[:4]
+    used = [node for node in signals if re.search(rf"(?<![\w.]){node}(?![\w.])", body, re.I)]
+    if used or not all(node in ports for node in signals):
+        raise bench.BenchError(f"{source}: the core's signal nodes are not top ports alone ({' '.join(used)})")
+    ports = [port for port in ports if port not in signals]
+
+    if loads is None:
+        ports += [line for line in CORE_LINES if line not in ports]
+        replacement = "* bias lines brought out in place of the filter core\n"
+    else:
+        replacement = f"""* filter core left out
+* The core's {CORE_UNITS} units are replaced by the capacitance each bias line sees
+* into them, to vss and to vdd, from a {LOAD_FREQUENCY / 1e6:g} MHz AC run of one unit
+* at this corner's operating point (code {LOAD_CODE}). The core's signal path and
+* its supply current are left out, because the calibration sees the core only
+* through these lines. The coupling between lines inside the units is left out
+* as well, and the loads are those of biased devices, so they overstate the gate
+* charge while vdd ramps and the devices are still off. At tt the path calibrated
+* to code 18 as the whole top did, the replica's voltage at each strobe within
+* 1.9 mV. At ss_cold both ended on code 20, and the strobes agreed within 1.8 mV
+* but the first, which read 38 mV low (81 mV above the threshold) because the
+* fixed loads slow the lines as they first rise.
+"""
+        for line in CORE_LINES:
+            to_vss, to_vdd = loads[line]
+            replacement += f"CL_{line} {line} vss {to_vss:.4g}\nCLD_{line} {line} vdd {to_vdd:.4g}\n"
+
+    return (f"* calibration path, written from {source.name} by benches/system.py\n"
+            f".subckt calibration_path {' '.join(ports)}"
+            + text[header.end():core.start()] + replacement + text[core.end():ends.start()]
+            + ".ends calibration_path\n")
+
+
+def path_instance(lines=False):
+    """calibration_path as XTOP with its reference, and with lines its bias lines on top-level nodes."""
+    extra = "".join(" " + line for line in CORE_LINES if line != "vcm") if lines else ""
+    return f"""XTOP vcm iref {" ".join("l_" + name for name in bench.LOGIC_PINS)}
++ comp bias_ok vdd vdd_dig 0{extra} calibration_path
+Iref vdd iref 20u"""
+
+
+def load_deck(corner):
+    """One unit, wired as a loss unit, on buffered copies of the calibration path's bias lines.
+
+    Each line's source gets the AC stimulus in turn, then the unit's supply;
+    the log gets a 'load LINE self|vdd FARAD' line for each.
+    """
+    probes = "\n".join(f"E_{line} b_{line} 0 {line} 0 1\nV_{line} u_{line} b_{line} dc 0 ac 0"
+                       for line in CORE_LINES)
+    names = " ".join(CORE_LINES)
+    omega = f"(2*pi*{LOAD_FREQUENCY:g})"
+    return f"""bias line loads of one filter unit at {corner['corner']}
+{bench.includes(corner, parents=("ip/replica.spice",))}
+.option method=gear reltol=1e-4
+{calibration_path()}
+Vdd vdd 0 {{vdd}}
+Vdig vdd_dig 0 {{vdd_dig}}
+
+* logic held at mid code, replica idle
+{bench.logic_sources(bench.held_levels(LOAD_CODE, bias_on=1, half=0, pre=0, integ=0, strobe=0, az=1))}
+{path_instance(lines=True)}
+{bench.SEARCH_NODESET}
+
+* unit as in the core's loss position
+{probes}
+Vunit vdd_unit 0 dc {{vdd}} ac 0
+XUNIT b a a b cm cm {" ".join("u_" + line for line in CORE_LINES)} vdd_unit 0 ota_unit
+
+.control
+foreach line {names}
+  alter v_$line ac = 1
+  ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
+  let load = -imag(i(v_$line))/{omega}
+  echo "load $line self $&load"
+  alter v_$line ac = 0
+end
+alter vunit ac = 1
+ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
+foreach line {names}
+  let load = imag(i(v_$line))/{omega}
+  echo "load $line vdd $&load"
+end
+.endc
+.end
+"""
+
+
+LOAD = re.compile(r"^load (\w+) (self|vdd) (\S+)$", re.M)
+
+
+def read_loads(log):
+    """Each core line's capacitance to vss and to vdd for all the core's units, from a log of load_deck."""
+    found = {(line, kind): float(value) for line, kind, value in LOAD.findall(log)}
+    if len(found) != 2 * len(CORE_LINES) or any((line, kind) not in found
+                                                 for line in CORE_LINES for kind in ("self", "vdd")):
+        raise bench.BenchError(f"line loads: {len(found)} of {2 * len(CORE_LINES)} values in the log")
+    loads = {}
+    for line in CORE_LINES:
+        total = found[(line, "self")]
+        to_vdd = found[(line, "vdd")]
+        if not (0 < total < 10e-12 and -0.25 * total < to_vdd < 1.25 * total):
+            raise bench.BenchError(f"line loads: {line} reads {total:.3g} F in all and {to_vdd:.3g} F to vdd")
+
+        # cap the vdd share at the line's own load
+        # The vdd coupling of vbx and vcm, whose gates see moving drains, read up to
+        # 12% above their own load (under 1 fF a unit). The cap keeps the total.
+        to_vdd = min(max(to_vdd, 0.0), total)
+        loads[line] = (CORE_UNITS * (total - to_vdd), CORE_UNITS * to_vdd)
+    return loads
 
 
 def filter_deck(corner, code):
@@ -199,14 +352,58 @@ def run_system():
         bench.figure(name, value)
 
 
+def _run_one(job):
+    deck, folder, name = job
+    return bench.run(deck, folder, name)
+
+
 def run_ramp_case():
-    """The normal calibration and the ramp case, each in its own run; their codes and difference."""
+    """The normal calibration and the ramp case, on the calibration path, in two parallel runs.
+
+    Each run has its own folder under the bench's. Their codes and difference are printed.
+    """
     corner = bench.environment()
     folder = corner["dir"]
-    normal = calibrate(corner)
-    bench.run(calibration_deck(corner, ramp=SLOW_RAMP, enable_at=None, end=SLOW_END, record="ramp.txt"),
-              folder, "calibration_ramp")
-    ramp = read_calibration(folder / "ramp.txt", corner["vdd_dig"], power=False)
+    if not bench.COSIM_LIBRARY.exists():
+        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
+
+    # measure the core's line loads
+    loads = read_loads(bench.run(load_deck(corner), folder, "loads"))
+    for line, (to_vss, to_vdd) in loads.items():
+        print(f"ramp: {line} loaded with {to_vss * 1e12:.3f} pF to vss and {to_vdd * 1e12:.3f} pF to vdd",
+              file=sys.stderr, flush=True)
+    path = folder / "calibration_path.spice"
+    path.write_text(calibration_path(loads))
+
+    # run both calibrations at once
+    jobs = [
+        (calibration_deck(corner, path=path), folder / "normal", "calibration"),
+        (calibration_deck(corner, ramp=SLOW_RAMP, enable_at=None, end=SLOW_END, record="ramp.txt",
+                          path=path), folder / "ramp", "calibration_ramp"),
+    ]
+    for _, run_folder, _ in jobs:
+        run_folder.mkdir(exist_ok=True)
+    with multiprocessing.get_context("fork").Pool(len(jobs)) as pool:
+        results = [pool.apply_async(_run_one, (job,)) for job in jobs]
+        errors = []
+        for result in results:
+            try:
+                result.get()
+            except bench.BenchError as error:
+                errors.append(str(error))
+    if errors:
+        raise bench.BenchError("; ".join(errors))
+
+    try:
+        normal = read_calibration(folder / "normal" / "calibration.txt", corner["vdd_dig"])
+    except bench.BenchError as error:
+        raise bench.BenchError(f"normal run: {error}") from error
+    try:
+        ramp = read_calibration(folder / "ramp" / "ramp.txt", corner["vdd_dig"], power=False)
+    except bench.BenchError as error:
+        raise bench.BenchError(f"ramp run: {error}") from error
+    print(f"ramp: normal run done {normal['cal_time_us']:.3f} us after en, ramp run"
+          f" {ramp['cal_time_us']:.3f} us after en", file=sys.stderr, flush=True)
     bench.figure("code", normal["code"])
     bench.figure("code_ramp", ramp["code"])
     bench.figure("cal_err_ramp", ramp["cal_err"])

@@ -222,6 +222,20 @@ Operating point of a trial lost under mismatch
    .nodeset and reset the circuit before each trial, so each trial starts its
    operating point from scratch.
 
+Ramp case past its 30 minutes
+   With the folded unit the ramp case ran two calibrations of the whole
+   circuit one after the other. At tt the normal run took 657 CPU seconds,
+   and the bench reached its 30-minute limit during the ramp run. At ss_cold
+   the two took 604 and 1173 seconds. Both calibrations now run at once, each in
+   its own folder, on the calibration path alone. The path is the top with
+   its filter core replaced by the capacitance that each bias line sees into
+   the core's 24 units (34.5 pF on vbn at tt), measured on one unit at the
+   corner's operating point. From the schematic, in the ramp bench's runs at
+   tt, the path ended on code 18 as the whole top did, and the runs took 155
+   and 334 CPU seconds, 6 minutes of wall-clock time with the line loads.
+   The largest time step stayed at 0.5 ns, because 1 and 2 ns saved no CPU
+   time and 2 ns stopped the ramp run on 'timestep too small'.
+
 Open
 ----
 
