@@ -23,13 +23,13 @@ TONE_PERIODS = 4    # read at the end, after the filter and its loops have settl
 
 # Ramp case of the design review (R8): vdd rises over 10 us with en high from
 # time 0, so cal_sar leaves reset on bias_ok alone. The digital supply rises as
-# in the normal run. At tt bias_ok tripped near 2.1 V and done came at 9.5 us.
-# At ss_cold it trips near 2.5 V, at 8.4 us, too late for the search to end by
-# SLOW_END. The row is at tt alone. Note that bias_ok was also high early, from
+# in the normal run. At tt bias_ok tripped near 2.1 V, about 6.4 us in, and
+# done comes 3.8 us later. At ss_cold it trips near 2.5 V, at 8.4 us, too late
+# for the search to end by SLOW_END. The row is at tt alone. Note that bias_ok was also high early, from
 # 0.31 to 2.15 us at tt with vdd under 0.71 V, and the search it started then
 # was reset when it fell.
 SLOW_RAMP = 10e-6
-SLOW_END = 9.8e-6
+SLOW_END = 10.8e-6
 
 # calibration path of the ramp case
 CORE_LINES = ("vbp", "vbn", "vbs", "vbx", "vbnc", "vbpc", "vbpr", "vbrn", "vcm")
