@@ -164,6 +164,14 @@ SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side
 # comparator latch reset: clock low, xp and xq precharged, SR latch cleared
 LATCH_STATE = (("xtop.xcmp.q1", "0"), ("xtop.xcmp.qb", "{vdd}"), ("xtop.xcmp.xp", "{vdd}"), ("xtop.xcmp.xq", "{vdd}"))
 
+# comparator's analog nodes during offset storage, from a settled trial at
+# ff_cold (vdd 3.6 V), as offsets from vdd or from vcm
+PREAMP_FROM_VDD = {"op1p": 1.09, "op1n": 1.09, "g2p": 1.09, "g2n": 1.09, "x1": 1.09,
+                   "op2p": 1.01, "op2n": 1.01, "x2": 1.01, "op3p": 1.01, "op3n": 1.01, "x3": 1.01,
+                   "lp": 1.01, "ln": 1.01}
+PREAMP_LEVELS = {"s2": 1.50, "s3": 1.57, "sf": 1.04, "sr": 1.04, "sl": 1.99, "vbl": 1.00}
+PREAMP_FROM_VCM = {"gp": 0.1, "gn": -0.1}
+
 
 def nodeset(corner):
     """A .nodeset of every signal net at vcm and of the comparator's latch state.
@@ -178,7 +186,14 @@ def nodeset(corner):
     # Hold the SR latch during a transient's operating point as well. gmin
     # stepping clears a .nodeset, and with the latch at its balance point the
     # search trials at ss_cold and ff_cold found no operating point at all.
+    # The search trials at ff_cold still found none at some codes until the
+    # comparator's analog nodes were held as well. They are released at the
+    # trial's start, inside its offset storage, which settles them again.
     held = [(net, value) for net, value in LATCH_STATE if net.endswith((".q1", ".qb"))]
+    vcm = VCM[corner["corner"]]
+    held += [(f"xtop.xcmp.{node}", f"{{vdd-{drop:g}}}") for node, drop in PREAMP_FROM_VDD.items()]
+    held += [(f"xtop.xcmp.{node}", f"{level:g}") for node, level in PREAMP_LEVELS.items()]
+    held += [(f"xtop.xcmp.{node}", f"{vcm + shift:g}") for node, shift in PREAMP_FROM_VCM.items()]
     return "\n".join([".nodeset " + " ".join(f"v({net})={value}" for net, value in values),
                       ".ic " + " ".join(f"v({net})={value}" for net, value in held)])
 

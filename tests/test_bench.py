@@ -98,7 +98,8 @@ def test_search_sources_set_the_comparator_latch_and_replica():
 
 def test_nodeset_holds_every_filter_node_at_vcm():
     line, held = bench.nodeset({"corner": "ss_cold"}).splitlines()
-    assert held == ".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}"
+    assert held.startswith(".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd} ")
+    assert "v(xtop.xcmp.op1p)={vdd-1.09}" in held and "v(xtop.xcmp.gn)=1.6" in held
     values = dict(item.split("=") for item in line.split()[1:])
     core = [net for net in values if net.startswith("v(xtop.xcore.")]
     assert len(core) == 14 and len(values) == 22
