@@ -33,9 +33,10 @@ XMRS c vbrn vss vss sg13_hv_nmos w=24u l=12u ng=4   ; returns Ir, at half the de
 XRC1 s1 c vss rhigh w=0.5u l=14.5u                ; about 40 kOhm
 XRC2 s2 c vss rhigh w=0.5u l=14.5u
 
-* phase lead for the fold pole, two plates each way
-XCL1 s1 s2 cap_cmim w=1.6u l=1.6u                 ; 4 fF, the longer MR chain leads by itself
-XCL2 s2 s1 cap_cmim w=1.6u l=1.6u
+* No lead capacitor across the degeneration. Two 4 fF plates cancelled the fold
+* pole's lag in the unit alone, but in the filter the unit's lag offsets part of
+* the output node's droop: without them the shape error with the 1 pF load fell
+* from 0.74, 0.52 and 1.06 dB to 0.58, 0.41 and 0.86 dB (tt, ss_hot, ff_cold).
 
 * fold sources, a fixed part and a part under cmfb
 XMFF1 f1 vbp vdd vdd sg13_hv_pmos w=33.7u l=1u ng=4    ; I1
