@@ -157,6 +157,19 @@ def search_sources(corner):
 # vcm at each corner, from the end of the start-up bench from 0 V
 VCM = {"tt": 1.80, "ss_cold": 1.70, "ss_hot": 1.62, "ff_cold": 1.95}
 
+# bias lines at each corner, from the end of the start-up bench from 0 V at
+# code 32; vr is the V_R string's span from vrm2 to vrp2
+LINES = {
+    "tt": {"vbn": 0.899, "vbp": 2.193, "vbs": 0.844, "vbx": 2.308, "vbpr": 2.010, "vbrn": 0.926,
+           "vbnc": 1.618, "vbpc": 1.625, "vr": 0.208},
+    "ss_cold": {"vbn": 0.975, "vbp": 1.820, "vbs": 0.919, "vbx": 1.911, "vbpr": 1.663, "vbrn": 1.000,
+                "vbnc": 1.549, "vbpc": 1.305, "vr": 0.225},
+    "ss_hot": {"vbn": 0.908, "vbp": 1.870, "vbs": 0.848, "vbx": 1.998, "vbpr": 1.653, "vbrn": 0.936,
+               "vbnc": 1.855, "vbpc": 1.194, "vr": 0.229},
+    "ff_cold": {"vbn": 0.872, "vbp": 2.537, "vbs": 0.818, "vbx": 2.647, "vbpr": 2.376, "vbrn": 0.900,
+                "vbnc": 1.432, "vbpc": 2.033, "vr": 0.190},
+}
+
 # filter nodes and outputs, and the replica outputs, as seen from the bench
 SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side in "pn") \
     + ("outp", "outn", "xtop.rep_p", "xtop.rep_n")
@@ -183,6 +196,16 @@ def nodeset(corner):
     if corner["corner"] not in VCM:
         raise BenchError(f"no vcm estimate for corner {corner['corner']}")
     values = [(net, f"{VCM[corner['corner']]:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
+
+    # Set the bias lines and the V_R taps too: without them the trials at
+    # ss_cold found no operating point, and the solver's excursions took the
+    # string's resistors outside their model's range.
+    lines = LINES[corner["corner"]]
+    vcm = VCM[corner["corner"]]
+    values += [(f"xtop.{line}", f"{level:g}") for line, level in lines.items() if line != "vr"]
+    values += [("vcm", f"{vcm:g}")]
+    values += [(f"xtop.{tap}", f"{vcm + share * lines['vr']:.4g}")
+               for tap, share in (("vrp2", 0.5), ("vrp1", 0.25), ("vrm1", -0.25), ("vrm2", -0.5))]
     # Hold the SR latch during a transient's operating point as well. gmin
     # stepping clears a .nodeset, and with the latch at its balance point the
     # search trials at ss_cold and ff_cold found no operating point at all.
@@ -190,7 +213,6 @@ def nodeset(corner):
     # comparator's analog nodes were held as well. They are released at the
     # trial's start, inside its offset storage, which settles them again.
     held = [(net, value) for net, value in LATCH_STATE if net.endswith((".q1", ".qb"))]
-    vcm = VCM[corner["corner"]]
     held += [(f"xtop.xcmp.{node}", f"{{vdd-{drop:g}}}") for node, drop in PREAMP_FROM_VDD.items()]
     held += [(f"xtop.xcmp.{node}", f"{level:g}") for node, level in PREAMP_LEVELS.items()]
     held += [(f"xtop.xcmp.{node}", f"{vcm + shift:g}") for node, shift in PREAMP_FROM_VCM.items()]

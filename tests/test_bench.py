@@ -102,7 +102,8 @@ def test_nodeset_holds_every_filter_node_at_vcm():
     assert "v(xtop.xcmp.op1p)={vdd-1.09}" in held and "v(xtop.xcmp.gn)=1.6" in held
     values = dict(item.split("=") for item in line.split()[1:])
     core = [net for net in values if net.startswith("v(xtop.xcore.")]
-    assert len(core) == 14 and len(values) == 22
+    assert len(core) == 14 and len(values) == 35
+    assert values["v(xtop.vbn)"] == "0.975" and values["v(xtop.vrp2)"] == "1.812"
     for net in core + ["v(outp)", "v(outn)", "v(xtop.rep_p)", "v(xtop.rep_n)"]:
         assert float(values[net]) == bench.VCM["ss_cold"]
 
