@@ -49,13 +49,18 @@ def deck(corner, folder):
         + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
     half = corner["vdd"] / 2
     trials = []
-    for case, gain in CASES.items():
+    for index, (case, gain) in enumerate(CASES.items()):
+        start = bench.bit_start(index)
         trials.append(f"""let const.gpert = {gain}*const.gside
-alter @g.xtop.xrep.gpert[gain] = $&const.gpert
-tran 0.2n {bench.BIT_END} 0 {bench.TRIAL_STEP}
-let vrep = v(xtop.rep_p)-v(xtop.rep_n)
-meas tran t_open when v(xtop.integ_hv)={half} rise=1
-meas tran t_close when v(xtop.xcmp.clk)={half} rise=1
+alter @g.xtop.xrep.gpert[gain] = $&const.gpert""")
+        if index == 0:
+            trials.append(f"delete all\nstop when time > {start + bench.BIT_DECIDE:.6g}\n"
+                          f"tran 0.2n {bench.bit_start(len(CASES)):.6g} 0 {bench.TRIAL_STEP}")
+        else:
+            trials.append(bench.run_to(start + bench.BIT_DECIDE))
+        trials.append(f"""let vrep = v(xtop.rep_p)-v(xtop.rep_n)
+meas tran t_open when v(xtop.integ_hv)={half} rise=1 td={start:.6g}
+meas tran t_close when v(xtop.xcmp.clk)={half} rise=1 td={start + bench.BIT_PRE:.6g}
 meas tran v_open find vrep at=$&t_open
 meas tran v_close find vrep at=$&t_close
 echo "swing {case} $&v_open $&v_close\"""")
@@ -79,7 +84,6 @@ Von toutn tco dc 0 ac {DRIVE_V} 180
 let gside = 0
 let gpert = 0
 {bench.search_control(corner['vdd_dig'], settle=False)}
-{bench.set_code("code")}
 
 * the unit's output conductance at the calibrated code
 ac lin 1 1k 1k
@@ -88,7 +92,8 @@ let ineg = real(i(von))
 echo "output currents $&ipos $&ineg"
 let const.gside = -(ipos-ineg)/2/{DRIVE_V}
 
-* one trial at the calibrated code for each case, as in the search
+* one bit at the calibrated code for each case, in a transient of its own
+* from the same start as the search
 {body}
 .endc
 .end

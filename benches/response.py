@@ -16,12 +16,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leapfrog import bench, measure  # noqa: E402
 
 
-def deck(corner, control, initial=""):
+def deck(corner, control, initial="", sources=bench.search_sources):
     return f"""response search at {corner['corner']}
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner)}
+{sources(corner)}
 {bench.top_instance()}
 {initial}
 .control
@@ -51,7 +51,8 @@ let level = 0
 tran 0.2n {bench.PRE_END} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let vref = v(xtop.vrp2)-v(xtop.vrm2)
-wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.rep_n)=0")
+wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.rep_n)=0",
+                sources=bench.trial_sources)
 
 
 def run_response():

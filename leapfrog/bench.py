@@ -139,8 +139,8 @@ def _pulse(at, until):
     return f"pwl(0 0 {at} 0 {at + EDGE} {{vdd_dig}} {until} {{vdd_dig}} {until + EDGE} 0)"
 
 
-def search_sources(corner):
-    """Bench drivers of the logic pins for one trial of the search, through kit buffers."""
+def trial_sources(corner):
+    """Bench drivers of the logic pins for one trial from its own operating point, through kit buffers."""
     waves = {
         "bias_on": "{vdd_dig}",
         "half": "0",
@@ -177,14 +177,6 @@ SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side
 # comparator latch reset: clock low, xp and xq precharged, SR latch cleared
 LATCH_STATE = (("xtop.xcmp.q1", "0"), ("xtop.xcmp.qb", "{vdd}"), ("xtop.xcmp.xp", "{vdd}"), ("xtop.xcmp.xq", "{vdd}"))
 
-# comparator's analog nodes during offset storage, from a settled trial at
-# ff_cold (vdd 3.6 V), as offsets from vdd or from vcm
-PREAMP_FROM_VDD = {"op1p": 1.09, "op1n": 1.09, "g2p": 1.09, "g2n": 1.09, "x1": 1.09,
-                   "op2p": 1.01, "op2n": 1.01, "x2": 1.01, "op3p": 1.01, "op3n": 1.01, "x3": 1.01,
-                   "lp": 1.01, "ln": 1.01}
-PREAMP_LEVELS = {"s2": 1.50, "s3": 1.57, "sf": 1.04, "sr": 1.04, "sl": 1.99, "vbl": 1.00}
-PREAMP_FROM_VCM = {"gp": 0.1, "gn": -0.1}
-
 
 def nodeset(corner):
     """A .nodeset of every signal net at vcm and of the comparator's latch state.
@@ -206,16 +198,11 @@ def nodeset(corner):
     values += [("vcm", f"{vcm:g}")]
     values += [(f"xtop.{tap}", f"{vcm + share * lines['vr']:.4g}")
                for tap, share in (("vrp2", 0.5), ("vrp1", 0.25), ("vrm1", -0.25), ("vrm2", -0.5))]
+
     # Hold the SR latch during a transient's operating point as well. gmin
     # stepping clears a .nodeset, and with the latch at its balance point the
     # search trials at ss_cold and ff_cold found no operating point at all.
-    # The search trials at ff_cold still found none at some codes until the
-    # comparator's analog nodes were held as well. They are released at the
-    # trial's start, inside its offset storage, which settles them again.
     held = [(net, value) for net, value in LATCH_STATE if net.endswith((".q1", ".qb"))]
-    held += [(f"xtop.xcmp.{node}", f"{{vdd-{drop:g}}}") for node, drop in PREAMP_FROM_VDD.items()]
-    held += [(f"xtop.xcmp.{node}", f"{level:g}") for node, level in PREAMP_LEVELS.items()]
-    held += [(f"xtop.xcmp.{node}", f"{vcm + shift:g}") for node, shift in PREAMP_FROM_VCM.items()]
     return "\n".join([".nodeset " + " ".join(f"v({net})={value}" for net, value in values),
                       ".ic " + " ".join(f"v({net})={value}" for net, value in held)])
 
@@ -262,32 +249,126 @@ def set_code(variable, indent=""):
     return "\n".join(lines)
 
 
-def search_control(vdd_dig, settle=True):
-    """Control lines that replay the search, MSB first, and leave the filter at the found code.
+# calibration search in one transient
+# A trial's own operating point, with the comparator and the replica running,
+# was lost at ss_cold and ff_cold at some codes however the nodes were set. The
+# search therefore takes one operating point with half high (replica unit,
+# comparator and V_R string off, as after done), lets them start for SETTLE, and
+# then runs cal_sar's bits back to back in one transient. Between bits the
+# transient stops at the decision, the code sources are altered, and it resumes.
+SETTLE = 30 * PERIOD
+BIT = 17 * PERIOD
+BIT_AZ = 10 * PERIOD        # offset storage, while the DAC step settles
+BIT_PRE = 14 * PERIOD       # precharge ends and the window opens
+BIT_STROBE = 15 * PERIOD    # the window ends
+BIT_DONE = 16 * PERIOD
+BIT_DECIDE = 16 * PERIOD + 20e-9
+HALF_UNTIL = 1e-9
+SEARCH_BITS = 6
+
+
+def bit_start(index):
+    return SETTLE + index * BIT
+
+
+def _levels(edges):
+    """A PWL from (time, high) pairs, starting low at time 0 unless the first pair is at 0."""
+    points = []
+    level = None
+    for time, high in edges:
+        value = "{vdd_dig}" if high else "0"
+        if level is not None and high != level:
+            points.append(f"{time:.6g} {'0' if high else '{vdd_dig}'}")
+            time += EDGE
+        points.append(f"{time:.6g} {value}")
+        level = high
+    return "pwl(" + " ".join(points) + ")"
+
+
+def search_sources(corner, bits=SEARCH_BITS, code=32):
+    """Drivers of the logic pins for the settling phase and a run of bits, through kit buffers.
+
+    The code pins are DC sources, altered between bits by search_control.
+    """
+    az = [(0, True)]
+    pre = [(0, False), (PRE_FROM, True)]
+    integ = [(0, False)]
+    strobe = [(0, False)]
+    for index in range(bits):
+        start = bit_start(index)
+        if index:
+            az.append((start, True))
+            pre.append((start, True))
+        az.append((start + BIT_AZ, False))
+        pre.append((start + BIT_PRE, False))
+        integ += [(start + BIT_PRE, True), (start + BIT_DONE, False)]
+        strobe += [(start + BIT_STROBE, True), (start + BIT_DONE, False)]
+    waves = {
+        "bias_on": "{vdd_dig}",
+        "half": _levels([(0, True), (HALF_UNTIL, False)]),
+        "az": _levels(az), "pre": _levels(pre), "integ": _levels(integ), "strobe": _levels(strobe),
+    }
+    waves.update({f"code{bit}": f"dc {{vdd_dig*{(code >> bit) & 1}}}" for bit in range(6)})
+    return "\n".join([logic_sources(waves), nodeset(corner)])
+
+
+def alter_code(variable, vdd_dig, indent=""):
+    """Control lines that set the code sources to const.<variable>, without a reset."""
+    lines = []
+    for bit in range(6):
+        lines.append(f"{indent}let const.level = {vdd_dig}*(floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit}))")
+        lines.append(f"{indent}alter v_code{bit} dc = $&const.level")
+    return "\n".join(lines)
+
+
+def run_to(time, indent=""):
+    """Control lines that let a stopped transient run on to time."""
+    return f"{indent}delete all\n{indent}stop when time > {time:.6g}\n{indent}resume"
+
+
+def search_control(vdd_dig, settle=True, bits=SEARCH_BITS):
+    """Control lines that run the search, MSB first, in one transient.
 
     The log gets one 'trial' line a bit and a 'search ended on code N' line.
-    With settle false the logic sources are left as in a trial, for more trials
-    at the found code, whose value is in const.code.
+    With settle false the transient is left stopped at the last decision, with
+    the code sources at the found code and bits - 6 more bits to run.
+    With settle true the logic pins are then held for the filter at the found code.
     """
+    end = bit_start(bits) + EDGE
     search = f"""* search state, made in the const plot so that every analysis sees it
 let code = 0
 let trial = 32
-let test = 0
+let test = 32
+let index = 0
 let level = 0
+let tdecide = {bit_start(0) + BIT_DECIDE:.6g}
+let tprecharge = {bit_start(0) + BIT_PRE - 1e-9:.6g}
+stop when time > {bit_start(0) + BIT_DECIDE:.6g}
+tran 0.2n {end:.6g} 0 {TRIAL_STEP}
 while const.trial >= 1
-  let const.test = const.code + const.trial
-{set_code("test", "  ")}
-  tran 0.2n {BIT_END} 0 {TRIAL_STEP}
   let vrep = v(xtop.rep_p)-v(xtop.rep_n)
   let vref = v(xtop.vrp2)-v(xtop.vrm2)
-  meas tran vprecharge find vrep at={PRE_END - 1e-9}
-  meas tran vthreshold find vref at={PRE_END - 1e-9}
-  meas tran vcomp find v(comp) at={DECIDE_AT}
+  meas tran vprecharge find vrep at=$&const.tprecharge
+  meas tran vthreshold find vref at=$&const.tprecharge
+  meas tran vcomp find v(comp) at=$&const.tdecide
   echo "trial $&const.test precharge $&vprecharge threshold $&vthreshold comp $&vcomp"
   if vcomp < {vdd_dig / 2}
     let const.code = const.test
   end
   let const.trial = const.trial/2
+  let const.test = const.code + const.trial
+  if const.trial < 1
+    let const.test = const.code
+  end
+{alter_code("test", vdd_dig, "  ")}
+  let const.index = const.index + 1
+  let const.tdecide = const.tdecide + {BIT:.6g}
+  let const.tprecharge = const.tprecharge + {BIT:.6g}
+  if const.trial >= 1
+    delete all
+    stop when time > $&const.tdecide
+    resume
+  end
 end
 echo "search ended on code $&const.code"
 """
@@ -295,8 +376,8 @@ echo "search ended on code $&const.code"
         return search
     return search + f"""
 * filter at the found code, half-LSB on, replica idle
-{set_code("code")}
 alter v_half dc = {vdd_dig}
+alter v_az dc = {vdd_dig}
 alter v_pre dc = 0
 alter v_integ dc = 0
 alter v_strobe dc = 0"""

@@ -51,10 +51,31 @@ def test_set_code_drives_each_bit():
     assert lines[-1] == "reset"
 
 
-def test_search_sources_take_the_code_from_parameters():
-    text = bench.search_sources(CORNER)
+def test_trial_sources_take_the_code_from_parameters():
+    text = bench.trial_sources(CORNER)
     assert ".param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0" in text
     assert "V_code4 s_code4 0 {vdd_dig*c4}" in text
+
+
+def test_search_sources_start_at_code_32_with_half_high():
+    text = bench.search_sources(CORNER)
+    assert "V_code5 s_code5 0 dc {vdd_dig*1}" in text and "V_code4 s_code4 0 dc {vdd_dig*0}" in text
+    assert "V_half s_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
+
+
+def test_search_sources_open_each_window_fourteen_cycles_into_its_bit():
+    integ = next(line for line in bench.search_sources(CORNER).splitlines() if line.startswith("V_integ"))
+    rises = [bench.bit_start(index) + bench.BIT_PRE for index in range(bench.SEARCH_BITS)]
+    for rise in rises:
+        assert f"{rise:.6g} 0 {rise + bench.EDGE:.6g} {{vdd_dig}}" in integ
+    assert abs(rises[1] - rises[0] - 17 * bench.PERIOD) < 1e-15
+
+
+def test_alter_code_sets_each_bit_in_volts():
+    lines = bench.alter_code("test", 1.2).splitlines()
+    assert len(lines) == 12
+    assert lines[10] == "let const.level = 1.2*(floor(const.test/32) - 2*floor(const.test/64))"
+    assert lines[11] == "alter v_code5 dc = $&const.level"
 
 
 def test_environment_needs_signoff(monkeypatch):
@@ -98,8 +119,7 @@ def test_search_sources_set_the_comparator_latch_and_replica():
 
 def test_nodeset_holds_every_filter_node_at_vcm():
     line, held = bench.nodeset({"corner": "ss_cold"}).splitlines()
-    assert held.startswith(".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd} ")
-    assert "v(xtop.xcmp.op1p)={vdd-1.09}" in held and "v(xtop.xcmp.gn)=1.6" in held
+    assert held == ".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}"
     values = dict(item.split("=") for item in line.split()[1:])
     core = [net for net in values if net.startswith("v(xtop.xcore.")]
     assert len(core) == 14 and len(values) == 35
