@@ -385,7 +385,9 @@ The folded build over 28 mW at tt
    the one-unit budget, so each unit takes 335 uA with its DDA, and the
    replica, bias and DAC take 2.9 mW between them; the DAC steers its whole
    200 uA to vss whatever the code. The build stays out of ``ip/`` until
-   about 2 mW is found.
+   about 2 mW is found. With the replica's unit, the V_R string and the
+   comparator off after done and the DAC's idle cells off, the whole circuit
+   draws 26.21 mW at tt on code 18 (system bench, schematic).
 
 Three times the simulation time with the folded build
    The folded unit has 37 devices against 21, and each time point of the
@@ -396,3 +398,44 @@ Three times the simulation time with the folded build
    took 26.5 of the 34.2 seconds, and the KLU solver was far slower than
    SPARSE. The benches' time limits and the length of CI must be settled
    before the build can land.
+
+A trial's operating point lost with the comparator running
+   Each trial of the replayed search took its own operating point with the
+   replica integrating and the comparator on. At ss_cold and ff_cold that
+   point was lost at some codes (ff_cold: 32 and 48 converged, 16 and 24 did
+   not), with every form of stepping failing, whatever the node settings: the
+   filter's nodes, the bias lines and the V_R taps by ``.nodeset``, the SR
+   latch and then every analog node of the comparator held by ``.ic``, or a
+   smaller shunt conductance. Each setting fixed some trials and lost others,
+   at tt too. With the comparator off the same points converged. The search
+   now takes one operating point with half high (the replica's unit, the
+   comparator and the string off, as after done), lets them start for 30
+   cycles, and runs cal_sar's six bits in one transient, which stops at each
+   decision while the code sources are altered. At ss_cold the whole search
+   ran this way; the operating point after it, for the AC runs at the found
+   code, was still lost.
+
+A test unit with forced outputs and no operating point
+   The unit and gout benches hang a test unit on the top's bias lines, its
+   outputs held at vcm by sources. With it, the top's operating point at tt
+   was lost in the held state, where the same deck without it converges.
+   Not solved.
+
+The unit's lead capacitors against the output node's droop
+   Two 4 fF plates across the degeneration cancelled the fold pole's lag in
+   one unit, but in the filter the 1 pF ADC load's pole droops the response
+   and the lead added to it: the shape error at ff_cold was 1.06 dB against
+   1 dB. Without the plates the excess phase of one unit is -0.13, -0.09,
+   -0.39 and +0.13 degrees (tt, ss_cold, ss_hot, ff_cold; ``make
+   unit-budget``) and the shape error 0.58, 0.41 and 0.86 dB at tt, ss_hot and
+   ff_cold (AC of the system bench's filter deck at the calibrated codes).
+
+Start-up past 1 us with the folded unit
+   From bias_on every line and node settled in 1.06 us at tt, 1.22 us at
+   ff_cold and 1.28 us at ss_hot (start-up bench, schematic). vcm forms only
+   once vbn and vbp have formed, the node common modes swing rail to rail
+   while the common-mode loops (with their lag on cmo) recover, and the
+   MR reference lines form last. Held at its final value from 0.3 us in, vcm
+   alone brought tt to 0.72 us and ss_hot to 0.95 us (scratch runs). The
+   common-mode loops and a faster vcm start are the next step.
+
