@@ -653,3 +653,57 @@ corners, the charge drawn from the replica after the window is under 4 uV on
 C_R, comp settles 10.6 ns after strobe for 0.2 mV at ss_cold (cal_sar samples it
 50 ns after), and the replica pair's switch charge lands while the precharge
 holds the outputs.
+
+The other rows of the folded build's review, as far as the build has come on
+the schematic (stock ngspice 45, one bench at one corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - 29.53 mW at tt on code 22.
+     - high
+     - The replica's unit (its gates switched to their off rails), the V_R
+       string, the vcm slew assist and the comparator are off after done, and
+       the DAC's idle cells are off rather than steered to vss.
+     - The system bench at tt: code 18, 26.21 mW after done.
+   * - R25
+     - The whole filter deck and the search trials lose their operating
+       point at ss_cold and ff_cold.
+     - high
+     - .nodeset of the node common modes, the bias lines and the V_R taps,
+       the latch held by .ic, and a bench fails on failed stepping or a
+       transient operating point. The search runs in one transient from one
+       operating point with the replica and comparator off.
+     - The system bench's filter deck converges at the four corners. The
+       search in one transient ends on code 19 at ss_cold, as cal_sar does.
+       The operating point at the found code in the cmfb bench, and any deck
+       with the unit bench's test unit, are still lost: open.
+   * - R27
+     - The first decision comes before the lines have settled, and a DAC
+       step on vbn needs 230 to 350 ns where 250 ns pass.
+     - high
+     - 48 cycles of bias-up and 10 of offset storage a bit: the first window
+       opens 1.55 us after bias_on, and a step has 350 ns.
+     - The logic bench and the reset test; cal_time 3.80 us at the four
+       corners (system bench). Start-up itself is 1.06 to 1.28 us: open.
+   * - R29
+     - The redesign sits as a staged patch beside a candidate copy.
+     - medium
+     - The folded unit, bias_gen and tune_dac are the product netlists, the
+       budget runs are ``make unit-budget`` on them, and the staged copies
+       are deleted.
+     - ``make unit-budget`` at the four corners.
+   * - R30
+     - Three times the CPU time a time point.
+     - medium
+     - The ramp case runs its two calibrations in parallel on the
+       calibration path alone.
+     - The ramp case at tt: 6 min of wall time (524 CPU s) against over 30,
+       code 18 in both runs.
