@@ -186,6 +186,13 @@ def path_instance(lines=False):
 Iref vdd iref 20u"""
 
 
+def path_nodeset(corner):
+    """The latch state and the replica outputs at vcm, for a deck without the filter core."""
+    vcm = bench.VCM[corner["corner"]]
+    values = [("xtop.rep_p", f"{vcm:g}"), ("xtop.rep_n", f"{vcm:g}"), *bench.LATCH_STATE]
+    return ".nodeset " + " ".join(f"v({net})={value}" for net, value in values)
+
+
 def load_deck(corner):
     """One unit, wired as a loss unit, on buffered copies of the calibration path's bias lines.
 
@@ -206,7 +213,7 @@ Vdig vdd_dig 0 {{vdd_dig}}
 * logic held at mid code, replica idle
 {bench.logic_sources(bench.held_levels(LOAD_CODE, bias_on=1, half=0, pre=0, integ=0, strobe=0, az=1))}
 {path_instance(lines=True)}
-{bench.SEARCH_NODESET}
+{path_nodeset(corner)}
 
 * unit as in the core's loss position
 {probes}
