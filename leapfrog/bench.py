@@ -95,7 +95,14 @@ def run(deck_text, folder, name):
         raise BenchError(f"{name}: ngspice lost the DC operating point ({lost[0]}), stopped; see {log}")
     bad = [line for line in text.splitlines()
            if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "simulation interrupted" in line.lower() or line.rstrip().endswith("failed!")]
+           or line.rstrip().endswith("failed!")]
+
+    # A stop condition interrupts a transient on purpose, with its note first;
+    # any other interruption is a failure.
+    stops = sum("condition met: stop" in line for line in text.splitlines())
+    interrupts = [line for line in text.splitlines() if "simulation interrupted" in line.lower()]
+    if len(interrupts) > stops:
+        bad += interrupts[stops:]
     if returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(bad[:3])}; see {log}")
     return text

@@ -202,3 +202,16 @@ def test_run_stops_ngspice_at_a_lost_operating_point(tmp_path, monkeypatch):
     with pytest.raises(bench.BenchError, match="source stepping failed"):
         bench.run("deck\n.end\n", tmp_path, "deck")
     assert time.monotonic() - started < 30
+
+
+def test_run_passes_the_search_stops(tmp_path, monkeypatch):
+    stops = "".join(f"{index} : condition met: stop  when time > 1e-06\nsimulation interrupted\n" for index in (1, 2))
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + stops)
+    assert "condition met" in bench.run("* deck\n", tmp_path, "deck")
+
+
+def test_run_fails_on_an_interruption_without_a_stop(tmp_path, monkeypatch):
+    stops = "1 : condition met: stop  when time > 1e-06\nsimulation interrupted\nsimulation interrupted\n"
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + stops)
+    with pytest.raises(bench.BenchError):
+        bench.run("* deck\n", tmp_path, "deck")
