@@ -81,7 +81,7 @@ set wr_vecnames
 def run_cmfb():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(deck(corner, folder), folder, "cmfb")
+    log = bench.run(deck(corner, folder), folder, "cmfb", presolve=True)
     _, code = bench.search_result(log)
     print(f"cmfb: loops opened at the calibrated code {code}", file=sys.stderr)
     margins = {}

@@ -69,7 +69,7 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner)}
+{bench.search_sources(corner, units=[("xtest", "tcm")])}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * a test unit on the top's bias lines, inputs at vcm, outputs held around vcm
@@ -103,7 +103,7 @@ let const.gside = -(ipos-ineg)/2/{DRIVE_V}
 def run_gout():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(deck(corner, folder), folder, "gout")
+    log = bench.run(deck(corner, folder), folder, "gout", presolve=True)
     _, code = bench.search_result(log)
     found = CONDUCTANCE.search(log)
     if not found:

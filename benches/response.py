@@ -58,7 +58,7 @@ wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.
 def run_response():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(search_deck(corner), folder, "search")
+    log = bench.run(search_deck(corner), folder, "search", presolve=True)
     trials, code = bench.search_result(log)
     offset = re.search(r"^offset_mv_raw (\S+)$", log, re.M)
     if not offset:

@@ -346,7 +346,7 @@ def run_system():
     found = calibrate(corner)
     print(f"system: calibrated to code {found['code']}", file=sys.stderr, flush=True)
 
-    bench.run(filter_deck(corner, found["code"]), folder, "filter")
+    bench.run(filter_deck(corner, found["code"]), folder, "filter", presolve=True)
     frequency, response = measure.ac_response(measure.read_wrdata(folder / "response.txt"))
     figures = dict(found)
     figures.update(measure.measure_ac(frequency, response))

@@ -38,29 +38,9 @@ GM = re.compile(rf"^transconductance {NUMBER}$", re.M)
 DEVICE = re.compile(rf"^device (\w+) (\w+) {NUMBER} {NUMBER}$", re.M)
 
 
-def subckt(text, name):
-    """Ports and element lines of one subcircuit in a netlist, or fail."""
-    lines = []
-    for line in text.splitlines():
-        line = line.split(";")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    starts = [number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
-    if len(starts) != 1:
-        raise ValueError(f"{len(starts)} definitions of {name}")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            return lines[starts[0]].lower().split()[2:], body
-        body.append(line)
-    raise ValueError(f"{name} has no .ends")
-
-
 def transistors(text, name="ota_unit"):
     """Instance names and models of every MOS device in a subcircuit."""
-    _, body = subckt(text, name)
+    _, body = bench.subckt(text, name)
     found = []
     for line in body:
         fields = line.lower().split()
@@ -73,7 +53,7 @@ def transistors(text, name="ota_unit"):
 
 def inner_nets(text, name, nets):
     """Fail unless every net is internal to the subcircuit, so that xtop.<net> names it."""
-    ports, body = subckt(text, name)
+    ports, body = bench.subckt(text, name)
     used = {net for line in body for net in line.lower().split()[1:]}
     for net in nets:
         if net in ports or net not in used:
@@ -103,7 +83,7 @@ op
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner)}
+{bench.search_sources(corner, units=[("xtest", "tcm")])}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * hang the test unit on the top's bias lines
@@ -167,7 +147,7 @@ def run_unit():
     inner_nets((bench.ROOT / "ip/molar_leapfrog.spice").read_text(), "molar_leapfrog", BIAS_LINES)
     print(f"unit: headroom read on {', '.join(name for name, _ in devices)}", file=sys.stderr)
 
-    log = bench.run(deck(corner, devices), folder, "unit")
+    log = bench.run(deck(corner, devices), folder, "unit", presolve=True)
     _, code = bench.search_result(log)
 
     # compare the tail current with the filter's

@@ -1,5 +1,6 @@
 """Shared pieces of the command benches."""
 
+import math
 import os
 import re
 import resource
@@ -7,6 +8,8 @@ import subprocess
 import sys
 import threading
 from pathlib import Path
+
+from leapfrog.levels import LEVELS
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -61,13 +64,8 @@ def _read(stream, lines, process, lost):
             process.kill()
 
 
-def run(deck_text, folder, name):
-    """Run one deck with ngspice in folder and return its log; any error raises.
-
-    ngspice is stopped as soon as it reports a lost operating point. No
-    wall-clock limit is set here: the bench's minutes in the signoff
-    configuration bound the whole command. The CPU time of the run is printed.
-    """
+def _ngspice(deck_text, folder, name):
+    """Run one deck with ngspice in folder and return its log; any error raises."""
     deck = Path(folder) / f"{name}.sp"
     log = Path(folder) / f"{name}.log"
     deck.write_text(deck_text)
@@ -106,6 +104,160 @@ def run(deck_text, folder, name):
     if returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(bad[:3])}; see {log}")
     return text
+
+
+# The operating point is first reached the way the circuit reaches it: a
+# transient from 0 V with the supplies ramped and every other source held at
+# its value at time zero. The deck then runs from a .nodeset of every net at
+# the end of that transient, and its own Newton solution must converge there
+# with no stepping. From node guesses alone the whole top lost the point
+# (the filter deck at tt and ff_cold, the unit bench at tt with its test unit,
+# the cmfb deck with KLU as well), while the start-ups from 0 V always reach it.
+PRESOLVE_RAMP = 0.1e-6
+PRESOLVE_END = 2.0e-6
+PRESOLVE_KEEP = 4e-9
+PRESOLVE_MAX_STEP = 2e-9
+SUPPLIES = (("Vdd", "vdd"), ("Vdig", "vdd_dig"))
+PRESOLVE_CONTROL = """.control
+set filetype=ascii
+tran {step:g} {end:g} {keep:g} {step:g}
+write {raw} all
+.endc
+.end
+"""
+_WAVE = re.compile(r"\b(pwl|sin|pulse)\s*\(\s*([^)]*)\)", re.I)
+
+
+def _held(line):
+    """A source line with its wave replaced by the wave's value at time zero."""
+    found = _WAVE.search(line)
+    if not found:
+        return line
+    values = found.group(2).replace(",", " ").split()
+    kind = found.group(1).lower()
+    if kind == "pwl":
+        if len(values) < 2 or values[0] not in ("0", "0.0"):
+            raise BenchError(f"a pwl that does not start at time 0: {line}")
+        start = values[1]
+    else:
+        if not values:
+            raise BenchError(f"an empty {kind}: {line}")
+        start = values[0]
+    held = line[:found.start()] + f"dc {start}" + line[found.end():]
+    # a plain dc value before the wave would now be doubled
+    return re.sub(r"\bdc\s+\S+\s+dc\b", "dc", held, flags=re.I)
+
+
+def presolve_deck(deck_text, raw):
+    """The deck's circuit started from 0 V and held at its time-zero sources, writing its end state."""
+    at = deck_text.lower().find("\n.control")
+    if at < 0:
+        raise BenchError("deck has no .control section")
+    lines, ramped = [], set()
+    for line in deck_text[:at].splitlines():
+        lower = line.strip().lower()
+        if lower.startswith((".nodeset", ".ic")):
+            continue
+        fields = line.split()
+        supply = next((name for name, net in SUPPLIES
+                       if len(fields) == 4 and fields[:3] == [name, net, "0"]), None)
+        if supply:
+            if _WAVE.search(line):
+                raise BenchError(f"supply {supply} is not a constant: {line}")
+            level = fields[3]
+            lines.append(f"{supply} {fields[1]} 0 pwl(0 0 {PRESOLVE_RAMP:g} {level})")
+            ramped.add(supply)
+        elif lower[:1] in ("v", "i"):
+            lines.append(_held(line))
+        else:
+            lines.append(line)
+    missing = [name for name, _ in SUPPLIES if name not in ramped]
+    if missing:
+        raise BenchError(f"deck has no constant supply {', '.join(missing)} to ramp")
+    control = PRESOLVE_CONTROL.format(step=PRESOLVE_MAX_STEP, end=PRESOLVE_END,
+                                      keep=PRESOLVE_END - PRESOLVE_KEEP, raw=raw)
+    return "\n".join(lines) + "\n" + control
+
+
+def read_end_state(path):
+    """Node voltages at the last point of an ngspice ascii raw file, without device-inner nets."""
+    try:
+        lines = Path(path).read_text().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split()[-1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split()[-1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ngspice ascii raw file ({error})") from error
+    if points < 1 or count < 2:
+        raise BenchError(f"{path}: {points} points of {count} variables")
+    if values < names + 1 + count:
+        raise BenchError(f"{path}: fewer variable lines than its {count} variables")
+    variables = [lines[names + 1 + index].split() for index in range(count)]
+    tokens = " ".join(lines[values + 1:]).split()
+    if len(tokens) != points * (count + 1) or any(len(variable) != 3 for variable in variables):
+        raise BenchError(f"{path}: garbled variable or value lines")
+    last = tokens[-(count + 1):]
+    if last[0] != str(points - 1):
+        raise BenchError(f"{path}: the last point is numbered {last[0]}, not {points - 1}")
+    numbers = last[1:]
+    voltages = {}
+    for (_, name, kind), number in zip(variables, numbers):
+        if kind == "voltage" and name.startswith("v(") and "#" not in name:
+            try:
+                voltages[name[2:-1]] = float(number)
+            except ValueError as error:
+                raise BenchError(f"{path}: {name} has no number ({error})") from error
+    if not voltages or not all(map(math.isfinite, voltages.values())):
+        raise BenchError(f"{path}: no finite node voltage")
+    return voltages
+
+
+def exact_nodeset(deck_text, voltages):
+    """The deck with its .nodeset lines replaced by one .nodeset of every node at the given point."""
+    kept = [line for line in deck_text.splitlines() if not line.lower().startswith(".nodeset")]
+    at = next((index for index, line in enumerate(kept) if line.strip().lower() == ".control"), None)
+    if at is None:
+        raise BenchError("deck has no .control section")
+    line = ".nodeset " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items())
+    return "\n".join(kept[:at] + [line] + kept[at:]) + "\n"
+
+
+def run(deck_text, folder, name, presolve=False):
+    """Run one deck with ngspice in folder and return its log; any error raises.
+
+    With presolve, the deck's circuit is first started from 0 V in a run of
+    its own (presolve_deck) and the deck then runs from a .nodeset of every
+    net at the end of that start.
+    ngspice is stopped as soon as it reports a lost operating point. No
+    wall-clock limit is set here: the bench's minutes in the signoff
+    configuration bound the whole command. The CPU time of each run is printed.
+    """
+    if presolve:
+        raw = f"{name}_start.raw"
+        _ngspice(presolve_deck(deck_text, raw), folder, f"{name}_start")
+        deck_text = exact_nodeset(deck_text, read_end_state(Path(folder) / raw))
+    return _ngspice(deck_text, folder, name)
+
+
+def subckt(text, name):
+    """Ports and element lines of one subcircuit in a netlist, or fail."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    starts = [number for number, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of {name}")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.lower().startswith(".ends"):
+            return lines[starts[0]].lower().split()[2:], body
+        body.append(line)
+    raise ValueError(f"{name} has no .ends")
 
 
 def figure(name, value):
@@ -161,21 +313,72 @@ def trial_sources(corner):
     return "\n".join([codes, logic_sources(waves), nodeset(corner)])
 
 
-# vcm at each corner, from the end of the start-up bench from 0 V
-VCM = {"tt": 1.80, "ss_cold": 1.70, "ss_hot": 1.62, "ff_cold": 1.95}
+# Levels at each corner, read at the end of the start-up bench from 0 V at
+# code 32 and written by scripts/levels.py. They serve only as .nodeset
+# guesses, so a level a little off after a change still helps.
+VCM = {corner: levels["vcm"] for corner, levels in LEVELS.items()}
 
-# bias lines at each corner, from the end of the start-up bench from 0 V at
-# code 32; vr is the V_R string's span from vrm2 to vrp2
-LINES = {
-    "tt": {"vbn": 0.899, "vbp": 2.193, "vbs": 0.844, "vbx": 2.308, "vbpr": 2.010, "vbrn": 0.926,
-           "vbnc": 1.618, "vbpc": 1.625, "vr": 0.208},
-    "ss_cold": {"vbn": 0.975, "vbp": 1.820, "vbs": 0.919, "vbx": 1.911, "vbpr": 1.663, "vbrn": 1.000,
-                "vbnc": 1.549, "vbpc": 1.305, "vr": 0.225},
-    "ss_hot": {"vbn": 0.908, "vbp": 1.870, "vbs": 0.848, "vbx": 1.998, "vbpr": 1.653, "vbrn": 0.936,
-               "vbnc": 1.855, "vbpc": 1.194, "vr": 0.229},
-    "ff_cold": {"vbn": 0.872, "vbp": 2.537, "vbs": 0.818, "vbx": 2.647, "vbpr": 2.376, "vbrn": 0.900,
-                "vbnc": 1.432, "vbpc": 2.033, "vr": 0.190},
-}
+# bias lines of the top and their meaning in LEVELS; vr is the V_R string's span from vrm2 to vrp2
+BIAS_LINES = ("vbn", "vbp", "vbs", "vbx", "vbpr", "vbrn", "vbnc", "vbpc")
+# the unit read for its inner levels: the first one of node 1, on the net cm1
+LEVEL_UNIT = "xtop.xcore.xu1i"
+LEVEL_UNIT_CM = "xtop.xcore.cm1"
+
+
+def unit_inner_nets(text):
+    """The nets inside ota_unit that are not its ports, in the order they appear."""
+    ports, body = subckt(text, "ota_unit")
+    nets = []
+    for line in body:
+        fields = line.lower().split()
+        if not fields[0].startswith("x"):
+            continue
+        for net in fields[1:]:
+            if "=" in net or net.startswith(("sg13_", "rhigh", "rppd", "cap_")):
+                break
+            if net not in ports and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def unit_instances(parent_text, parent):
+    """(instance, common-mode net) of each ota_unit in a parent subcircuit."""
+    _, body = subckt(parent_text, parent)
+    found = []
+    for line in body:
+        fields = line.lower().split()
+        if fields[0].startswith("x") and "ota_unit" in fields:
+            nodes = fields[1:fields.index("ota_unit")]
+            if len(nodes) != 17 or nodes[4] != nodes[5]:
+                raise ValueError(f"{parent}: {fields[0]} is not an ota_unit with cmo on cmi")
+            found.append((fields[0], nodes[4]))
+    if not found:
+        raise ValueError(f"{parent} holds no ota_unit")
+    return found
+
+
+def unit_levels(corner, extra=(), unit_netlist=None):
+    """.nodeset pairs of every unit's inner nets and common-mode net at the corner's levels.
+
+    Every filter unit and the replica's unit get the inner levels of one
+    filter unit; extra names more units, as (instance path, cm net).
+    """
+    levels = LEVELS[corner["corner"]]["unit"]
+    text = Path(unit_netlist or ROOT / "ip/ota_unit.spice").read_text()
+    nets = [net for net in unit_inner_nets(text) if net in levels]
+    units = [(f"xtop.xcore.{name}", f"xtop.xcore.{cm}")
+             for name, cm in unit_instances((ROOT / "ip/filter_core.spice").read_text(), "filter_core")]
+    units += [(f"xtop.xrep.{name}", f"xtop.xrep.{cm}")
+              for name, cm in unit_instances((ROOT / "ip/replica.spice").read_text(), "replica")]
+    units += list(extra)
+    values, cms = [], []
+    for path, cm in units:
+        values += [(f"{path}.{net}", f"{levels[net]:.4g}") for net in nets]
+        if cm not in cms:
+            cms.append(cm)
+    values += [(cm, f"{levels['cm']:.4g}") for cm in cms]
+    return values
+
 
 # filter nodes and outputs, and the replica outputs, as seen from the bench
 SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side in "pn") \
@@ -185,26 +388,32 @@ SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side
 LATCH_STATE = (("xtop.xcmp.q1", "0"), ("xtop.xcmp.qb", "{vdd}"), ("xtop.xcmp.xp", "{vdd}"), ("xtop.xcmp.xq", "{vdd}"))
 
 
-def nodeset(corner):
-    """A .nodeset of every signal net at vcm and of the comparator's latch state.
+def nodeset(corner, units=()):
+    """A .nodeset of every signal net at vcm, of the bias lines and units, and of the comparator's latch state.
 
     Without it the whole top lost its DC operating point at ss_cold and
     ff_cold, and a trial of the search at tt, although a solution exists: the
-    start-ups from 0 V and from the rail reach the same point.
+    start-ups from 0 V and from the rail reach the same point. units names
+    further ota_unit instances of a bench, as (instance path, cm net).
     """
-    if corner["corner"] not in VCM:
-        raise BenchError(f"no vcm estimate for corner {corner['corner']}")
-    values = [(net, f"{VCM[corner['corner']]:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
+    if corner["corner"] not in LEVELS:
+        raise BenchError(f"no levels for corner {corner['corner']}")
+    levels = LEVELS[corner["corner"]]
+    vcm = levels["vcm"]
+    values = [(net, f"{vcm:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
 
     # Set the bias lines and the V_R taps too: without them the trials at
     # ss_cold found no operating point, and the solver's excursions took the
     # string's resistors outside their model's range.
-    lines = LINES[corner["corner"]]
-    vcm = VCM[corner["corner"]]
-    values += [(f"xtop.{line}", f"{level:g}") for line, level in lines.items() if line != "vr"]
+    values += [(f"xtop.{line}", f"{levels['lines'][line]:g}") for line in BIAS_LINES]
     values += [("vcm", f"{vcm:g}")]
-    values += [(f"xtop.{tap}", f"{vcm + share * lines['vr']:.4g}")
+    values += [(f"xtop.{tap}", f"{vcm + share * levels['vr']:.4g}")
                for tap, share in (("vrp2", 0.5), ("vrp1", 0.25), ("vrm1", -0.25), ("vrm2", -0.5))]
+
+    # Set every unit's inner nets as well: with the signal nets and lines
+    # alone, the filter deck at tt and the unit bench's deck with a test unit
+    # lost the operating point, and both converged with them.
+    values += unit_levels(corner, units)
 
     # Hold the SR latch during a transient's operating point as well. gmin
     # stepping clears a .nodeset, and with the latch at its balance point the
@@ -215,8 +424,14 @@ def nodeset(corner):
 
 
 def logic_sources(waves):
-    """A bench source for each logic pin of the top, each through a kit buffer on vdd_dig."""
-    return "\n".join(f"V_{pin} s_{pin} 0 {waves[pin]}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
+    """A bench source for each logic pin of the top, each through a kit buffer on vdd_dig.
+
+    A 100 ps RC sits between each source and its buffer: the search alters the
+    code sources in a stopped transient, and the resumed run stopped with
+    'timestep too small' at a buffer fed by the bare step (tt, unit bench).
+    """
+    return "\n".join(f"V_{pin} d_{pin} 0 {waves[pin]}\nR_{pin} d_{pin} s_{pin} 10k\nC_{pin} s_{pin} 0 10f\n"
+                     f"XB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
                      for pin in LOGIC_PINS)
 
 
@@ -292,7 +507,7 @@ def _levels(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def search_sources(corner, bits=SEARCH_BITS, code=32):
+def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):
     """Drivers of the logic pins for the settling phase and a run of bits, through kit buffers.
 
     The code pins are DC sources, altered between bits by search_control.
@@ -316,7 +531,7 @@ def search_sources(corner, bits=SEARCH_BITS, code=32):
         "az": _levels(az), "pre": _levels(pre), "integ": _levels(integ), "strobe": _levels(strobe),
     }
     waves.update({f"code{bit}": f"dc {{vdd_dig*{(code >> bit) & 1}}}" for bit in range(6)})
-    return "\n".join([logic_sources(waves), nodeset(corner)])
+    return "\n".join([logic_sources(waves), nodeset(corner, units)])
 
 
 def alter_code(variable, vdd_dig, indent=""):

@@ -17,3 +17,4 @@ else
 unit-budget:
 	python3 scripts/unit/budget.py --mismatch $(UNIT_DRAWS) --corner $(CORNER) --out $(UNIT_OUT)
 endif
+

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -54,13 +55,13 @@ def test_set_code_drives_each_bit():
 def test_trial_sources_take_the_code_from_parameters():
     text = bench.trial_sources(CORNER)
     assert ".param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0" in text
-    assert "V_code4 s_code4 0 {vdd_dig*c4}" in text
+    assert "V_code4 d_code4 0 {vdd_dig*c4}" in text
 
 
 def test_search_sources_start_at_code_32_with_half_high():
     text = bench.search_sources(CORNER)
-    assert "V_code5 s_code5 0 dc {vdd_dig*1}" in text and "V_code4 s_code4 0 dc {vdd_dig*0}" in text
-    assert "V_half s_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
+    assert "V_code5 d_code5 0 dc {vdd_dig*1}" in text and "V_code4 d_code4 0 dc {vdd_dig*0}" in text
+    assert "V_half d_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
 
 
 def test_search_sources_open_each_window_fourteen_cycles_into_its_bit():
@@ -121,11 +122,40 @@ def test_nodeset_holds_every_filter_node_at_vcm():
     line, held = bench.nodeset({"corner": "ss_cold"}).splitlines()
     assert held == ".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}"
     values = dict(item.split("=") for item in line.split()[1:])
-    core = [net for net in values if net.startswith("v(xtop.xcore.")]
-    assert len(core) == 14 and len(values) == 35
-    assert values["v(xtop.vbn)"] == "0.975" and values["v(xtop.vrp2)"] == "1.812"
-    for net in core + ["v(outp)", "v(outn)", "v(xtop.rep_p)", "v(xtop.rep_n)"]:
+    nodes = [net for net in values if re.fullmatch(r"v\(xtop\.xcore\.n\d[pn]\)", net)]
+    assert len(nodes) == 14
+    levels = bench.LEVELS["ss_cold"]
+    assert values["v(xtop.vbn)"] == f"{levels['lines']['vbn']:g}"
+    assert float(values["v(xtop.vrp2)"]) == pytest.approx(levels["vcm"] + levels["vr"] / 2, abs=1e-3)
+    assert float(values["v(xtop.vrm2)"]) == pytest.approx(levels["vcm"] - levels["vr"] / 2, abs=1e-3)
+    for net in nodes + ["v(outp)", "v(outn)", "v(xtop.rep_p)", "v(xtop.rep_n)"]:
         assert float(values[net]) == bench.VCM["ss_cold"]
+
+
+def test_nodeset_sets_every_unit_inside():
+    corner = {"corner": "ff_cold"}
+    line, _ = bench.nodeset(corner, units=[("xtest", "tcm")]).splitlines()
+    values = dict(item.split("=") for item in line.split()[1:])
+    inner = bench.unit_inner_nets((ROOT / "ip/ota_unit.spice").read_text())
+    assert {"f1", "f2", "s1", "s2", "vgr", "dump"} <= set(inner)
+    assert not {"inp", "outp", "cmo", "vbn", "vdd", "vss"} & set(inner)
+    unit = bench.LEVELS["ff_cold"]["unit"]
+    for path in ("xtop.xcore.xu1i", "xtop.xcore.xolc", "xtop.xrep.xu", "xtest"):
+        assert float(values[f"v({path}.f1)"]) == pytest.approx(unit["f1"], abs=1e-3)
+        assert float(values[f"v({path}.s2)"]) == pytest.approx(unit["s2"], abs=1e-3)
+    for cm in ("xtop.xcore.cm1", "xtop.xcore.cm7", "xtop.xcore.cmo", "xtop.xrep.cm", "tcm"):
+        assert float(values[f"v({cm})"]) == pytest.approx(unit["cm"], abs=1e-3)
+    # 24 filter units, the replica's and the test unit
+    assert sum(net.endswith(".f1)") for net in values) == 26
+    assert len(values) == len(set(values))
+
+
+def test_unit_instances_need_cmo_on_cmi():
+    text = ".subckt p a b\nXU a b c d e f g h i j k l m n o vdd vss ota_unit\n.ends p\n"
+    with pytest.raises(ValueError):
+        bench.unit_instances(text, "p")
+    with pytest.raises(ValueError):
+        bench.unit_instances(".subckt p a\nR1 a 0 1\n.ends p\n", "p")
 
 
 def test_nodeset_names_inner_nets_of_the_filter():
@@ -179,19 +209,19 @@ def fake_ngspice(folder, monkeypatch, log, returncode=0):
 def test_run_fails_on_a_lost_operating_point(tmp_path, monkeypatch, line):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + line + "\nNote: Transient op finished successfully\n")
     with pytest.raises(bench.BenchError, match="operating point"):
-        bench.run("deck\n.end\n", tmp_path, "deck")
+        bench.run("deck\n.end\n", tmp_path, "deck", presolve=False)
     assert line in (tmp_path / "deck.log").read_text()
 
 
 def test_run_passes_a_clean_log(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
-    assert "trial 32" in bench.run("deck\n.end\n", tmp_path, "deck")
+    assert "trial 32" in bench.run("deck\n.end\n", tmp_path, "deck", presolve=False)
 
 
 def test_run_fails_on_an_error(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + "Error: no such vector\n")
     with pytest.raises(bench.BenchError, match="no such vector"):
-        bench.run("deck\n.end\n", tmp_path, "deck")
+        bench.run("deck\n.end\n", tmp_path, "deck", presolve=False)
 
 
 def test_run_stops_ngspice_at_a_lost_operating_point(tmp_path, monkeypatch):
@@ -200,18 +230,134 @@ def test_run_stops_ngspice_at_a_lost_operating_point(tmp_path, monkeypatch):
     program.write_text(program.read_text().replace("exit 0", "exec sleep 60"))
     started = time.monotonic()
     with pytest.raises(bench.BenchError, match="source stepping failed"):
-        bench.run("deck\n.end\n", tmp_path, "deck")
+        bench.run("deck\n.end\n", tmp_path, "deck", presolve=False)
     assert time.monotonic() - started < 30
 
 
 def test_run_passes_the_search_stops(tmp_path, monkeypatch):
     stops = "".join(f"{index} : condition met: stop  when time > 1e-06\nsimulation interrupted\n" for index in (1, 2))
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + stops)
-    assert "condition met" in bench.run("* deck\n", tmp_path, "deck")
+    assert "condition met" in bench.run("* deck\n", tmp_path, "deck", presolve=False)
 
 
 def test_run_fails_on_an_interruption_without_a_stop(tmp_path, monkeypatch):
     stops = "1 : condition met: stop  when time > 1e-06\nsimulation interrupted\nsimulation interrupted\n"
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG + stops)
     with pytest.raises(bench.BenchError):
-        bench.run("* deck\n", tmp_path, "deck")
+        bench.run("* deck\n", tmp_path, "deck", presolve=False)
+
+
+
+RAW = """Title: a deck
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xtop.vbn)\tvoltage
+\t2\ti(vdd)\tcurrent
+\t3\tv(n.xtop.xm1.nsg13_hv_nmos#si)\tvoltage
+\t4\tv(outp)\tvoltage
+Values:
+ 0\t1.996e-06
+\t0.8
+\t-0.0123
+\t0.5
+\t-1.5
+ 1\t2e-06
+\t0.9004605
+\t-0.0123
+\t0.5
+\t-1.75
+"""
+
+
+def test_read_end_state_keeps_the_last_point_of_the_nets(tmp_path):
+    raw = tmp_path / "start.raw"
+    raw.write_text(RAW)
+    assert bench.read_end_state(raw) == {"xtop.vbn": 0.9004605, "outp": -1.75}
+
+
+@pytest.mark.parametrize("text", ["", RAW.replace("No. Points: 2", "No. Points: 3"), RAW.replace("\t-1.75\n", ""),
+                                  RAW.replace("0.9004605", "nan"), RAW.replace("0.9004605", "0.9x"),
+                                  RAW.replace("Values:", "Numbers:"), RAW.replace(" 1\t2e-06", " 7\t2e-06")])
+def test_read_end_state_fails_on_a_bad_file(tmp_path, text):
+    raw = tmp_path / "start.raw"
+    raw.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_end_state(raw)
+
+
+def test_read_end_state_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_end_state(tmp_path / "none.raw")
+
+
+DECK = """title
+Vdd vdd 0 {vdd}
+Vdig vdd_dig 0 {vdd_dig}
+V_az s_az 0 pwl(0 {vdd_dig} 1e-06 {vdd_dig} 1.0005e-06 0)
+V_code0 s_code0 0 dc {vdd_dig*1}
+Vsig sig 0 dc 0 sin(0 0.2 1meg)
+Vp p 0 pulse(0.5 1 1n 1n 1n 10n 20n)
+R1 a 0 1
+.nodeset v(a)=1
+.ic v(q)=0
+.control
+tran 1n 1u
+.endc
+.end
+"""
+
+
+def test_exact_nodeset_replaces_the_guesses():
+    text = bench.exact_nodeset(DECK, {"a": 0.25, "xtop.vbn": 0.9004605})
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith(".nodeset")] == [".nodeset v(a)=0.25 v(xtop.vbn)=0.9004605"]
+    assert lines.index(".nodeset v(a)=0.25 v(xtop.vbn)=0.9004605") < lines.index(".control")
+    assert ".ic v(q)=0" in lines and "tran 1n 1u" in lines
+
+
+def test_presolve_deck_starts_from_zero_with_the_sources_held():
+    lines = bench.presolve_deck(DECK, "deck_start.raw").splitlines()
+    assert "Vdd vdd 0 pwl(0 0 1e-07 {vdd})" in lines and "Vdig vdd_dig 0 pwl(0 0 1e-07 {vdd_dig})" in lines
+    assert "V_az s_az 0 dc {vdd_dig}" in lines
+    assert "V_code0 s_code0 0 dc {vdd_dig*1}" in lines
+    assert "Vsig sig 0 dc 0" in lines and "Vp p 0 dc 0.5" in lines
+    assert not [line for line in lines if line.startswith((".nodeset", ".ic"))]
+    assert "write deck_start.raw all" in lines
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 2e-09 2e-06 1.996e-06 2e-09"]
+    assert "tran 1n 1u" not in lines
+
+
+@pytest.mark.parametrize("text", ["title\nR1 a 0 1\n.end\n", DECK.replace("Vdig vdd_dig 0 {vdd_dig}", ""),
+                                  DECK.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 pwl(0 0 1u {vdd})"),
+                                  DECK.replace("pwl(0 {vdd_dig}", "pwl(1n {vdd_dig}")])
+def test_presolve_deck_fails_on_a_deck_it_cannot_start(text):
+    with pytest.raises(bench.BenchError):
+        bench.presolve_deck(text, "x.raw")
+
+
+def test_exact_nodeset_needs_a_control_section():
+    with pytest.raises(bench.BenchError):
+        bench.exact_nodeset("title\nR1 a 0 1\n.end\n", {"a": 1.0})
+
+
+def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    program = tmp_path / "bin/ngspice"
+    program.write_text(f"#!/bin/sh\ncase $2 in *_start.sp) cp {tmp_path / 'raw.txt'} deck_start.raw;; esac\n"
+                       + program.read_text().split("\n", 1)[1])
+    (tmp_path / "raw.txt").write_text(RAW)
+    bench.run(DECK, tmp_path, "deck", presolve=True)
+    ran = (tmp_path / "deck.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in ran
+    assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
+
+
+def test_run_fails_when_the_start_leaves_no_state(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    with pytest.raises(bench.BenchError):
+        bench.run(DECK, tmp_path, "deck", presolve=True)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from leapfrog import bench
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # load the bench as a module
@@ -42,7 +44,7 @@ def test_transistors_skip_comments_and_other_elements():
 
 
 def test_subckt_joins_continuations():
-    ports, body = unit.subckt(DECK, "pair")
+    ports, body = bench.subckt(DECK, "pair")
     assert ports == ["a", "b", "vdd", "vss"]
     assert body[0].endswith("ng=2")
 
@@ -53,7 +55,7 @@ BAD = [(DECK, "missing"), (DECK + DECK, "pair"), (".subckt open a\nr1 a 0 1\n", 
 @pytest.mark.parametrize("text, name", BAD)
 def test_subckt_fails_on_bad_netlists(text, name):
     with pytest.raises(ValueError):
-        unit.subckt(text, name)
+        bench.subckt(text, name)
 
 
 def test_bias_lines_are_inner_nets_of_the_top():
