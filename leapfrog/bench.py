@@ -125,6 +125,20 @@ write {raw} all
 .endc
 .end
 """
+
+# The end of that start still holds nets that settle only through leakage (the
+# replica and comparator when powered down, the latch held by .ic), and from
+# it the default solver lost the point again. KLU, whose pivoting gets
+# through the PSP devices' singular inner nodes, solves it from there, and KLU
+# ran about ten times slower in a transient, so it finds the point alone.
+SOLVE_CONTROL = """.option klu
+.control
+set filetype=ascii
+op
+write {raw} all
+.endc
+.end
+"""
 _WAVE = re.compile(r"\b(pwl|sin|pulse)\s*\(\s*([^)]*)\)", re.I)
 
 
@@ -223,20 +237,30 @@ def exact_nodeset(deck_text, voltages):
     return "\n".join(kept[:at] + [line] + kept[at:]) + "\n"
 
 
+def solve_deck(deck_text, raw):
+    """The deck's circuit with a control section that finds its operating point by KLU and writes it."""
+    at = deck_text.lower().find("\n.control")
+    if at < 0:
+        raise BenchError("deck has no .control section")
+    return deck_text[:at + 1] + SOLVE_CONTROL.format(raw=raw)
+
+
 def run(deck_text, folder, name, presolve=False):
     """Run one deck with ngspice in folder and return its log; any error raises.
 
     With presolve, the deck's circuit is first started from 0 V in a run of
-    its own (presolve_deck) and the deck then runs from a .nodeset of every
-    net at the end of that start.
+    its own (presolve_deck), its operating point is then solved by KLU from
+    the end of that start (solve_deck), and the deck runs from a .nodeset of
+    every net at that point.
     ngspice is stopped as soon as it reports a lost operating point. No
     wall-clock limit is set here: the bench's minutes in the signoff
     configuration bound the whole command. The CPU time of each run is printed.
     """
     if presolve:
-        raw = f"{name}_start.raw"
-        _ngspice(presolve_deck(deck_text, raw), folder, f"{name}_start")
-        deck_text = exact_nodeset(deck_text, read_end_state(Path(folder) / raw))
+        _ngspice(presolve_deck(deck_text, f"{name}_start.raw"), folder, f"{name}_start")
+        started = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_start.raw"))
+        _ngspice(solve_deck(started, f"{name}_op.raw"), folder, f"{name}_op")
+        deck_text = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_op.raw"))
     return _ngspice(deck_text, folder, name)
 
 

@@ -274,6 +274,33 @@ Values:
 """
 
 
+OP_RAW = """Title: a deck
+Plotname: Operating Point
+No. Variables: 2
+No. Points: 1
+Variables:
+\t0\tv(xtop.vbn)\tvoltage
+\t1\tv(outp)\tvoltage
+Values:
+ 0\t0.9
+\t1.8
+"""
+
+
+def test_solve_deck_finds_the_point_by_klu():
+    text = bench.solve_deck(DECK, "deck_op.raw")
+    assert ".option klu\n.control\nset filetype=ascii\nop\nwrite deck_op.raw all\n" in text
+    assert "tran" not in text and ".nodeset v(a)=1" in text
+    with pytest.raises(bench.BenchError):
+        bench.solve_deck("title\nR1 a 0 1\n.end\n", "x.raw")
+
+
+def test_read_end_state_reads_an_operating_point(tmp_path):
+    raw = tmp_path / "op.raw"
+    raw.write_text(OP_RAW)
+    assert bench.read_end_state(raw) == {"xtop.vbn": 0.9, "outp": 1.8}
+
+
 def test_read_end_state_keeps_the_last_point_of_the_nets(tmp_path):
     raw = tmp_path / "start.raw"
     raw.write_text(RAW)
@@ -348,13 +375,17 @@ def test_exact_nodeset_needs_a_control_section():
 def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
     program = tmp_path / "bin/ngspice"
-    program.write_text(f"#!/bin/sh\ncase $2 in *_start.sp) cp {tmp_path / 'raw.txt'} deck_start.raw;; esac\n"
+    program.write_text(f"#!/bin/sh\ncase $2 in *_start.sp) cp {tmp_path / 'raw.txt'} deck_start.raw;;\n"
+                       f"*_op.sp) cp {tmp_path / 'op.txt'} deck_op.raw;; esac\n"
                        + program.read_text().split("\n", 1)[1])
     (tmp_path / "raw.txt").write_text(RAW)
+    (tmp_path / "op.txt").write_text(OP_RAW)
     bench.run(DECK, tmp_path, "deck", presolve=True)
-    ran = (tmp_path / "deck.sp").read_text()
-    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in ran
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
+    solve = (tmp_path / "deck_op.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in solve and ".option klu" in solve
+    ran = (tmp_path / "deck.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in ran and "klu" not in ran
 
 
 def test_run_fails_when_the_start_leaves_no_state(tmp_path, monkeypatch):
