@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Common-mode loop gain of every node at the calibrated code, by voltage and current injection.
+"""Common-mode loop gain of every node at the code cal_sar finds, by voltage and current injection.
 
 A series source alone reads the loop wrongly above a few MHz, where the load
 gates on cmi are no longer a far higher impedance than the diode on cmo. With
@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 NODES = ("cm1", "cm2", "cm3", "cm4", "cm5", "cm6", "cm7", "cmo")
@@ -43,7 +44,7 @@ def opened(path, lines, instance):
     return text.replace(f".ends {instance}", "\n".join(sources) + f"\n.ends {instance}")
 
 
-def deck(corner, folder):
+def deck(corner, folder, code):
     core = folder / "filter_core_open.spice"
     core.write_text(opened("ip/filter_core.spice", NODES, "filter_core"))
     includes = bench.includes(corner, parents=("ip/replica.spice",)) + f"\n.include {core}\n" \
@@ -66,12 +67,11 @@ alter @i.{where}.iinj_{line}[acmag]=0""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner)}
+{bench.held_sources(corner, code)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 .control
 set wr_singlescale
 set wr_vecnames
-{bench.search_control(corner['vdd_dig'])}
 {body}
 .endc
 .end
@@ -81,9 +81,9 @@ set wr_vecnames
 def run_cmfb():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(deck(corner, folder), folder, "cmfb", presolve=True)
-    _, code = bench.search_result(log)
-    print(f"cmfb: loops opened at the calibrated code {code}", file=sys.stderr)
+    code = system.path_code(corner, folder, "cmfb")
+    bench.run(deck(corner, folder, code), folder, "cmfb", presolve=True)
+    print(f"cmfb: loops opened at code {code}", file=sys.stderr)
     margins = {}
     for line in NODES:
         frequency, v1 = measure.ac_response(measure.read_wrdata(folder / f"v1_{line}.txt"))

@@ -2,10 +2,11 @@
 """Replica output-conductance bench: the search's cut-off shift with the replica
 unit's output conductance doubled and halved (design review R6).
 
-One ngspice run replays the search to find the calibrated code, reads the output
-conductance of a test unit hung on the same bias lines, and then runs one trial
-at that code three times: as drawn, with a conductance across the replica's
-outputs equal to the unit's own (doubled), and with minus half of it (halved).
+cal_sar's code comes from a calibration on the calibration path. One ngspice run
+then reads the output conductance of a test unit hung on the top's bias lines at
+that code, and runs one trial at that code three times: as drawn, with a
+conductance across the replica's outputs equal to the unit's own (doubled), and
+with minus half of it (halved).
 The swing of the replica from integ's rising edge to the comparator's latch
 clock, which fires a few ns after strobe ends the window, sets the g at which
 the search stops, so each swing gives the cut-off shift the search would make.
@@ -20,6 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 # output drive for the conductance read, each side
@@ -43,7 +45,7 @@ def perturbed_replica(folder):
     return path
 
 
-def deck(corner, folder):
+def deck(corner, folder, code):
     replica = perturbed_replica(folder)
     includes = bench.includes(corner, parents=("ip/filter_core.spice",)) + f"\n.include {replica}\n" \
         + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
@@ -69,7 +71,7 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner, units=[("xtest", "tcm")])}
+{bench.search_sources(corner, bits=len(CASES), code=code, units=[("xtest", "tcm")])}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * a test unit on the top's bias lines, inputs at vcm, outputs held around vcm
@@ -83,17 +85,15 @@ Von toutn tco dc 0 ac {DRIVE_V} 180
 * made in the const plot, before any analysis, so that every analysis sees them
 let gside = 0
 let gpert = 0
-{bench.search_control(corner['vdd_dig'], settle=False)}
 
-* the unit's output conductance at the calibrated code
+* the unit's output conductance at the code
 ac lin 1 1k 1k
 let ipos = real(i(vop))
 let ineg = real(i(von))
 echo "output currents $&ipos $&ineg"
 let const.gside = -(ipos-ineg)/2/{DRIVE_V}
 
-* one bit at the calibrated code for each case, in a transient of its own
-* from the same start as the search
+* one bit at the code for each case, in one transient from the start
 {body}
 .endc
 .end
@@ -103,8 +103,8 @@ let const.gside = -(ipos-ineg)/2/{DRIVE_V}
 def run_gout():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(deck(corner, folder), folder, "gout", presolve=True)
-    _, code = bench.search_result(log)
+    code = system.path_code(corner, folder, "gout")
+    log = bench.run(deck(corner, folder, code), folder, "gout", presolve=True)
     found = CONDUCTANCE.search(log)
     if not found:
         raise bench.BenchError("gout: no output currents in the log")

@@ -264,7 +264,6 @@ def read_loads(log):
 
 
 def filter_deck(corner, code):
-    sources = bench.logic_sources(bench.held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0, az=1))
     return f"""system filter at code {code}, {corner['corner']}
 {bench.includes(corner)}
 .option method=gear reltol=1e-4
@@ -272,8 +271,7 @@ Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
 
 * logic held at the calibrated code
-{sources}
-{bench.nodeset(corner)}
+{bench.held_sources(corner, code)}
 
 * differential input, 200 mV peak
 {bench.top_instance(f"Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})")}
@@ -360,6 +358,30 @@ def run_system():
         bench.figure(name, value)
 
 
+def path_with_loads(corner, folder, name):
+    """The calibration path written into folder, with the line loads of the core read from one unit."""
+    loads = read_loads(bench.run(load_deck(corner), folder, "loads"))
+    for line, (to_vss, to_vdd) in loads.items():
+        print(f"{name}: {line} loaded with {to_vss * 1e12:.3f} pF to vss and {to_vdd * 1e12:.3f} pF to vdd",
+              file=sys.stderr, flush=True)
+    path = folder / "calibration_path.spice"
+    path.write_text(calibration_path(loads))
+    return path
+
+
+def path_code(corner, folder, name):
+    """The code cal_sar finds in a normal calibration on the calibration path, or fail on cal_err."""
+    if not bench.COSIM_LIBRARY.exists():
+        raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
+    path = path_with_loads(corner, folder, name)
+    bench.run(calibration_deck(corner, path=path), folder, "calibration")
+    found = read_calibration(folder / "calibration.txt", corner["vdd_dig"], power=False)
+    if found["cal_err"]:
+        raise bench.BenchError(f"{name}: cal_err on the calibration path, code {found['code']}")
+    print(f"{name}: cal_sar found code {found['code']} on the calibration path", file=sys.stderr, flush=True)
+    return found["code"]
+
+
 def _run_one(job):
     deck, folder, name = job
     return bench.run(deck, folder, name)
@@ -375,13 +397,7 @@ def run_ramp_case():
     if not bench.COSIM_LIBRARY.exists():
         raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
 
-    # measure the core's line loads
-    loads = read_loads(bench.run(load_deck(corner), folder, "loads"))
-    for line, (to_vss, to_vdd) in loads.items():
-        print(f"ramp: {line} loaded with {to_vss * 1e12:.3f} pF to vss and {to_vdd * 1e12:.3f} pF to vdd",
-              file=sys.stderr, flush=True)
-    path = folder / "calibration_path.spice"
-    path.write_text(calibration_path(loads))
+    path = path_with_loads(corner, folder, "ramp")
 
     # run both calibrations at once
     jobs = [

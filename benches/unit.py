@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Unit bench: linearity and headroom of one OTA unit at the calibrated code."""
+"""Unit bench: linearity and headroom of one OTA unit at the code cal_sar finds on the calibration path."""
 
 import argparse
 import re
@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 # ngspice names a flattened inner net instance.net, so a top-level net called xtop.vbn is the
@@ -69,7 +70,7 @@ def device_lines(case, devices):
     return "\n".join(lines)
 
 
-def deck(corner, devices):
+def deck(corner, devices, code):
     bias = " ".join(f"xtop.{line}" for line in BIAS_LINES)
     cases = []
     for case, (sign_in, sign_out) in CASES.items():
@@ -83,7 +84,7 @@ op
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner, units=[("xtest", "tcm")])}
+{bench.held_sources(corner, code, units=[("xtest", "tcm")])}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * hang the test unit on the top's bias lines
@@ -104,7 +105,6 @@ Von toutn tco dc 0
 .control
 set wr_singlescale
 set wr_vecnames
-{bench.search_control(corner['vdd_dig'])}
 
 * read the tail current at zero input
 op
@@ -147,8 +147,8 @@ def run_unit():
     inner_nets((bench.ROOT / "ip/molar_leapfrog.spice").read_text(), "molar_leapfrog", BIAS_LINES)
     print(f"unit: headroom read on {', '.join(name for name, _ in devices)}", file=sys.stderr)
 
-    log = bench.run(deck(corner, devices), folder, "unit", presolve=True)
-    _, code = bench.search_result(log)
+    code = system.path_code(corner, folder, "unit")
+    log = bench.run(deck(corner, devices, code), folder, "unit", presolve=True)
 
     # compare the tail current with the filter's
     tail1, tail2, tail_core = number(TAIL, log, "tail current")

@@ -128,17 +128,21 @@ write {raw} all
 
 # The end of that start still holds nets that settle only through leakage (the
 # replica and comparator when powered down, the latch held by .ic), and from
-# it the default solver lost the point again. KLU, whose pivoting gets
-# through the PSP devices' singular inner nodes, solves it from there, and KLU
-# ran about ten times slower in a transient, so it finds the point alone.
-SOLVE_CONTROL = """.option klu
-.control
+# it either solver could lose the point: the default one on the unit bench's
+# deck at tt, KLU on the cmfb deck at tt. The point is therefore solved by the
+# default solver and, if that loses it, by KLU, whose pivoting takes another
+# path through the PSP devices' singular inner nodes. KLU ran about ten times
+# slower in a transient, so it only ever finds the point.
+SOLVERS = (("sparse", ""), ("klu", ".option klu\n"))
+SOLVE_CONTROL = """{option}.control
 set filetype=ascii
 op
 write {raw} all
 .endc
 .end
 """
+
+
 _WAVE = re.compile(r"\b(pwl|sin|pulse)\s*\(\s*([^)]*)\)", re.I)
 
 
@@ -237,21 +241,38 @@ def exact_nodeset(deck_text, voltages):
     return "\n".join(kept[:at] + [line] + kept[at:]) + "\n"
 
 
-def solve_deck(deck_text, raw):
-    """The deck's circuit with a control section that finds its operating point by KLU and writes it."""
+def solve_deck(deck_text, raw, option=""):
+    """The deck's circuit with a control section that finds its operating point and writes it."""
     at = deck_text.lower().find("\n.control")
     if at < 0:
         raise BenchError("deck has no .control section")
-    return deck_text[:at + 1] + SOLVE_CONTROL.format(raw=raw)
+    return deck_text[:at + 1] + SOLVE_CONTROL.format(option=option, raw=raw)
+
+
+def solve(deck_text, folder, name):
+    """The operating point of a deck, by each solver in turn until one keeps it, or fail."""
+    lost = []
+    for solver, option in SOLVERS:
+        raw = f"{name}_{solver}.raw"
+        try:
+            _ngspice(solve_deck(deck_text, raw, option), folder, f"{name}_{solver}")
+        except BenchError as error:
+            if "lost the DC operating point" not in str(error):
+                raise
+            print(f"{name}: the {solver} solver lost the point, next solver", file=sys.stderr, flush=True)
+            lost.append(str(error))
+            continue
+        return read_end_state(Path(folder) / raw)
+    raise BenchError("; ".join(lost))
 
 
 def run(deck_text, folder, name, presolve=False):
     """Run one deck with ngspice in folder and return its log; any error raises.
 
     With presolve, the deck's circuit is first started from 0 V in a run of
-    its own (presolve_deck), its operating point is then solved by KLU from
-    the end of that start (solve_deck), and the deck runs from a .nodeset of
-    every net at that point.
+    its own (presolve_deck), its operating point is then solved from the end
+    of that start (solve), and the deck runs from a .nodeset of every net at
+    that point.
     ngspice is stopped as soon as it reports a lost operating point. No
     wall-clock limit is set here: the bench's minutes in the signoff
     configuration bound the whole command. The CPU time of each run is printed.
@@ -259,8 +280,7 @@ def run(deck_text, folder, name, presolve=False):
     if presolve:
         _ngspice(presolve_deck(deck_text, f"{name}_start.raw"), folder, f"{name}_start")
         started = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_start.raw"))
-        _ngspice(solve_deck(started, f"{name}_op.raw"), folder, f"{name}_op")
-        deck_text = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_op.raw"))
+        deck_text = exact_nodeset(deck_text, solve(started, folder, f"{name}_op"))
     return _ngspice(deck_text, folder, name)
 
 
@@ -529,6 +549,12 @@ def _levels(edges):
         points.append(f"{time:.6g} {value}")
         level = high
     return "pwl(" + " ".join(points) + ")"
+
+
+def held_sources(corner, code, units=()):
+    """Logic pins held as after done at a code (bias on, half-LSB on, replica idle), with the nodeset."""
+    levels = held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0, az=1)
+    return "\n".join([logic_sources(levels), nodeset(corner, units)])
 
 
 def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):

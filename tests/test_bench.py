@@ -288,7 +288,7 @@ Values:
 
 
 def test_solve_deck_finds_the_point_by_klu():
-    text = bench.solve_deck(DECK, "deck_op.raw")
+    text = bench.solve_deck(DECK, "deck_op.raw", ".option klu\n")
     assert ".option klu\n.control\nset filetype=ascii\nop\nwrite deck_op.raw all\n" in text
     assert "tran" not in text and ".nodeset v(a)=1" in text
     with pytest.raises(bench.BenchError):
@@ -376,14 +376,14 @@ def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
     program = tmp_path / "bin/ngspice"
     program.write_text(f"#!/bin/sh\ncase $2 in *_start.sp) cp {tmp_path / 'raw.txt'} deck_start.raw;;\n"
-                       f"*_op.sp) cp {tmp_path / 'op.txt'} deck_op.raw;; esac\n"
+                       f"*_op_sparse.sp) cp {tmp_path / 'op.txt'} deck_op_sparse.raw;; esac\n"
                        + program.read_text().split("\n", 1)[1])
     (tmp_path / "raw.txt").write_text(RAW)
     (tmp_path / "op.txt").write_text(OP_RAW)
     bench.run(DECK, tmp_path, "deck", presolve=True)
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
-    solve = (tmp_path / "deck_op.sp").read_text()
-    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in solve and ".option klu" in solve
+    solve = (tmp_path / "deck_op_sparse.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in solve and ".option klu" not in solve
     ran = (tmp_path / "deck.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in ran and "klu" not in ran
 
@@ -392,3 +392,28 @@ def test_run_fails_when_the_start_leaves_no_state(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
     with pytest.raises(bench.BenchError):
         bench.run(DECK, tmp_path, "deck", presolve=True)
+
+
+def test_held_sources_hold_the_pins_as_after_done():
+    text = bench.held_sources({"corner": "tt"}, 18)
+    assert "V_code1 d_code1 0 {vdd_dig*1}" in text and "V_code0 d_code0 0 {vdd_dig*0}" in text
+    assert "V_half d_half 0 {vdd_dig*1}" in text and "V_az d_az 0 {vdd_dig*1}" in text
+    assert "V_pre d_pre 0 {vdd_dig*0}" in text and "V_bias_on d_bias_on 0 {vdd_dig*1}" in text
+    assert "pwl" not in text and text.count(".nodeset") == 1
+
+
+def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
+    program = tmp_path / "bin/ngspice"
+    program.write_text(f"#!/bin/sh\ncase $2 in *_sparse.sp) echo '{LOST[0]}' >&2; exit 0;;\n"
+                       f"*_klu.sp) cp {tmp_path / 'op.txt'} deck_op_klu.raw;; esac\n"
+                       + program.read_text().split("\n", 1)[1])
+    (tmp_path / "op.txt").write_text(OP_RAW)
+    assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
+    assert ".option klu" in (tmp_path / "deck_op_klu.sp").read_text()
+
+
+def test_solve_fails_when_every_solver_loses_the_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, LOST[0] + "\n")
+    with pytest.raises(bench.BenchError, match="lost the DC operating point"):
+        bench.solve(DECK, tmp_path, "deck_op")
