@@ -161,9 +161,11 @@ def _held(line):
         if not values:
             raise BenchError(f"an empty {kind}: {line}")
         start = values[0]
-    held = line[:found.start()] + f"dc {start}" + line[found.end():]
-    # a plain dc value before the wave would now be doubled
-    return re.sub(r"\bdc\s+\S+\s+dc\b", "dc", held, flags=re.I)
+    before, after = line[:found.start()], line[found.end():]
+    if re.search(r"\bdc\b", before, re.I):
+        # the operating point takes the dc value where one is given
+        return (before + after).rstrip()
+    return before + f"dc {start}" + after
 
 
 def presolve_deck(deck_text, raw):

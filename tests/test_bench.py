@@ -327,7 +327,7 @@ Vdd vdd 0 {vdd}
 Vdig vdd_dig 0 {vdd_dig}
 V_az s_az 0 pwl(0 {vdd_dig} 1e-06 {vdd_dig} 1.0005e-06 0)
 V_code0 s_code0 0 dc {vdd_dig*1}
-Vsig sig 0 dc 0 sin(0 0.2 1meg)
+Vsig sig 0 dc 0 ac 1 sin(0 0.2 1meg)
 Vp p 0 pulse(0.5 1 1n 1n 1n 10n 20n)
 R1 a 0 1
 .nodeset v(a)=1
@@ -352,7 +352,7 @@ def test_presolve_deck_starts_from_zero_with_the_sources_held():
     assert "Vdd vdd 0 pwl(0 0 1e-07 {vdd})" in lines and "Vdig vdd_dig 0 pwl(0 0 1e-07 {vdd_dig})" in lines
     assert "V_az s_az 0 dc {vdd_dig}" in lines
     assert "V_code0 s_code0 0 dc {vdd_dig*1}" in lines
-    assert "Vsig sig 0 dc 0" in lines and "Vp p 0 dc 0.5" in lines
+    assert "Vsig sig 0 dc 0 ac 1" in lines and "Vp p 0 dc 0.5" in lines
     assert not [line for line in lines if line.startswith((".nodeset", ".ic"))]
     assert "write deck_start.raw all" in lines
     assert [line for line in lines if line.startswith("tran ")] == ["tran 2e-09 2e-06 1.996e-06 2e-09"]
