@@ -127,13 +127,16 @@ write {raw} all
 """
 
 # The end of that start still holds nets that settle only through leakage (the
-# replica and comparator when powered down, the latch held by .ic), and from
-# it either solver could lose the point: the default one on the unit bench's
-# deck at tt, KLU on the cmfb deck at tt. The point is therefore solved by the
-# default solver and, if that loses it, by KLU, whose pivoting takes another
-# path through the PSP devices' singular inner nodes. KLU ran about ten times
-# slower in a transient, so it only ever finds the point.
-SOLVERS = (("sparse", ""), ("klu", ".option klu\n"))
+# replica and comparator when powered down), and from it both solvers lost the
+# point (the unit, cmfb and filter decks at tt and ff_cold). With a shunt of
+# 1e8 Ohm on every net in place of the configuration's 1e10 the default solver
+# found it in one Newton solution, and the deck itself, at 1e10, then
+# converged from there at once (unit deck at tt: the replica's powered-down
+# outputs moved from 0.40 to 0.017 V). KLU, whose pivoting takes another path
+# through the PSP devices' singular inner nodes, is tried next; it ran about
+# ten times slower in a transient, so it only ever finds the point.
+SOLVE_SHUNT = 1e8
+SOLVERS = (("sparse", f".option rshunt={SOLVE_SHUNT:g}\n"), ("klu", f".option klu rshunt={SOLVE_SHUNT:g}\n"))
 SOLVE_CONTROL = """{option}.control
 set filetype=ascii
 op

@@ -384,6 +384,7 @@ def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
     solve = (tmp_path / "deck_op_sparse.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in solve and ".option klu" not in solve
+    assert ".option rshunt=1e+08" in solve
     ran = (tmp_path / "deck.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in ran and "klu" not in ran
 
