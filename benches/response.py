@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Response bench: the calibration search replayed in one ngspice run, then AC and offset.
+"""Response bench: the calibration search replayed, then AC and offset at the found code.
 
-One run keeps one mismatch draw for the whole search and the filter measurement.
-Each trial starts from an operating point at its code, so the DAC settling is not
-simulated here; the system bench covers it.
+The search runs in one transient, and the filter at the found code in a second
+run of the same devices, so both see one mismatch draw.
 """
 
 import argparse
@@ -34,13 +33,21 @@ set wr_vecnames
 
 
 def search_deck(corner):
-    return deck(corner, f"""{bench.search_control(corner['vdd_dig'])}
-op
+    return deck(corner, bench.search_control(corner["vdd_dig"], settle=False))
+
+
+def filter_deck(corner, code):
+    """The filter at the found code, held as after done.
+
+    It has the search deck's devices in the same order, so the same seed gives
+    it the same mismatch draw.
+    """
+    return deck(corner, """op
 let offset = 1000*(v(outp)-v(outn))
 echo "offset_mv_raw $&offset"
 ac lin 600 0.05meg 60meg
 let h = v(outp)-v(outn)
-wrdata response.txt h""")
+wrdata response.txt h""", sources=lambda corner: bench.held_sources(corner, code))
 
 
 def rail_deck(corner):
@@ -58,11 +65,11 @@ wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.
 def run_response():
     corner = bench.environment()
     folder = corner["dir"]
-    log = bench.run(search_deck(corner), folder, "search", presolve=True)
-    trials, code = bench.search_result(log)
+    trials, code = bench.search_result(bench.run(search_deck(corner), folder, "search", presolve=True))
+    log = bench.run(filter_deck(corner, code), folder, "filter", presolve=True)
     offset = re.search(r"^offset_mv_raw (\S+)$", log, re.M)
     if not offset:
-        raise bench.BenchError("search: no offset in the log")
+        raise bench.BenchError("filter: no offset in the log")
 
     # precharge error of each trial, against -2 V_R
     worst_precharge = 0.0
