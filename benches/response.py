@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Response bench: the calibration search replayed, then AC and offset at the found code.
+"""Response bench: cal_sar's calibration on mismatch, then AC and offset at the found code.
 
-The search runs in one transient, and the filter at the found code in a second
-run of the same devices, so both see one mismatch draw.
+cal_sar calibrates the calibration path (the top without its filter core, which
+the search sees only through its line loads), and the whole top is then
+measured at the found code. Both decks put the top first, so the path's
+devices get the same mismatch draw in both; the bench checks this on the
+drawn sizes of a few devices.
 """
 
 import argparse
@@ -12,16 +15,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 
 def deck(corner, control, initial="", sources=bench.search_sources):
-    return f"""response search at {corner['corner']}
+    return f"""response at {corner['corner']}
 {bench.includes(corner)}
+{bench.top_instance()}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
 {sources(corner)}
-{bench.top_instance()}
 {initial}
 .control
 set wr_singlescale
@@ -32,19 +36,12 @@ set wr_vecnames
 """
 
 
-def search_deck(corner):
-    return deck(corner, bench.search_control(corner["vdd_dig"], settle=False))
-
-
 def filter_deck(corner, code):
-    """The filter at the found code, held as after done.
-
-    It has the search deck's devices in the same order, so the same seed gives
-    it the same mismatch draw.
-    """
-    return deck(corner, """op
+    """The filter at the found code, held as after done."""
+    return deck(corner, f"""op
 let offset = 1000*(v(outp)-v(outn))
 echo "offset_mv_raw $&offset"
+{bench.draw_control()}
 ac lin 600 0.05meg 60meg
 let h = v(outp)-v(outn)
 wrdata response.txt h""", sources=lambda corner: bench.held_sources(corner, code))
@@ -65,21 +62,16 @@ wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.
 def run_response():
     corner = bench.environment()
     folder = corner["dir"]
-    trials, code = bench.search_result(bench.run(search_deck(corner), folder, "search", presolve=True))
+    code, drawn = system.path_code(corner, folder, "response", draw=True)
     log = bench.run(filter_deck(corner, code), folder, "filter", presolve=True)
+    if bench.read_draw(log, "filter") != drawn:
+        raise bench.BenchError("the calibration path and the filter got different mismatch draws")
     offset = re.search(r"^offset_mv_raw (\S+)$", log, re.M)
     if not offset:
         raise bench.BenchError("filter: no offset in the log")
 
-    # precharge error of each trial, against -2 V_R
-    worst_precharge = 0.0
-    for trial, precharge, threshold, comp in trials:
-        error = 100 * (precharge + threshold) / threshold
-        worst_precharge = max(worst_precharge, abs(error))
-        print(f"response: trial {trial}, precharge error {error:+.3f}%, comp {comp:.2f} V", file=sys.stderr)
-
     # precharge from a rail
-    bench.run(rail_deck(corner), folder, "precharge_rail")
+    bench.run(rail_deck(corner), folder, "precharge_rail", presolve=True)
     record = measure.read_wrdata(folder / "precharge_rail.txt")
     vrep, vref = record.vector("vrep")[-1], record.vector("vref")[-1]
 
@@ -87,7 +79,6 @@ def run_response():
     figures = {"code": code}
     figures.update(measure.measure_ac(frequency, response))
     figures["offset_mv"] = float(offset.group(1))
-    figures["precharge_error_pct"] = worst_precharge
     figures["precharge_rail_error_pct"] = abs(100 * (vrep + vref) / vref)
     for name, value in figures.items():
         bench.figure(name, value)

@@ -75,8 +75,14 @@ XEN en_b en_r vdd_dig 0 sg13g2_buf_1
 """
 
 
-def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt", path=None):
-    """A calibration of the whole top, or with path (a file of calibration_path) of the calibration path alone."""
+def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record="calibration.txt", path=None,
+                     draw=False):
+    """A calibration of the whole top, or with path (a file of calibration_path) of the calibration path alone.
+
+    The top comes before the bench's logic, so that with mismatch its devices
+    get the same draw as in any other deck that puts the top first. With draw
+    the log gets the sizes of bench.DRAW_PROBES.
+    """
     if path is None:
         circuit = bench.includes(corner)
         top = "* filter top, input held at vcm\n" + bench.top_instance("Vsig sig 0 dc 0")
@@ -94,9 +100,9 @@ def calibration_deck(corner, ramp=RAMP, enable_at=ENABLE_AT, end=CAL_END, record
 * supplies ramp from zero
 Vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
 Vdig vdd_dig 0 pwl(0 0 {RAMP} {{vdd_dig}})
-{logic_drivers(enable_at)}
 
 {top}
+{logic_drivers(enable_at)}
 .control
 * With the d_cosim and bridge devices in the circuit ngspice lowers trtol from
 * its default 7 to 1, which took 2.5 times the time steps for the same result:
@@ -120,6 +126,7 @@ let code3 = v(l_code3)
 let code4 = v(l_code4)
 let code5 = v(l_code5)
 wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok)
+{bench.draw_control() if draw else ""}
 .endc
 .end
 """
@@ -369,16 +376,21 @@ def path_with_loads(corner, folder, name):
     return path
 
 
-def path_code(corner, folder, name):
-    """The code cal_sar finds in a normal calibration on the calibration path, or fail on cal_err."""
+def path_code(corner, folder, name, draw=False):
+    """The code cal_sar finds in a normal calibration on the calibration path, or fail on cal_err.
+
+    With draw, the drawn sizes of bench.DRAW_PROBES are returned as well.
+    """
     if not bench.COSIM_LIBRARY.exists():
         raise bench.BenchError(f"{bench.COSIM_LIBRARY} is missing; run make cosim")
     path = path_with_loads(corner, folder, name)
-    bench.run(calibration_deck(corner, path=path), folder, "calibration")
+    log = bench.run(calibration_deck(corner, path=path, draw=draw), folder, "calibration")
     found = read_calibration(folder / "calibration.txt", corner["vdd_dig"], power=False)
     if found["cal_err"]:
         raise bench.BenchError(f"{name}: cal_err on the calibration path, code {found['code']}")
     print(f"{name}: cal_sar found code {found['code']} on the calibration path", file=sys.stderr, flush=True)
+    if draw:
+        return found["code"], bench.read_draw(log, name)
     return found["code"]
 
 

@@ -396,8 +396,11 @@ Three times the simulation time with the folded build
    its 20 minutes at tt. In a 300 ns transient of the filter with its bias
    (``rusage all``), loading the matrix, that is evaluating the devices,
    took 26.5 of the 34.2 seconds, and the KLU solver was far slower than
-   SPARSE. The benches' time limits and the length of CI must be settled
-   before the build can land.
+   SPARSE. The unit, gout and cmfb benches therefore take their code from a
+   normal calibration by cal_sar on the calibration path (the ramp case's
+   circuit, about 240 to 275 CPU seconds at tt) rather than from the
+   search replayed on the whole top, which took about 800 CPU seconds each
+   in CI; at tt all three found code 18, the system bench's.
 
 A trial's operating point lost with the comparator running
    Each trial of the replayed search took its own operating point with the
@@ -413,13 +416,48 @@ A trial's operating point lost with the comparator running
    cycles, and runs cal_sar's six bits in one transient, which stops at each
    decision while the code sources are altered. At ss_cold the whole search
    ran this way; the operating point after it, for the AC runs at the found
-   code, was still lost.
+   code, was still lost. The benches' AC runs now take place in a deck of
+   their own at the found code, which starts as the next entries describe.
 
 A test unit with forced outputs and no operating point
    The unit and gout benches hang a test unit on the top's bias lines, its
    outputs held at vcm by sources. With it, the top's operating point at tt
    was lost in the held state, where the same deck without it converges.
-   Not solved.
+   Setting the test unit's inner nets by ``.nodeset`` fixed it, and setting
+   every unit's inner nets as well lost it again, so node guesses were not a
+   cure. Fixed by the start described next.
+
+Operating points found from a start-up, not from guesses
+   With the node, line and unit settings of the entries above, the filter
+   deck at tt and ff_cold, the unit deck at tt and the cmfb deck at tt still
+   lost their points, and KLU (``.option klu``) lost the cmfb deck's where the
+   default solver kept the unit deck's. The solver's trouble is twofold: the
+   PSP devices' inner nodes give singular pivots on the way (KLU passes
+   them, the default solver does not always), and in the held state the
+   powered-down replica and comparator have nets that only leakage defines
+   (the replica's outputs sit at 0.017 V in DC but at 0.77 V 2 us after a
+   start). A deck that needs an operating point now runs three times: a
+   start from 0 V with the supplies ramped over 100 ns and every other
+   source held at its value at time zero (2 us, 2 ns steps), then the
+   operating point from the end of that start with a shunt of 1e8 Ohm on
+   every net, by the default solver and, if it loses the point, by KLU, and
+   then the deck itself at its own 1e10 Ohm from a ``.nodeset`` of every net
+   at that point, where it converges at once. Failed stepping in the deck
+   itself still fails the bench. Schematic, stock ngspice: the unit deck at
+   tt converged in 7 s from the shunted point (the replica's outputs moved
+   from 0.40 to 0.017 V in it), and the filter deck at ff_cold, whose shunted
+   point the default solver lost and KLU found, gave code 8 with fc
+   +2.09%, shape 0.86 dB and THD -42.7 dBc. KLU takes about ten times as long
+   as the default solver in a transient (the start-up deck at tt ran 12 min
+   for 0.43 us of its 2.2 us), so it only ever finds an operating point.
+
+The search stopped after an altered code step
+   The search alters the code sources while its transient is stopped at each
+   decision. At tt the run resumed after the second decision stopped on
+   'timestep too small' at 1.595 us, at a logic buffer's input with a bare
+   step and at the DAC's reference node with a 100 ps RC between the source
+   and the buffer (unit and response benches). The code pins now have a
+   2 ns edge (10 kOhm and 200 fF); a DAC step has ten cycles to settle.
 
 The unit's lead capacitors against the output node's droop
    Two 4 fF plates across the degeneration cancelled the fold pole's lag in

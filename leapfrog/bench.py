@@ -309,6 +309,35 @@ def subckt(text, name):
     raise ValueError(f"{name} has no .ends")
 
 
+# devices whose drawn sizes tell one mismatch draw from another, one of each block before the core
+DRAW_PROBES = ("xtop.xbias.xmn0.nsg13_hv_nmos", "xtop.xdac.xmb5.nsg13_hv_pmos", "xtop.xrep.xu.xmt1.nsg13_hv_nmos",
+               "xtop.xcmp.xy1s.nsg13_hv_nmos")
+DRAW = re.compile(r"^draw (.+)$", re.M)
+
+
+def draw_control():
+    """Control lines that echo the drawn width and length of each probe device."""
+    lines = []
+    for index, probe in enumerate(DRAW_PROBES):
+        lines += [f"let draw_w{index} = @n.{probe}[w]", f"let draw_l{index} = @n.{probe}[l]"]
+    return "\n".join(lines + ['echo "draw ' + " ".join(f"$&draw_w{index} $&draw_l{index}"
+                                                       for index in range(len(DRAW_PROBES))) + '"'])
+
+
+def read_draw(log, name):
+    """The probes' drawn sizes from a log of draw_control, or fail."""
+    found = DRAW.findall(log)
+    if len(found) != 1 or len(found[0].split()) != 2 * len(DRAW_PROBES):
+        raise BenchError(f"{name}: no single line of drawn sizes in the log")
+    try:
+        values = [float(value) for value in found[0].split()]
+    except ValueError as error:
+        raise BenchError(f"{name}: drawn sizes unreadable ({error})") from error
+    if not all(value > 0 and math.isfinite(value) for value in values):
+        raise BenchError(f"{name}: drawn sizes not positive")
+    return values
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

@@ -418,3 +418,21 @@ def test_solve_fails_when_every_solver_loses_the_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, LOST[0] + "\n")
     with pytest.raises(bench.BenchError, match="lost the DC operating point"):
         bench.solve(DECK, tmp_path, "deck_op")
+
+
+def test_draw_control_echoes_every_probe():
+    text = bench.draw_control()
+    assert text.count("[w]") == len(bench.DRAW_PROBES) and text.count("[l]") == len(bench.DRAW_PROBES)
+    assert "let draw_w2 = @n.xtop.xrep.xu.xmt1.nsg13_hv_nmos[w]" in text
+
+
+def test_read_draw_reads_one_line_of_sizes():
+    log = "x\ndraw " + " ".join(["3.99518E-06", "9.97371E-07"] * len(bench.DRAW_PROBES)) + "\ny\n"
+    assert bench.read_draw(log, "deck") == [3.99518e-06, 9.97371e-07] * len(bench.DRAW_PROBES)
+
+
+@pytest.mark.parametrize("log", ["", "draw 1e-6 2e-6\n", "draw " + "1e-6 " * 7 + "x\n",
+                                 ("draw " + "1e-6 " * 8 + "\n") * 2, "draw " + "1e-6 " * 7 + "0\n"])
+def test_read_draw_fails_on_a_bad_log(log):
+    with pytest.raises(bench.BenchError):
+        bench.read_draw(log, "deck")

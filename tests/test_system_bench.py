@@ -81,3 +81,11 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         system.read_calibration(tmp_path / "none.txt", VDD_DIG)
+
+
+def test_calibration_deck_puts_the_top_before_the_logic():
+    corner = {"corner": "tt", "header": "/h.spice", "netlist": "/n.spice", "vdd": 3.3, "vdd_dig": 1.2}
+    text = system.calibration_deck(corner, draw=True)
+    assert text.index("XTOP ") < text.index("XBUF_") < text.index(".control")
+    assert "echo \"draw " in text
+    assert "echo \"draw " not in system.calibration_deck(corner)
