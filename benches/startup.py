@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up bench: bias and common-mode loops from 0 V and from the rail."""
+"""Start-up bench: bias and common-mode loops from 0 V, from the rail and after a re-enable."""
 
 import argparse
 import sys
@@ -11,6 +11,12 @@ from leapfrog import bench, measure  # noqa: E402
 
 BIAS_ON = 0.2e-6
 END = 2.2e-6
+EDGE = 0.5e-9
+# re-enable: bias_on low for 200 ns once the first start-up has settled
+REENABLE_OFF = 1.3e-6
+REENABLE_ON = 1.5e-6
+REENABLE_END = REENABLE_ON + END - BIAS_ON
+STARTS = ("zero", "rail", "reenable")
 CODE = 32          # the code cal_sar holds during bias-up
 TOLERANCE = 0.005  # volts around the final value
 
@@ -47,10 +53,25 @@ def level_signals(unit_netlist):
     return signals
 
 
+def bias_on_wave(start):
+    """The bias_on source's pwl for one start, with its last rising edge."""
+    points = [(0, "0"), (BIAS_ON, "0"), (BIAS_ON + EDGE, "{vdd_dig}")]
+    rise = BIAS_ON
+    if start == "reenable":
+        points += [(REENABLE_OFF, "{vdd_dig}"), (REENABLE_OFF + EDGE, "0"),
+                   (REENABLE_ON, "0"), (REENABLE_ON + EDGE, "{vdd_dig}")]
+        rise = REENABLE_ON
+    return "pwl(" + " ".join(f"{time:g} {level}" for time, level in points) + ")", rise
+
+
+def record_end(start):
+    return REENABLE_END if start == "reenable" else END
+
+
 def deck(corner, start):
     waves = bench.held_levels(CODE, half=0, pre=1, integ=0, strobe=0, az=1)
-    waves["bias_on"] = f"pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.5e-9} {{vdd_dig}})"
-    if start == "zero":
+    waves["bias_on"], _ = bias_on_wave(start)
+    if start in ("zero", "reenable"):
         supplies = "Vdd vdd 0 pwl(0 0 0.1u {vdd})\nVdig vdd_dig 0 pwl(0 0 0.1u {vdd_dig})"
         initial = ""
     else:
@@ -69,7 +90,7 @@ def deck(corner, start):
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n {END} 0 1n
+tran 0.5n {record_end(start):g} 0 1n
 {let_lines}
 wrdata startup_{start}.txt {" ".join(SIGNALS)}
 {level_write}
@@ -78,15 +99,20 @@ wrdata startup_{start}.txt {" ".join(SIGNALS)}
 """
 
 
+def settle_times(record, rise):
+    """Settling time of every signal after the rising edge of bias_on at rise, in us."""
+    return {name: measure.settle_us(record.scale, record.vector(name), rise, TOLERANCE) for name in SIGNALS}
+
+
 def run_startup():
     corner = bench.environment()
     folder = corner["dir"]
     worst = {}
-    for start in ("zero", "rail"):
+    for start in STARTS:
         bench.run(deck(corner, start), folder, f"startup_{start}")
         record = measure.read_wrdata(folder / f"startup_{start}.txt")
-        for name in SIGNALS:
-            settle = measure.settle_us(record.scale, record.vector(name), BIAS_ON, TOLERANCE)
+        _, rise = bias_on_wave(start)
+        for name, settle in settle_times(record, rise).items():
             worst[name] = max(settle, worst.get(name, 0.0))
             print(f"startup: from {start}, {name} settles {settle:.3f} us after bias on", file=sys.stderr)
     for name, value in worst.items():

@@ -50,6 +50,16 @@ XVD gvn gvn tvn vss sg13_hv_nmos w=32u l=1u ng=4
 XVB vdd gvn vbn vss sg13_hv_nmos w=8u l=1u              ; a quarter of XVD
 XOFFW gvn enb vss vss sg13_hv_nmos w=1u l=0.5u
 
+* vbp start-up clamp
+* XMTP alone slews vbp's 8 pF from vdd in about 200 ns, after vbn, so the tails
+* conduct with the fold sources still off. The follower pulls vbp with vbn to
+* the level of MFF at a quarter of its density and is cut off at rest.
+XPS gp vbn vss vss sg13_hv_nmos w=4.5u l=3u                ; one tail finger, I1/16
+XPR pr pr vdd vdd sg13_hv_pmos w=8.425u l=1u               ; one MFF finger at I1/16
+XPD gp gp pr pr sg13_hv_pmos w=8u l=0.5u                   ; own well
+XPF vss gp vbp vbp sg13_hv_pmos w=4u l=0.5u                ; half of XPD, own well as well
+XOFFE gp en vdd vdd sg13_hv_pmos w=1u l=0.5u
+
 * vbpr, an MPR copy driven by a follower
 * vbpr and vbrn each carry 25 long gates (about 10 and 20 pF), which a diode slews
 * too slowly. Each line is held by a diode copy of its unit device and driven by a
@@ -128,7 +138,16 @@ XWB vdd strt assist_tail vss sg13_hv_nmos w=32u l=1u ng=8   ; wide, so that the 
 
 * vcm buffer power-down
 XOFFO bo en vdd vdd sg13_hv_pmos w=1u l=0.5u
-XOFFZ vcm enb vss vss sg13_hv_nmos w=1u l=0.5u
+
+* vcm precharge while disabled
+* With en low a follower holds vcm near 0.65 vdd, so that every unit's
+* common-mode loop has its reference as soon as the sinks conduct. The divider
+* and the follower's gate are cut while en is high.
+XZS zt en vdd vdd sg13_hv_pmos w=1u l=0.5u
+XRZT zt zg vss rhigh w=0.5u l=112u                       ; about 300 kOhm
+XRZB zg vss vss rhigh w=0.5u l=210u                      ; about 560 kOhm
+XZG zg en vss vss sg13_hv_nmos w=1u l=0.5u
+XZF vdd zg vcm vss sg13_hv_nmos w=10u l=0.5u
 
 * string and slew assist off after calibration
 * pd cuts the string's two sources and the assist's tail at their gates. With

@@ -41,14 +41,44 @@ at I1/10 slews too slowly. Each is held by a diode copy of its unit device
 and driven by a source follower whose gate sits one Vgs above a small
 replica of that diode, so the follower carries the copy's current at rest
 and slews the line with a large overdrive. The vbrn replica takes its
-current from MPR copies on vbpr, so MRS returns what MPR gives. At start-up
-a follower lifts vbn to the level of a tail at about 16 uA, and a pair
-sinks another 10 uA from the buffer while vcm is more than about 150 mV
-below its target.
+current from MPR copies on vbpr, so MRS returns what MPR gives.
+
+Start-up
+--------
+
+Four helpers shorten the start-up, and each is off at rest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Helper
+     - Acts while
+     - At rest
+   * - vbn clamp (XVB)
+     - vbn is below the level of a tail at about 16 uA
+     - vbn sits above that level at every code
+   * - vbp clamp (XPF)
+     - vbp is above the level of MFF at a quarter of its density, with
+       its replica fed from vbn, so vbp forms in step with vbn
+     - vbp sits about 0.2 V below the follower's balance
+   * - vcm precharge (XZF)
+     - en is low: vcm is held near 0.65 vdd
+     - the divider and the follower's gate are cut by en
+   * - vcm slew assist (XWA, XWB)
+     - the string top is below the window midpoint
+     - 150 mV off balance, and cut by ``pd``
+
+Without the precharge vcm starts from 0 V and the buffer slews it at
+4 to 8 V/us. The sinks conduct some 50 ns after en, long before vcm has
+formed, so every node's common mode is pulled to 0 V while the units'
+common-mode loops have no reference, and the loops then recover from the rail.
+With the precharge vcm is within about 0.5 V of its level when the sinks
+turn on.
 
 The V_R string (50 mV a segment, 50 uA) is centred on vcm, and the supply
 detector drives bias_ok onto vdd_dig as before. With en low every line goes
-to its off rail and only the detector draws current.
+to its off rail, vcm is precharged, and only the detector and the precharge
+divider (about 4 uA) draw current.
 
 Power-down after calibration
 ----------------------------
@@ -131,7 +161,8 @@ Results
 ``python3 tests/cases/bias_gen/run.py`` runs the block on 25 folded units
 with their common-mode feedback, an ideal I1 into a copy of the DAC's master
 as the DAC, and an ideal 20 uA iref. The figures are from the schematic,
-without mismatch.
+without mismatch. The case holds the start-up to 0.7 us, which it misses at
+ss_cold, ss_hot and ff_cold (the last line is vbpc or vbrn).
 
 .. list-table::
    :header-rows: 1
@@ -157,24 +188,29 @@ without mismatch.
      - 0.204 V
      - 0.185 V
    * - supply of bias_gen
-     - 1.14 mW
-     - 1.03 mW
-     - 1.25 mW
      - 1.16 mW
+     - 1.04 mW
+     - 1.28 mW
+     - 1.17 mW
    * - the same with ``pd`` high
+     - 0.95 mW
+     - 0.86 mW
+     - 1.09 mW
      - 0.94 mW
-     - 0.84 mW
-     - 1.07 mW
-     - 0.93 mW
+   * - supply current with en low
+     - 12.4 uA
+     - 9.1 uA
+     - 10.1 uA
+     - 17.1 uA
    * - every line within 5 mV of its final value after en
-     - 0.75 us
+     - 0.69 us
      - 0.73 us
-     - 0.82 us
-     - 0.76 us
+     - 0.83 us
+     - 0.84 us
    * - the same, lines starting from the far rail
      - 0.62 us
-     - 0.56 us
-     - 0.58 us
+     - 0.65 us
+     - 0.66 us
      - 0.70 us
    * - vcm buffer margin, 10 pF / 1 pF on vcm
      - 60 / 92 deg
@@ -183,7 +219,42 @@ without mismatch.
      - 58 / 91 deg
 
 vbpc and vbnc sit 8 to 16 mV from their replicas because vbp and vbx carry
-2 to 5% errors from their mirrors' drain voltages. In the whole circuit at
-tt (startup bench) the lines settle within 5 mV only 1.09 us after bias_on,
-because vbpc rings by about 60 mV while the filter's common-mode loops
-settle.
+2 to 5% errors from their mirrors' drain voltages.
+
+In the whole circuit the start-up bench (``signoff sim signoff/leapfrog.toml
+startup --corner CORNER --samples 0``, schematic, code 32) reads when every
+line and node common mode stays within 5 mV of its final value. It starts
+from 0 V, from the rail, and once more after bias_on has been low for 200 ns
+with the filter running (``reenable``). The times below are after the last
+rising edge of bias_on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - from 0 V
+     - 0.93 us
+     - 0.78 us
+     - 1.14 us
+     - 0.82 us
+   * - from the rail
+     - 0.77 us
+     - 0.82 us
+     - 1.10 us
+     - 0.69 us
+   * - re-enable
+     - 0.89 us
+     - 0.72 us
+     - 1.06 us
+     - 0.78 us
+
+The last signal to settle is the common mode of node 7 at every corner. Node
+7 has one unit's common-mode loop and the inputs of six units on it. The
+nodes are still pulled to 0 V for about 200 ns after en, while each unit's
+cmo slews through its lag network, and the loops then overshoot, so ss_hot
+misses 1 us. The final lines moved by at most 0.4 mV (vbp, ss_hot) and vcm by
+0.1 mV against the same bench without the vbp clamp and the precharge.
