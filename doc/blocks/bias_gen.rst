@@ -72,7 +72,7 @@ Without the precharge vcm starts from 0 V and the buffer slews it at
 4 to 8 V/us. The sinks conduct some 50 ns after en, long before vcm has
 formed, so every node's common mode is pulled to 0 V while the units'
 common-mode loops have no reference, and the loops then recover from the rail.
-With the precharge vcm is within about 0.5 V of its level when the sinks
+With the precharge vcm is within about 0.6 V of its level when the sinks
 turn on.
 
 The V_R string (50 mV a segment, 50 uA) is centred on vcm, and the supply
