@@ -677,14 +677,17 @@ the schematic (stock ngspice 45, one bench at one corner):
      - The whole filter deck and the search trials lose their operating
        point at ss_cold and ff_cold.
      - high
-     - .nodeset of the node common modes, the bias lines and the V_R taps,
-       the latch held by .ic, and a bench fails on failed stepping or a
-       transient operating point. The search runs in one transient from one
-       operating point with the replica and comparator off.
-     - The system bench's filter deck converges at the four corners. The
-       search in one transient ends on code 19 at ss_cold, as cal_sar does.
-       The operating point at the found code in the cmfb bench, and any deck
-       with the unit bench's test unit, are still lost: open.
+     - A deck that needs an operating point is first started from 0 V with
+       its sources held, its point is then solved from there with 1e8 Ohm on
+       every net (the default solver, then KLU), and the deck runs from a
+       .nodeset of every net at that point. A bench fails on failed stepping
+       or a transient operating point in the deck itself. The unit, gout,
+       cmfb and response benches take their code from cal_sar on the
+       calibration path and measure at it in a deck of their own.
+     - Schematic, stock ngspice, one bench at one corner: the filter deck at
+       ff_cold (code 8) and tt, the unit, gout and cmfb benches at tt and
+       ss_hot converge; at ff_cold the default solver lost the shunted point
+       and KLU found it.
    * - R27
      - The first decision comes before the lines have settled, and a DAC
        step on vbn needs 230 to 350 ns where 250 ns pass.
@@ -704,6 +707,10 @@ the schematic (stock ngspice 45, one bench at one corner):
      - Three times the CPU time a time point.
      - medium
      - The ramp case runs its two calibrations in parallel on the
-       calibration path alone.
+       calibration path alone. The unit, gout, cmfb and response benches take
+       their code from one normal calibration on the same path (about 170 to
+       275 CPU s) in place of a search replayed on the whole top (about 800
+       CPU s each in CI).
      - The ramp case at tt: 6 min of wall time (524 CPU s) against over 30,
-       code 18 in both runs.
+       code 18 in both runs. The path gave code 18 at tt and 41 at ss_hot,
+       the whole top's codes.
