@@ -372,14 +372,19 @@ def test_exact_nodeset_needs_a_control_section():
         bench.exact_nodeset("title\nR1 a 0 1\n.end\n", {"a": 1.0})
 
 
+def fake_ngspice_cases(folder, monkeypatch, cases):
+    """An ngspice that prints a clean log, and first runs the shell line of the case its deck's name matches."""
+    fake_ngspice(folder, monkeypatch, CLEAN_LOG)
+    program = folder / "bin/ngspice"
+    lines = "".join(f"{pattern}) {action};;\n" for pattern, action in cases.items())
+    program.write_text(f"#!/bin/sh\ncase $2 in\n{lines}esac\n" + program.read_text().split("\n", 1)[1])
+    (folder / "raw.txt").write_text(RAW)
+    (folder / "op.txt").write_text(OP_RAW)
+
+
 def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
-    program = tmp_path / "bin/ngspice"
-    program.write_text(f"#!/bin/sh\ncase $2 in *_start.sp) cp {tmp_path / 'raw.txt'} deck_start.raw;;\n"
-                       f"*_op_sparse.sp) cp {tmp_path / 'op.txt'} deck_op_sparse.raw;; esac\n"
-                       + program.read_text().split("\n", 1)[1])
-    (tmp_path / "raw.txt").write_text(RAW)
-    (tmp_path / "op.txt").write_text(OP_RAW)
+    fake_ngspice_cases(tmp_path, monkeypatch, {"*_start.sp": f"cp {tmp_path / 'raw.txt'} deck_start.raw",
+                                               "*_op_sparse.sp": f"cp {tmp_path / 'op.txt'} deck_op_sparse.raw"})
     bench.run(DECK, tmp_path, "deck", presolve=True)
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
     solve = (tmp_path / "deck_op_sparse.sp").read_text()
@@ -404,12 +409,8 @@ def test_held_sources_hold_the_pins_as_after_done():
 
 
 def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, CLEAN_LOG)
-    program = tmp_path / "bin/ngspice"
-    program.write_text(f"#!/bin/sh\ncase $2 in *_sparse.sp) echo '{LOST[0]}' >&2; exit 0;;\n"
-                       f"*_klu.sp) cp {tmp_path / 'op.txt'} deck_op_klu.raw;; esac\n"
-                       + program.read_text().split("\n", 1)[1])
-    (tmp_path / "op.txt").write_text(OP_RAW)
+    fake_ngspice_cases(tmp_path, monkeypatch, {"*_sparse.sp": f"echo '{LOST[0]}' >&2; exit 0",
+                                               "*_klu.sp": f"cp {tmp_path / 'op.txt'} deck_op_klu.raw"})
     assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
     assert ".option klu" in (tmp_path / "deck_op_klu.sp").read_text()
 
