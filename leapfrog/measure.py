@@ -283,6 +283,15 @@ def injection_loop(v1, i2):
     return -total / (1 + total)
 
 
+def first_crossing_hz(frequency, loop):
+    """Frequency of the first point after which the loop gain's magnitude falls below unity, or fail."""
+    magnitude = np.abs(np.asarray(loop, dtype=complex))
+    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not crossing.size:
+        raise MeasureError("the loop gain has no unity crossing")
+    return float(np.asarray(frequency, dtype=float)[crossing[0]])
+
+
 def pm_deg(frequency, loop, start=None):
     """Least phase margin over every unity crossing of the loop gain T(f).
 

@@ -490,3 +490,15 @@ def test_injection_loop_rejects_bad_records():
         measure.injection_loop(np.ones(3), np.ones(2))
     with pytest.raises(MeasureError):
         measure.injection_loop(np.array([-1.0]), np.zeros(1))
+
+
+def test_first_crossing_is_the_first_fall_below_unity():
+    frequency = np.array([1e6, 2e6, 3e6, 4e6, 5e6])
+    loop = np.array([10, 3, 0.5, 2, 0.1], dtype=complex)
+    assert measure.first_crossing_hz(frequency, loop) == 2e6
+    assert measure.first_crossing_hz(frequency, loop[::-1]) == 2e6
+
+
+def test_first_crossing_fails_without_one():
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing_hz([1e6, 2e6], [3, 2])

@@ -333,11 +333,7 @@ wrdata {name}.txt loop
     run(folder, name, deck_text)
     record = measure.read_wrdata(folder / f"{name}.txt")
     loop = record.vector("loop")
-    magnitude = np.abs(loop)
-    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not crossing.size:
-        raise RuntimeError(f"{corner}: the vcm buffer loop with {1e12 * load:.0f} pF has no unity crossing")
-    return measure.pm_deg(record.scale, loop), 1e-6 * record.scale[crossing[0]]
+    return measure.pm_deg(record.scale, loop), 1e-6 * measure.first_crossing_hz(record.scale, loop)
 
 
 def calibrate(corner, folder):

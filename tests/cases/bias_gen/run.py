@@ -294,11 +294,7 @@ def loop(corner, load, folder):
     budget.run(folder, name, text)
     record = measure.read_wrdata(folder / f"{name}.txt")
     gain = record.vector("loop")
-    magnitude = np.abs(gain)
-    crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if not crossing.size:
-        raise RuntimeError(f"{corner}: the vcm loop with {1e12 * load:.0f} pF has no unity crossing")
-    return measure.pm_deg(record.scale, gain), 1e-6 * record.scale[crossing[0]]
+    return measure.pm_deg(record.scale, gain), 1e-6 * measure.first_crossing_hz(record.scale, gain)
 
 
 def characterise(corner, out, parts):
