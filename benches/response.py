@@ -48,11 +48,16 @@ wrdata response.txt h""", sources=lambda corner: bench.held_sources(corner, code
 
 
 def rail_deck(corner):
-    """First trial's precharge with the replica outputs started at the rails."""
+    """First trial's precharge with the replica outputs started at the rails.
+
+    The transient starts with uic from the circuit's operating point, the
+    replica's outputs set to the rails: a transient's own operating point
+    with them forced by .ic was lost.
+    """
     return deck(corner, f"""let test = 32
 let level = 0
 {bench.set_code("test")}
-tran 0.2n {bench.PRE_END} 0 0.5n
+tran 0.2n {bench.PRE_END} 0 0.5n uic
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 let vref = v(xtop.vrp2)-v(xtop.vrm2)
 wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.rep_n)=0",
@@ -71,7 +76,7 @@ def run_response():
         raise bench.BenchError("filter: no offset in the log")
 
     # precharge from a rail
-    bench.run(rail_deck(corner), folder, "precharge_rail", presolve=True)
+    bench.run(rail_deck(corner), folder, "precharge_rail", presolve=True, initial=True)
     record = measure.read_wrdata(folder / "precharge_rail.txt")
     vrep, vref = record.vector("vrep")[-1], record.vector("vref")[-1]
 

@@ -474,6 +474,26 @@ Start-up past 1 us with the folded unit
    once vbn and vbp have formed, the node common modes swing rail to rail
    while the common-mode loops (with their lag on cmo) recover, and the
    MR reference lines form last. Held at its final value from 0.3 us in, vcm
-   alone brought tt to 0.72 us and ss_hot to 0.95 us (scratch runs). The
-   common-mode loops and a faster vcm start are the next step.
+   alone brought tt to 0.72 us and ss_hot to 0.95 us (scratch runs). These
+   attempts followed, each from 0 V at ss_hot first:
 
+   - A clamp on iref_dac and one on vbp at a quarter of MFF's density, and
+     then both at half density: no gain over the vbp clamp alone (1.12 us at
+     ss_hot), with vbn 4.4 mV and vbp 6.6 mV off at rest at half density.
+     The iref_dac clamp was dropped.
+   - A switched precharge of vcm to about 0.65 vdd while en is low, in
+     place of the pull-down, with the vbp clamp at a quarter density: kept.
+     The start-up bench gives 0.934, 0.821, 1.135 and 0.824 us (tt, ss_cold,
+     ss_hot, ff_cold; the worst of the starts from 0 V, from the rail and
+     after a re-enable), with every line at rest within 0.4 mV of before.
+     An always-on vcm floor instead of the switch gained nothing.
+   - The vbp clamp at half and at 0.625 of MFF's density, and 5 and 10 pF
+     more on vcm: 1.06 us at best at ss_hot on a 1.3 us record, with vbp
+     2 to 4 mV off at rest or a deeper dip of vcm after en. Not kept.
+
+   At ss_hot the row stays missed at 1.135 us. There each unit's DDA pulls
+   cmo down at about 3.5 V/us through its lag network while the nodes sit
+   at 0 V, node 6 turns on node 7's input pair before vbp has formed so that
+   node 7 stalls at 0.35 V, and the node swings carry vcm from 1.04 to
+   1.85 V through the 52 DDA gates on it. The fix belongs to the
+   common-mode loop without its lag network.

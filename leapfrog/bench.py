@@ -128,15 +128,17 @@ write {raw} all
 
 # The end of that start still holds nets that settle only through leakage (the
 # replica and comparator when powered down), and from it both solvers lost the
-# point (the unit, cmfb and filter decks at tt and ff_cold). With a shunt of
-# 1e8 Ohm on every net in place of the configuration's 1e10 the default solver
-# found it in one Newton solution, and the deck itself, at 1e10, then
-# converged from there at once (unit deck at tt: the replica's powered-down
-# outputs moved from 0.40 to 0.017 V). KLU, whose pivoting takes another path
-# through the PSP devices' singular inner nodes, is tried next; it ran about
+# point (the unit, cmfb and filter decks at tt and ff_cold, the response
+# bench's filter on one draw even with 1e8 Ohm). The point is therefore found
+# with a shunt on every net, first 1e7 Ohm and then 1e9 Ohm from there, and
+# the deck itself, at the configuration's 1e10 Ohm, converges from that at
+# once (the response bench's filter deck on its second draw: 25 s at 1e7 Ohm
+# through dynamic gmin stepping, then 6 s for the point at 1e8 or at 1e10 Ohm). At each step
+# the default solver is tried first and then KLU, whose pivoting takes
+# another path through the PSP devices' singular inner nodes; KLU ran about
 # ten times slower in a transient, so it only ever finds the point.
-SOLVE_SHUNT = 1e8
-SOLVERS = (("sparse", f".option rshunt={SOLVE_SHUNT:g}\n"), ("klu", f".option klu rshunt={SOLVE_SHUNT:g}\n"))
+SOLVE_SHUNTS = (1e7, 1e9)
+SOLVERS = (("sparse", ""), ("klu", ".option klu\n"))
 SOLVE_CONTROL = """{option}.control
 set filetype=ascii
 op
@@ -236,13 +238,23 @@ def read_end_state(path):
     return voltages
 
 
-def exact_nodeset(deck_text, voltages):
-    """The deck with its .nodeset lines replaced by one .nodeset of every node at the given point."""
+def exact_nodeset(deck_text, voltages, initial=False):
+    """The deck with its .nodeset lines replaced by one .nodeset of every node at the given point.
+
+    With initial, the point becomes an .ic of every node that the deck's own
+    .ic lines leave free, for a transient that starts there with uic.
+    """
     kept = [line for line in deck_text.splitlines() if not line.lower().startswith(".nodeset")]
     at = next((index for index, line in enumerate(kept) if line.strip().lower() == ".control"), None)
     if at is None:
         raise BenchError("deck has no .control section")
-    line = ".nodeset " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items())
+    if initial:
+        held = {match.lower() for line in kept if line.lower().startswith(".ic")
+                for match in re.findall(r"v\(([^)]+)\)", line, re.I)}
+        line = ".ic " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items()
+                                 if net.lower() not in held)
+    else:
+        line = ".nodeset " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items())
     return "\n".join(kept[:at] + [line] + kept[at:]) + "\n"
 
 
@@ -255,23 +267,32 @@ def solve_deck(deck_text, raw, option=""):
 
 
 def solve(deck_text, folder, name):
-    """The operating point of a deck, by each solver in turn until one keeps it, or fail."""
-    lost = []
-    for solver, option in SOLVERS:
-        raw = f"{name}_{solver}.raw"
-        try:
-            _ngspice(solve_deck(deck_text, raw, option), folder, f"{name}_{solver}")
-        except BenchError as error:
-            if "lost the DC operating point" not in str(error):
-                raise
-            print(f"{name}: the {solver} solver lost the point, next solver", file=sys.stderr, flush=True)
-            lost.append(str(error))
-            continue
-        return read_end_state(Path(folder) / raw)
-    raise BenchError("; ".join(lost))
+    """The operating point of a deck, through each shunt of SOLVE_SHUNTS in turn, or fail.
+
+    At each shunt the solvers are tried in turn until one keeps the point.
+    """
+    point = None
+    for shunt in SOLVE_SHUNTS:
+        step = deck_text if point is None else exact_nodeset(deck_text, point)
+        lost = []
+        for solver, option in SOLVERS:
+            raw = f"{name}_{shunt:.0e}_{solver}.raw"
+            try:
+                _ngspice(solve_deck(step, raw, f"{option}.option rshunt={shunt:g}\n"), folder, raw[:-4])
+            except BenchError as error:
+                if "lost the DC operating point" not in str(error):
+                    raise
+                print(f"{name}: the {solver} solver lost the point at {shunt:g} Ohm", file=sys.stderr, flush=True)
+                lost.append(str(error))
+                continue
+            point = read_end_state(Path(folder) / raw)
+            break
+        else:
+            raise BenchError("; ".join(lost))
+    return point
 
 
-def run(deck_text, folder, name, presolve=False):
+def run(deck_text, folder, name, presolve=False, initial=False):
     """Run one deck with ngspice in folder and return its log; any error raises.
 
     With presolve, the deck's circuit is first started from 0 V in a run of
@@ -285,7 +306,7 @@ def run(deck_text, folder, name, presolve=False):
     if presolve:
         _ngspice(presolve_deck(deck_text, f"{name}_start.raw"), folder, f"{name}_start")
         started = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_start.raw"))
-        deck_text = exact_nodeset(deck_text, solve(started, folder, f"{name}_op"))
+        deck_text = exact_nodeset(deck_text, solve(started, folder, f"{name}_op"), initial)
     return _ngspice(deck_text, folder, name)
 
 

@@ -384,12 +384,14 @@ def fake_ngspice_cases(folder, monkeypatch, cases):
 
 def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
     fake_ngspice_cases(tmp_path, monkeypatch, {"*_start.sp": f"cp {tmp_path / 'raw.txt'} deck_start.raw",
-                                               "*_op_sparse.sp": f"cp {tmp_path / 'op.txt'} deck_op_sparse.raw"})
+                                               "*_op_*_sparse.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     bench.run(DECK, tmp_path, "deck", presolve=True)
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
-    solve = (tmp_path / "deck_op_sparse.sp").read_text()
-    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in solve and ".option klu" not in solve
-    assert ".option rshunt=1e+08" in solve
+    first = (tmp_path / "deck_op_1e+07_sparse.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in first and ".option klu" not in first
+    assert ".option rshunt=1e+07" in first
+    second = (tmp_path / "deck_op_1e+09_sparse.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in second and ".option rshunt=1e+09" in second
     ran = (tmp_path / "deck.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in ran and "klu" not in ran
 
@@ -410,9 +412,10 @@ def test_held_sources_hold_the_pins_as_after_done():
 
 def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monkeypatch):
     fake_ngspice_cases(tmp_path, monkeypatch, {"*_sparse.sp": f"echo '{LOST[0]}' >&2; exit 0",
-                                               "*_klu.sp": f"cp {tmp_path / 'op.txt'} deck_op_klu.raw"})
+                                               "*_klu.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
-    assert ".option klu" in (tmp_path / "deck_op_klu.sp").read_text()
+    assert ".option klu\n.option rshunt=1e+07" in (tmp_path / "deck_op_1e+07_klu.sp").read_text()
+    assert ".option klu\n.option rshunt=1e+09" in (tmp_path / "deck_op_1e+09_klu.sp").read_text()
 
 
 def test_solve_fails_when_every_solver_loses_the_point(tmp_path, monkeypatch):
@@ -437,3 +440,10 @@ def test_read_draw_reads_one_line_of_sizes():
 def test_read_draw_fails_on_a_bad_log(log):
     with pytest.raises(bench.BenchError):
         bench.read_draw(log, "deck")
+
+
+def test_exact_initial_leaves_the_decks_own_initial_conditions():
+    text = bench.exact_nodeset(DECK, {"a": 0.25, "q": 1.5, "xtop.vbn": 0.9}, initial=True)
+    lines = text.splitlines()
+    assert ".ic v(q)=0" in lines and ".ic v(a)=0.25 v(xtop.vbn)=0.9" in lines
+    assert not [line for line in lines if line.startswith(".nodeset")]
