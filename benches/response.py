@@ -84,6 +84,9 @@ def run_response():
     figures = {"code": code}
     figures.update(measure.measure_ac(frequency, response))
     figures["offset_mv"] = float(offset.group(1))
+    errors = system.precharge_errors(folder / "calibration.txt", corner["vdd_dig"])
+    print("response: precharge errors " + ", ".join(f"{error:+.3f}%" for error in errors), file=sys.stderr)
+    figures["precharge_error_pct"] = abs(measure.worst_abs(errors))
     figures["precharge_rail_error_pct"] = abs(100 * (vrep + vref) / vref)
     for name, value in figures.items():
         bench.figure(name, value)

@@ -112,12 +112,13 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(en_b) v(l_done) v(l_code0) v(l_code1) v(l_code2) v(l_code3) v(l_code4) v(l_code5) v(l_cal_err)
-+ v(xtop.rep_p) v(xtop.rep_n) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok) v(vdd) v(vdd_dig) i(vdd) i(vdig)
++ v(xtop.rep_p) v(xtop.rep_n) v(xtop.vrp2) v(xtop.vrm2) v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok) v(vdd) v(vdd_dig) i(vdd) i(vdig)
 * The largest step stays at 0.5 ns. On the calibration path at tt, 1 and 2 ns
 * took the same CPU time (154 and 158 s against 160 s), because the clock's
 * edges set the steps, and at 2 ns the ramp run stopped on 'timestep too small'.
 tran 0.1n {end} 0 0.5n
 let vrep = v(xtop.rep_p)-v(xtop.rep_n)
+let vref = v(xtop.vrp2)-v(xtop.vrm2)
 let power = -(v(vdd)*i(vdd)+v(vdd_dig)*i(vdig))
 let code0 = v(l_code0)
 let code1 = v(l_code1)
@@ -125,7 +126,7 @@ let code2 = v(l_code2)
 let code3 = v(l_code3)
 let code4 = v(l_code4)
 let code5 = v(l_code5)
-wrdata {record} code0 code1 code2 code3 code4 code5 vrep v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok)
+wrdata {record} code0 code1 code2 code3 code4 code5 vrep vref v(en_b) v(l_done) v(l_cal_err) power v(l_pre) v(l_integ) v(l_strobe) v(comp) v(bias_ok)
 {bench.draw_control() if draw else ""}
 .endc
 .end
@@ -335,6 +336,28 @@ def read_calibration(path, vdd_dig, power=True):
         mean = np.trapezoid(column("power")[window], time[window]) / (time[window][-1] - time[window][0])
         found["power_mw"] = mean * 1e3
     return found
+
+
+PRECHARGE_READ = 1e-9  # before pre falls and the window opens
+
+
+def precharge_errors(path, vdd_dig):
+    """The replica's precharge error against -2 V_R at each of the search's six windows, in %, or fail."""
+    record = measure.read_wrdata(path)
+    time, pre = record.scale, record.vector("v(l_pre)")
+    vrep, vref = record.vector("vrep"), record.vector("vref")
+    high = vdd_dig / 2
+    falls = np.nonzero((pre[:-1] > high) & (pre[1:] <= high))[0]
+    if len(falls) != 6:
+        raise bench.BenchError(f"{path}: pre falls {len(falls)} times, not once a bit")
+    errors = []
+    for fall in falls:
+        at = time[fall] - PRECHARGE_READ
+        precharge, threshold = np.interp(at, time, vrep), np.interp(at, time, vref)
+        if threshold <= 0:
+            raise bench.BenchError(f"{path}: V_R span {threshold:.4g} V at {at * 1e6:.3f} us")
+        errors.append(100 * (precharge + threshold) / threshold)
+    return errors
 
 
 def calibrate(corner):

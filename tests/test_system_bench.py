@@ -89,3 +89,30 @@ def test_calibration_deck_puts_the_top_before_the_logic():
     assert text.index("XTOP ") < text.index("XBUF_") < text.index(".control")
     assert "echo \"draw " in text
     assert "echo \"draw " not in system.calibration_deck(corner)
+
+
+def write_precharge_record(path, errors, falls=6):
+    time = np.linspace(0, 3e-6, 3001)
+    pre = np.zeros_like(time)
+    vref = np.full_like(time, 0.2)
+    vrep = np.full_like(time, -0.2)
+    for index in range(falls):
+        start, end = 0.2e-6 + index * 0.45e-6, 0.5e-6 + index * 0.45e-6
+        pre[(time >= start) & (time < end)] = 1.2
+        if index < len(errors):
+            vrep[(time >= start) & (time < end)] = -0.2 * (1 - errors[index] / 100)
+    data = np.column_stack([time, pre, vrep, vref])
+    np.savetxt(path, data, header="time v(l_pre) vrep vref", comments="")
+
+
+def test_precharge_errors_are_read_before_each_window(tmp_path):
+    errors = [0.1, -0.3, 0.05, 0.2, -0.02, 0.6]
+    write_precharge_record(tmp_path / "calibration.txt", errors)
+    found = system.precharge_errors(tmp_path / "calibration.txt", 1.2)
+    assert found == pytest.approx(errors, abs=1e-9)
+
+
+def test_precharge_errors_need_six_windows(tmp_path):
+    write_precharge_record(tmp_path / "calibration.txt", [0.1] * 5, falls=5)
+    with pytest.raises(system.bench.BenchError):
+        system.precharge_errors(tmp_path / "calibration.txt", 1.2)
