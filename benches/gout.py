@@ -4,7 +4,7 @@ unit's output conductance doubled and halved (design review R6).
 
 cal_sar's code comes from a calibration on the calibration path. One ngspice run
 then reads the output conductance of a test unit hung on the top's bias lines at
-that code, and runs one trial at that code three times: as drawn, with a
+that code, and runs one bit at that code three times: as drawn, with a
 conductance across the replica's outputs equal to the unit's own (doubled), and
 with minus half of it (halved).
 The swing of the replica from integ's rising edge to the comparator's latch
@@ -50,17 +50,13 @@ def deck(corner, folder, code):
     includes = bench.includes(corner, parents=("ip/filter_core.spice",)) + f"\n.include {replica}\n" \
         + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
     half = corner["vdd"] / 2
+    start = bench.bit_start(0)
     trials = []
-    for index, (case, gain) in enumerate(CASES.items()):
-        start = bench.bit_start(index)
+    for case, gain in CASES.items():
         trials.append(f"""let const.gpert = {gain}*const.gside
-alter @g.xtop.xrep.gpert[gain] = $&const.gpert""")
-        if index == 0:
-            trials.append(f"delete all\nstop when time > {start + bench.BIT_DECIDE:.6g}\n"
-                          f"tran 0.2n {bench.bit_start(len(CASES)):.6g} 0 {bench.TRIAL_STEP}")
-        else:
-            trials.append(bench.run_to(start + bench.BIT_DECIDE))
-        trials.append(f"""let vrep = v(xtop.rep_p)-v(xtop.rep_n)
+alter @g.xtop.xrep.gpert[gain] = $&const.gpert
+tran 0.2n {start + bench.BIT_DECIDE:.6g} 0 {bench.TRIAL_STEP}
+let vrep = v(xtop.rep_p)-v(xtop.rep_n)
 meas tran t_open when v(xtop.integ_hv)={half} rise=1 td={start:.6g}
 meas tran t_close when v(xtop.xcmp.clk)={half} rise=1 td={start + bench.BIT_PRE:.6g}
 meas tran v_open find vrep at=$&t_open
@@ -71,7 +67,7 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner, bits=len(CASES), code=code, units=[("xtest", "tcm")])}
+{bench.search_sources(corner, bits=1, code=code, units=[("xtest", "tcm")])}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * a test unit on the top's bias lines, inputs at vcm, outputs held around vcm
@@ -93,7 +89,9 @@ let ineg = real(i(von))
 echo "output currents $&ipos $&ineg"
 let const.gside = -(ipos-ineg)/2/{DRIVE_V}
 
-* one bit at the code for each case, in one transient from the start
+* one bit at the code for each case, each in a transient from the start
+* A transient resumed a second time after a stop failed at once with
+* 'timestep too small' (ff_cold), so no case resumes another's.
 {body}
 .endc
 .end

@@ -19,49 +19,27 @@ from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 
-def deck(corner, control, initial="", sources=bench.search_sources):
-    return f"""response at {corner['corner']}
+def filter_deck(corner, code):
+    """The filter at the found code, held as after done."""
+    return f"""response at code {code}, {corner['corner']}
 {bench.includes(corner)}
 {bench.top_instance()}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{sources(corner)}
-{initial}
+{bench.held_sources(corner, code)}
 .control
 set wr_singlescale
 set wr_vecnames
-{control}
-.endc
-.end
-"""
-
-
-def filter_deck(corner, code):
-    """The filter at the found code, held as after done."""
-    return deck(corner, f"""op
+op
 let offset = 1000*(v(outp)-v(outn))
 echo "offset_mv_raw $&offset"
 {bench.draw_control()}
 ac lin 600 0.05meg 60meg
 let h = v(outp)-v(outn)
-wrdata response.txt h""", sources=lambda corner: bench.held_sources(corner, code))
-
-
-def rail_deck(corner):
-    """First trial's precharge with the replica outputs started at the rails.
-
-    The transient starts with uic from the circuit's operating point, the
-    replica's outputs set to the rails: a transient's own operating point
-    with them forced by .ic was lost.
-    """
-    return deck(corner, f"""let test = 32
-let level = 0
-{bench.set_code("test")}
-tran 0.2n {bench.PRE_END} 0 0.5n uic
-let vrep = v(xtop.rep_p)-v(xtop.rep_n)
-let vref = v(xtop.vrp2)-v(xtop.vrm2)
-wrdata precharge_rail.txt vrep vref""", initial=".ic v(xtop.rep_p)={vdd} v(xtop.rep_n)=0",
-                sources=bench.trial_sources)
+wrdata response.txt h
+.endc
+.end
+"""
 
 
 def run_response():
@@ -75,11 +53,6 @@ def run_response():
     if not offset:
         raise bench.BenchError("filter: no offset in the log")
 
-    # precharge from a rail
-    bench.run(rail_deck(corner), folder, "precharge_rail", presolve=True, initial=True)
-    record = measure.read_wrdata(folder / "precharge_rail.txt")
-    vrep, vref = record.vector("vrep")[-1], record.vector("vref")[-1]
-
     frequency, response = measure.ac_response(measure.read_wrdata(folder / "response.txt"))
     figures = {"code": code}
     figures.update(measure.measure_ac(frequency, response))
@@ -87,7 +60,6 @@ def run_response():
     errors = system.precharge_errors(folder / "calibration.txt", corner["vdd_dig"])
     print("response: precharge errors " + ", ".join(f"{error:+.3f}%" for error in errors), file=sys.stderr)
     figures["precharge_error_pct"] = abs(measure.worst_abs(errors))
-    figures["precharge_rail_error_pct"] = abs(100 * (vrep + vref) / vref)
     for name, value in figures.items():
         bench.figure(name, value)
 

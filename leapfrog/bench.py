@@ -128,16 +128,18 @@ write {raw} all
 
 # The end of that start still holds nets that settle only through leakage (the
 # replica and comparator when powered down), and from it both solvers lost the
-# point (the unit, cmfb and filter decks at tt and ff_cold, the response
-# bench's filter on one draw even with 1e8 Ohm). The point is therefore found
-# with a shunt on every net, first 1e7 Ohm and then 1e9 Ohm from there, and
-# the deck itself, at the configuration's 1e10 Ohm, converges from that at
-# once (the response bench's filter deck on its second draw: 25 s at 1e7 Ohm
-# through dynamic gmin stepping, then 6 s for the point at 1e8 or at 1e10 Ohm). At each step
-# the default solver is tried first and then KLU, whose pivoting takes
-# another path through the PSP devices' singular inner nodes; KLU ran about
-# ten times slower in a transient, so it only ever finds the point.
-SOLVE_SHUNTS = (1e7, 1e9)
+# point (the unit, cmfb and filter decks at tt and ff_cold; the response
+# bench's filter on one draw even with 1e8 Ohm on every net, the cmfb deck at
+# ff_cold even with 1e7 Ohm). The point is therefore found with a shunt on
+# every net, from 1e6 Ohm up a decade at a time, each step from the one
+# before, and the deck itself, at the configuration's 1e10 Ohm, converges from
+# the last at once (the response bench's filter deck on its second draw: 25 s
+# at 1e7 Ohm through dynamic gmin stepping, then 6 s for the point at 1e8 or
+# at 1e10 Ohm; the cmfb deck at ff_cold: 12 s at 1e6 Ohm). At each step the
+# default solver is tried first and then KLU, whose pivoting takes another
+# path through the PSP devices' singular inner nodes; KLU ran about ten times
+# slower in a transient, so it only ever finds the point.
+SOLVE_SHUNTS = (1e6, 1e7, 1e8, 1e9)
 SOLVERS = (("sparse", ""), ("klu", ".option klu\n"))
 SOLVE_CONTROL = """{option}.control
 set filetype=ascii
@@ -238,23 +240,13 @@ def read_end_state(path):
     return voltages
 
 
-def exact_nodeset(deck_text, voltages, initial=False):
-    """The deck with its .nodeset lines replaced by one .nodeset of every node at the given point.
-
-    With initial, the point becomes an .ic of every node that the deck's own
-    .ic lines leave free, for a transient that starts there with uic.
-    """
+def exact_nodeset(deck_text, voltages):
+    """The deck with its .nodeset lines replaced by one .nodeset of every node at the given point."""
     kept = [line for line in deck_text.splitlines() if not line.lower().startswith(".nodeset")]
     at = next((index for index, line in enumerate(kept) if line.strip().lower() == ".control"), None)
     if at is None:
         raise BenchError("deck has no .control section")
-    if initial:
-        held = {match.lower() for line in kept if line.lower().startswith(".ic")
-                for match in re.findall(r"v\(([^)]+)\)", line, re.I)}
-        line = ".ic " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items()
-                                 if net.lower() not in held)
-    else:
-        line = ".nodeset " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items())
+    line = ".nodeset " + " ".join(f"v({net})={value:.9g}" for net, value in voltages.items())
     return "\n".join(kept[:at] + [line] + kept[at:]) + "\n"
 
 
@@ -292,7 +284,7 @@ def solve(deck_text, folder, name):
     return point
 
 
-def run(deck_text, folder, name, presolve=False, initial=False):
+def run(deck_text, folder, name, presolve=False):
     """Run one deck with ngspice in folder and return its log; any error raises.
 
     With presolve, the deck's circuit is first started from 0 V in a run of
@@ -306,7 +298,7 @@ def run(deck_text, folder, name, presolve=False, initial=False):
     if presolve:
         _ngspice(presolve_deck(deck_text, f"{name}_start.raw"), folder, f"{name}_start")
         started = exact_nodeset(deck_text, read_end_state(Path(folder) / f"{name}_start.raw"))
-        deck_text = exact_nodeset(deck_text, solve(started, folder, f"{name}_op"), initial)
+        deck_text = exact_nodeset(deck_text, solve(started, folder, f"{name}_op"))
     return _ngspice(deck_text, folder, name)
 
 
@@ -374,42 +366,12 @@ def main(body):
         sys.exit(1)
 
 
-# calibration search replayed in .control, one operating point a trial
 PERIOD = 25e-9
-# Each trial's operating point is taken with the replica idle, in unity feedback
-# through its offset-storage switches (az high) and with the precharge off: with
-# the precharge switches closed the DC solution was lost at ss_cold. pre rises
-# 1 ns in, and the precharge switches close when az falls.
-PRE_FROM = 1e-9
-PRE_END = 10 * PERIOD
-AZ_END = 6 * PERIOD
-INTEG_AT = 10 * PERIOD
-STROBE_AT = 11 * PERIOD
-DECIDE_AT = 12 * PERIOD + 20e-9
-BIT_END = 13 * PERIOD
 EDGE = 0.5e-9
-# Largest step of a trial. With 0.5 ns a trial at ff_cold stopped with
-# 'timestep too small' as the comparator's latch fired after a quiet hold.
+PRE_FROM = 1e-9   # pre rises just after the operating point
+# Largest step of a bit's transient. With 0.5 ns a trial at ff_cold stopped
+# with 'timestep too small' as the comparator's latch fired after a quiet hold.
 TRIAL_STEP = 0.2e-9
-
-
-def _pulse(at, until):
-    return f"pwl(0 0 {at} 0 {at + EDGE} {{vdd_dig}} {until} {{vdd_dig}} {until + EDGE} 0)"
-
-
-def trial_sources(corner):
-    """Bench drivers of the logic pins for one trial from its own operating point, through kit buffers."""
-    waves = {
-        "bias_on": "{vdd_dig}",
-        "half": "0",
-        "pre": f"pwl(0 0 {PRE_FROM} 0 {PRE_FROM + EDGE} {{vdd_dig}} {PRE_END} {{vdd_dig}} {PRE_END + EDGE} 0)",
-        "integ": _pulse(INTEG_AT, 12 * PERIOD),
-        "strobe": _pulse(STROBE_AT, 12 * PERIOD),
-        "az": f"pwl(0 {{vdd_dig}} {AZ_END} {{vdd_dig}} {AZ_END + EDGE} 0)",
-    }
-    waves.update({f"code{bit}": f"{{vdd_dig*c{bit}}}" for bit in range(6)})
-    codes = ".param " + " ".join(f"c{bit}=0" for bit in range(6))
-    return "\n".join([codes, logic_sources(waves), nodeset(corner)])
 
 
 # Levels at each corner, read at the end of the start-up bench from 0 V at
@@ -561,28 +523,9 @@ Clp outp 0 1p
 Cln outn 0 1p"""
 
 
-def set_code(variable, indent=""):
-    """Control lines that set the code pins to const.<variable> and reset the circuit.
-
-    Each trial then takes its operating point from scratch rather than from
-    the previous trial's end.
-    """
-    lines = []
-    for bit in range(6):
-        lines.append(f"{indent}let const.level = floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit})")
-        lines.append(f"{indent}set level = \"$&const.level\"")
-        lines.append(f"{indent}alterparam c{bit} = $level")
-    lines.append(f"{indent}reset")
-    return "\n".join(lines)
-
-
-# calibration search in one transient
-# A trial's own operating point, with the comparator and the replica running,
-# was lost at ss_cold and ff_cold at some codes however the nodes were set. The
-# search therefore takes one operating point with half high (replica unit,
-# comparator and V_R string off, as after done), lets them start for SETTLE, and
-# then runs cal_sar's bits back to back in one transient. Between bits the
-# transient stops at the decision, the code sources are altered, and it resumes.
+# cal_sar's bits at a held code, as the gout bench runs them
+# The transient starts with half high (replica unit, comparator and V_R string
+# off, as after done) and lets them start for SETTLE, as after a re-enable.
 SETTLE = 30 * PERIOD
 BIT = 17 * PERIOD
 BIT_AZ = 10 * PERIOD        # offset storage, while the DAC step settles
@@ -621,7 +564,7 @@ def held_sources(corner, code, units=()):
 def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):
     """Drivers of the logic pins for the settling phase and a run of bits, through kit buffers.
 
-    The code pins are DC sources, altered between bits by search_control.
+    The code pins are DC sources at code.
     """
     az = [(0, True)]
     pre = [(0, False), (PRE_FROM, True)]
@@ -645,85 +588,3 @@ def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):
     return "\n".join([logic_sources(waves), nodeset(corner, units)])
 
 
-def alter_code(variable, vdd_dig, indent=""):
-    """Control lines that set the code sources to const.<variable>, without a reset."""
-    lines = []
-    for bit in range(6):
-        lines.append(f"{indent}let const.level = {vdd_dig}*(floor(const.{variable}/{1 << bit}) - 2*floor(const.{variable}/{2 << bit}))")
-        lines.append(f"{indent}alter v_code{bit} dc = $&const.level")
-    return "\n".join(lines)
-
-
-def run_to(time, indent=""):
-    """Control lines that let a stopped transient run on to time."""
-    return f"{indent}delete all\n{indent}stop when time > {time:.6g}\n{indent}resume"
-
-
-def search_control(vdd_dig, settle=True, bits=SEARCH_BITS):
-    """Control lines that run the search, MSB first, in one transient.
-
-    The log gets one 'trial' line a bit and a 'search ended on code N' line.
-    With settle false the transient is left stopped at the last decision, with
-    the code sources at the found code and bits - 6 more bits to run.
-    With settle true the logic pins are then held for the filter at the found code.
-    """
-    end = bit_start(bits) + EDGE
-    search = f"""* search state, made in the const plot so that every analysis sees it
-let code = 0
-let trial = 32
-let test = 32
-let index = 0
-let level = 0
-let tdecide = {bit_start(0) + BIT_DECIDE:.6g}
-let tprecharge = {bit_start(0) + BIT_PRE - 1e-9:.6g}
-stop when time > {bit_start(0) + BIT_DECIDE:.6g}
-tran 0.2n {end:.6g} 0 {TRIAL_STEP}
-while const.trial >= 1
-  let vrep = v(xtop.rep_p)-v(xtop.rep_n)
-  let vref = v(xtop.vrp2)-v(xtop.vrm2)
-  meas tran vprecharge find vrep at=$&const.tprecharge
-  meas tran vthreshold find vref at=$&const.tprecharge
-  meas tran vcomp find v(comp) at=$&const.tdecide
-  echo "trial $&const.test precharge $&vprecharge threshold $&vthreshold comp $&vcomp"
-  if vcomp < {vdd_dig / 2}
-    let const.code = const.test
-  end
-  let const.trial = const.trial/2
-  let const.test = const.code + const.trial
-  if const.trial < 1
-    let const.test = const.code
-  end
-{alter_code("test", vdd_dig, "  ")}
-  let const.index = const.index + 1
-  let const.tdecide = const.tdecide + {BIT:.6g}
-  let const.tprecharge = const.tprecharge + {BIT:.6g}
-  if const.trial >= 1
-    delete all
-    stop when time > $&const.tdecide
-    resume
-  end
-end
-echo "search ended on code $&const.code"
-"""
-    if not settle:
-        return search
-    return search + f"""
-* filter at the found code, half-LSB on, replica idle
-alter v_half dc = {vdd_dig}
-alter v_az dc = {vdd_dig}
-alter v_pre dc = 0
-alter v_integ dc = 0
-alter v_strobe dc = 0"""
-
-
-TRIAL = re.compile(r"^trial (\d+) precharge (\S+) threshold (\S+) comp (\S+)$", re.M)
-ENDED = re.compile(r"^search ended on code (\d+)$", re.M)
-
-
-def search_result(log):
-    """The trials and the found code from a log of search_control, or fail."""
-    trials = TRIAL.findall(log)
-    ended = ENDED.search(log)
-    if len(trials) != 6 or not ended:
-        raise BenchError(f"search: {len(trials)} trials and {'a' if ended else 'no'} final code in the log")
-    return [(int(code), float(pre), float(ref), float(comp)) for code, pre, ref, comp in trials], int(ended.group(1))

@@ -25,39 +25,6 @@ search ended on code 19
 """
 
 
-def test_search_result_reads_trials_and_code():
-    trials, code = bench.search_result(SEARCH_LOG)
-    assert code == 19
-    assert [trial[0] for trial in trials] == [32, 16, 24, 20, 18, 19]
-    assert trials[0][1] == pytest.approx(-0.2144)
-    assert trials[4][3] < 0.6 < trials[0][3]
-
-
-@pytest.mark.parametrize("log", [
-    SEARCH_LOG.replace("search ended on code 19\n", ""),
-    SEARCH_LOG.replace("trial 24 precharge -0.2142 threshold 0.2141 comp 1.2\n", ""),
-    SEARCH_LOG.replace("trial 32 precharge -0.2144", "trial 32 precharge "),
-    "",
-])
-def test_search_result_rejects_incomplete_logs(log):
-    with pytest.raises(bench.BenchError):
-        bench.search_result(log)
-
-
-def test_set_code_drives_each_bit():
-    lines = bench.set_code("code").splitlines()
-    assert len(lines) == 19
-    assert "floor(const.code/32) - 2*floor(const.code/64)" in lines[15]
-    assert lines[17] == "alterparam c5 = $level"
-    assert lines[-1] == "reset"
-
-
-def test_trial_sources_take_the_code_from_parameters():
-    text = bench.trial_sources(CORNER)
-    assert ".param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0" in text
-    assert "V_code4 d_code4 0 {vdd_dig*c4}" in text
-
-
 def test_search_sources_start_at_code_32_with_half_high():
     text = bench.search_sources(CORNER)
     assert "V_code5 d_code5 0 dc {vdd_dig*1}" in text and "V_code4 d_code4 0 dc {vdd_dig*0}" in text
@@ -70,13 +37,6 @@ def test_search_sources_open_each_window_fourteen_cycles_into_its_bit():
     for rise in rises:
         assert f"{rise:.6g} 0 {rise + bench.EDGE:.6g} {{vdd_dig}}" in integ
     assert abs(rises[1] - rises[0] - 17 * bench.PERIOD) < 1e-15
-
-
-def test_alter_code_sets_each_bit_in_volts():
-    lines = bench.alter_code("test", 1.2).splitlines()
-    assert len(lines) == 12
-    assert lines[10] == "let const.level = 1.2*(floor(const.test/32) - 2*floor(const.test/64))"
-    assert lines[11] == "alter v_code5 dc = $&const.level"
 
 
 def test_environment_needs_signoff(monkeypatch):
@@ -387,11 +347,11 @@ def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
                                                "*_op_*_sparse.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     bench.run(DECK, tmp_path, "deck", presolve=True)
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
-    first = (tmp_path / "deck_op_1e+07_sparse.sp").read_text()
+    first = (tmp_path / "deck_op_1e+06_sparse.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in first and ".option klu" not in first
-    assert ".option rshunt=1e+07" in first
-    second = (tmp_path / "deck_op_1e+09_sparse.sp").read_text()
-    assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in second and ".option rshunt=1e+09" in second
+    assert ".option rshunt=1e+06" in first
+    last = (tmp_path / "deck_op_1e+09_sparse.sp").read_text()
+    assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in last and ".option rshunt=1e+09" in last
     ran = (tmp_path / "deck.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in ran and "klu" not in ran
 
@@ -414,7 +374,7 @@ def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monke
     fake_ngspice_cases(tmp_path, monkeypatch, {"*_sparse.sp": f"echo '{LOST[0]}' >&2; exit 0",
                                                "*_klu.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
-    assert ".option klu\n.option rshunt=1e+07" in (tmp_path / "deck_op_1e+07_klu.sp").read_text()
+    assert ".option klu\n.option rshunt=1e+06" in (tmp_path / "deck_op_1e+06_klu.sp").read_text()
     assert ".option klu\n.option rshunt=1e+09" in (tmp_path / "deck_op_1e+09_klu.sp").read_text()
 
 
@@ -441,9 +401,3 @@ def test_read_draw_fails_on_a_bad_log(log):
     with pytest.raises(bench.BenchError):
         bench.read_draw(log, "deck")
 
-
-def test_exact_initial_leaves_the_decks_own_initial_conditions():
-    text = bench.exact_nodeset(DECK, {"a": 0.25, "q": 1.5, "xtop.vbn": 0.9}, initial=True)
-    lines = text.splitlines()
-    assert ".ic v(q)=0" in lines and ".ic v(a)=0.25 v(xtop.vbn)=0.9" in lines
-    assert not [line for line in lines if line.startswith(".nodeset")]
