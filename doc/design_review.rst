@@ -64,9 +64,13 @@ README's table of results.
      - high
      - The string carries 50 uA, and the replica is precharged through all
        ten settling cycles of every bit.
-     - The response bench prints ``precharge_error_pct`` (every trial) and
-       ``precharge_rail_error_pct`` (a trial started from the rails). Both
-       miss 0.1% under mismatch (0.24% to 1.03%), which is listed.
+     - The response bench prints ``precharge_error_pct``, the worst of
+       cal_sar's six windows on the calibration path. It misses 0.1% under
+       mismatch, which is listed. The case started from the rails
+       (``precharge_rail_error_pct``) is not run on the folded build: its
+       transient's operating point with the outputs forced to the rails was
+       lost, and a start from the solved point by uic stopped at its first
+       time point.
    * - R6
      - With 40 dB units the replica's loss shifts the search while the
        filter hardly moves.

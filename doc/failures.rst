@@ -456,8 +456,13 @@ The search stopped after an altered code step
    decision. At tt the run resumed after the second decision stopped on
    'timestep too small' at 1.595 us, at a logic buffer's input with a bare
    step and at the DAC's reference node with a 100 ps RC between the source
-   and the buffer (unit and response benches). The code pins now have a
-   2 ns edge (10 kOhm and 200 fF); a DAC step has ten cycles to settle.
+   and the buffer (unit and response benches). With a 2 ns RC on the code
+   pins the response bench's search stopped the same way at the same time,
+   at another node, and the gout bench, which alters no code pin but only a
+   conductance, stopped there too at ff_cold: the first resume of a stopped
+   transient ran, the second failed at once. No bench now resumes a
+   transient. The code comes from cal_sar on the calibration path, and the
+   gout bench runs each of its three cases in a transient of its own.
 
 The unit's lead capacitors against the output node's droop
    Two 4 fF plates across the degeneration cancelled the fold pole's lag in

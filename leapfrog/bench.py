@@ -484,21 +484,9 @@ def nodeset(corner, units=()):
                       ".ic " + " ".join(f"v({net})={value}" for net, value in held)])
 
 
-CODE_FILTER = "200f"   # with 10 kOhm, a 2 ns edge on each code pin
-PIN_FILTER = "10f"     # 100 ps on the other pins
-
-
 def logic_sources(waves):
-    """A bench source for each logic pin of the top, each through an RC and a kit buffer on vdd_dig.
-
-    The search alters the code sources in a stopped transient, and the resumed
-    run stopped with 'timestep too small' (tt, the DAC's reference node and a
-    buffer input) on a bare step and on a 100 ps edge, so the code pins get
-    2 ns. A DAC step has ten cycles to settle.
-    """
-    return "\n".join(f"V_{pin} d_{pin} 0 {waves[pin]}\nR_{pin} d_{pin} s_{pin} 10k\n"
-                     f"C_{pin} s_{pin} 0 {CODE_FILTER if pin.startswith('code') else PIN_FILTER}\n"
-                     f"XB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
+    """A bench source for each logic pin of the top, each through a kit buffer on vdd_dig."""
+    return "\n".join(f"V_{pin} s_{pin} 0 {waves[pin]}\nXB_{pin} l_{pin} s_{pin} vdd_dig 0 sg13g2_buf_1"
                      for pin in LOGIC_PINS)
 
 

@@ -27,8 +27,8 @@ search ended on code 19
 
 def test_search_sources_start_at_code_32_with_half_high():
     text = bench.search_sources(CORNER)
-    assert "V_code5 d_code5 0 dc {vdd_dig*1}" in text and "V_code4 d_code4 0 dc {vdd_dig*0}" in text
-    assert "V_half d_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
+    assert "V_code5 s_code5 0 dc {vdd_dig*1}" in text and "V_code4 s_code4 0 dc {vdd_dig*0}" in text
+    assert "V_half s_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
 
 
 def test_search_sources_open_each_window_fourteen_cycles_into_its_bit():
@@ -364,9 +364,9 @@ def test_run_fails_when_the_start_leaves_no_state(tmp_path, monkeypatch):
 
 def test_held_sources_hold_the_pins_as_after_done():
     text = bench.held_sources({"corner": "tt"}, 18)
-    assert "V_code1 d_code1 0 {vdd_dig*1}" in text and "V_code0 d_code0 0 {vdd_dig*0}" in text
-    assert "V_half d_half 0 {vdd_dig*1}" in text and "V_az d_az 0 {vdd_dig*1}" in text
-    assert "V_pre d_pre 0 {vdd_dig*0}" in text and "V_bias_on d_bias_on 0 {vdd_dig*1}" in text
+    assert "V_code1 s_code1 0 {vdd_dig*1}" in text and "V_code0 s_code0 0 {vdd_dig*0}" in text
+    assert "V_half s_half 0 {vdd_dig*1}" in text and "V_az s_az 0 {vdd_dig*1}" in text
+    assert "V_pre s_pre 0 {vdd_dig*0}" in text and "V_bias_on s_bias_on 0 {vdd_dig*1}" in text
     assert "pwl" not in text and text.count(".nodeset") == 1
 
 

@@ -24,8 +24,8 @@ def test_deck_runs_each_case_once(tmp_path):
     text = gout.deck(CORNER, tmp_path, 18)
     assert text.count("alter @g.xtop.xrep.gpert[gain]") == len(gout.CASES)
     # the code pins are held at the given code, and no search runs
-    assert "V_code1 d_code1 0 dc {vdd_dig*1}" in text and "V_code4 d_code4 0 dc {vdd_dig*1}" in text
-    assert "V_code0 d_code0 0 dc {vdd_dig*0}" in text and "search ended" not in text
+    assert "V_code1 s_code1 0 dc {vdd_dig*1}" in text and "V_code4 s_code4 0 dc {vdd_dig*1}" in text
+    assert "V_code0 s_code0 0 dc {vdd_dig*0}" in text and "search ended" not in text
     for case in gout.CASES:
         assert text.count(f'echo "swing {case} ') == 1
     # the copy with the element stands in for the replica

@@ -69,6 +69,6 @@ def test_bias_lines_are_inner_nets_of_the_top():
 def test_deck_holds_the_code_without_a_search():
     corner = {"corner": "ss_hot", "header": "/h.spice", "netlist": "/n.spice", "vdd": 3.0, "vdd_dig": 1.08}
     text = unit.deck(corner, [("xm1", "sg13_hv_nmos")], 41)
-    assert "V_code0 d_code0 0 {vdd_dig*1}" in text and "V_code3 d_code3 0 {vdd_dig*1}" in text
-    assert "V_code1 d_code1 0 {vdd_dig*0}" in text and "V_code5 d_code5 0 {vdd_dig*1}" in text
+    assert "V_code0 s_code0 0 {vdd_dig*1}" in text and "V_code3 s_code3 0 {vdd_dig*1}" in text
+    assert "V_code1 s_code1 0 {vdd_dig*0}" in text and "V_code5 s_code5 0 {vdd_dig*1}" in text
     assert not [line for line in text.splitlines() if line.startswith(("tran", "stop"))] and "v(xtest.f1)=" in text
