@@ -699,7 +699,9 @@ the schematic (stock ngspice 45, one bench at one corner):
      - 48 cycles of bias-up and 10 of offset storage a bit: the first window
        opens 1.55 us after bias_on, and a step has 350 ns.
      - The logic bench and the reset test; cal_time 3.80 us at the four
-       corners (system bench). Start-up itself is 1.06 to 1.28 us: open.
+       corners (system bench). Start-up, with a vbp clamp and a vcm
+       precharge added to bias_gen, is 0.93, 0.82, 1.14 and 0.82 us (tt,
+       ss_cold, ss_hot, ff_cold; start-up bench): open at ss_hot.
    * - R29
      - The redesign sits as a staged patch beside a candidate copy.
      - medium

@@ -439,17 +439,20 @@ Operating points found from a start-up, not from guesses
    start). A deck that needs an operating point now runs three times: a
    start from 0 V with the supplies ramped over 100 ns and every other
    source held at its value at time zero (2 us, 2 ns steps), then the
-   operating point from the end of that start with a shunt of 1e8 Ohm on
-   every net, by the default solver and, if it loses the point, by KLU, and
-   then the deck itself at its own 1e10 Ohm from a ``.nodeset`` of every net
-   at that point, where it converges at once. Failed stepping in the deck
-   itself still fails the bench. Schematic, stock ngspice: the unit deck at
-   tt converged in 7 s from the shunted point (the replica's outputs moved
-   from 0.40 to 0.017 V in it), and the filter deck at ff_cold, whose shunted
-   point the default solver lost and KLU found, gave code 8 with fc
-   +2.09%, shape 0.86 dB and THD -42.7 dBc. KLU takes about ten times as long
-   as the default solver in a transient (the start-up deck at tt ran 12 min
-   for 0.43 us of its 2.2 us), so it only ever finds an operating point.
+   operating point from the end of that start with a shunt on every net,
+   from 1e6 Ohm up a decade at a time to 1e9 Ohm, each by the default solver
+   and, if it loses the point, by KLU, and then the deck itself at its own
+   1e10 Ohm from a ``.nodeset`` of every net at that point, where it
+   converges at once. Failed stepping in the deck itself still fails the
+   bench. A single shunt was not enough: at 1e8 Ohm both solvers lost the
+   response bench's filter on one mismatch draw, and at 1e7 Ohm the cmfb deck
+   at ff_cold, which converged at 1e6 Ohm in 12 s. Schematic, stock ngspice:
+   the unit deck at tt converged in 7 s from a shunted point (the replica's
+   outputs moved from 0.40 to 0.017 V in it), and the filter deck at ff_cold
+   gave code 8 with fc +2.09%, shape 0.86 dB and THD -42.7 dBc. KLU takes
+   about ten times as long as the default solver in a transient (the start-up
+   deck at tt ran 12 min for 0.43 us of its 2.2 us), so it only ever finds
+   an operating point.
 
 The search stopped after an altered code step
    The search alters the code sources while its transient is stopped at each
