@@ -440,13 +440,17 @@ Operating points found from a start-up, not from guesses
    start from 0 V with the supplies ramped over 100 ns and every other
    source held at its value at time zero (2 us, 2 ns steps), then the
    operating point from the end of that start with a shunt on every net,
-   from 1e6 Ohm up a decade at a time to 1e9 Ohm, each by the default solver
-   and, if it loses the point, by KLU, and then the deck itself at its own
-   1e10 Ohm from a ``.nodeset`` of every net at that point, where it
-   converges at once. Failed stepping in the deck itself still fails the
-   bench. A single shunt was not enough: at 1e8 Ohm both solvers lost the
-   response bench's filter on one mismatch draw, and at 1e7 Ohm the cmfb deck
-   at ff_cold, which converged at 1e6 Ohm in 12 s. Schematic, stock ngspice:
+   at 1e8 Ohm or, where both solvers lose it there, at 1e7 and then 1e6
+   Ohm, each by the default solver and then KLU, then carried up a decade at
+   a time to 1e9 Ohm, and then the deck itself at its own 1e10 Ohm from a
+   ``.nodeset`` of every net at that point, where it converges at once.
+   Failed stepping in the deck itself still fails the bench. 1e8 Ohm served
+   most decks, but both solvers lost the response bench's filter there on
+   one mismatch draw (found at 1e7 Ohm) and the cmfb deck at ff_cold. Every
+   deck started at 1e6 Ohm instead failed in CI: at ss_cold the cmfb deck's
+   point at 1e6 Ohm had the filter's nodes at 2.95 V, from which no weaker
+   shunt converged, and the unit deck at tt and the filter deck at ss_hot
+   failed the same way. Schematic, stock ngspice:
    the unit deck at tt converged in 7 s from a shunted point (the replica's
    outputs moved from 0.40 to 0.017 V in it), and the filter deck at ff_cold
    gave code 8 with fc +2.09%, shape 0.86 dB and THD -42.7 dBc. KLU takes

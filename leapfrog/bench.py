@@ -128,18 +128,21 @@ write {raw} all
 
 # The end of that start still holds nets that settle only through leakage (the
 # replica and comparator when powered down), and from it both solvers lost the
-# point (the unit, cmfb and filter decks at tt and ff_cold; the response
-# bench's filter on one draw even with 1e8 Ohm on every net, the cmfb deck at
-# ff_cold even with 1e7 Ohm). The point is therefore found with a shunt on
-# every net, from 1e6 Ohm up a decade at a time, each step from the one
-# before, and the deck itself, at the configuration's 1e10 Ohm, converges from
-# the last at once (the response bench's filter deck on its second draw: 25 s
-# at 1e7 Ohm through dynamic gmin stepping, then 6 s for the point at 1e8 or
-# at 1e10 Ohm; the cmfb deck at ff_cold: 12 s at 1e6 Ohm). At each step the
-# default solver is tried first and then KLU, whose pivoting takes another
-# path through the PSP devices' singular inner nodes; KLU ran about ten times
+# point (the unit, cmfb and filter decks at tt and ff_cold). With a shunt on
+# every net the point is found: 1e8 Ohm served most decks, the response
+# bench's filter on one draw needed 1e7 Ohm and the cmfb deck at ff_cold
+# 1e6 Ohm. At 1e6 Ohm the point can be another one, though (the cmfb deck at
+# ss_cold: the filter's nodes at 2.95 V), from which no weaker shunt
+# converged. So the shunts are tried from 1e8 Ohm down until one gives a
+# point, and then each weaker one up to 1e9 Ohm from the point before (a step
+# that loses it is passed over). The deck itself, at the configuration's
+# 1e10 Ohm, converges from there at once (unit deck at tt, filter deck at
+# ss_hot, cmfb deck at ss_cold: 6 to 12 s a step). At each shunt the default
+# solver is tried first and then KLU, whose pivoting takes another path
+# through the PSP devices' singular inner nodes; KLU ran about ten times
 # slower in a transient, so it only ever finds the point.
-SOLVE_SHUNTS = (1e6, 1e7, 1e8, 1e9)
+SOLVE_SHUNTS = (1e8, 1e7, 1e6)
+RAISE_SHUNTS = (1e7, 1e8, 1e9)
 SOLVERS = (("sparse", ""), ("klu", ".option klu\n"))
 SOLVE_CONTROL = """{option}.control
 set filetype=ascii
@@ -258,29 +261,33 @@ def solve_deck(deck_text, raw, option=""):
     return deck_text[:at + 1] + SOLVE_CONTROL.format(option=option, raw=raw)
 
 
-def solve(deck_text, folder, name):
-    """The operating point of a deck, through each shunt of SOLVE_SHUNTS in turn, or fail.
+def _solve_at(deck_text, folder, name, shunt):
+    """The operating point with a shunt on every net, by each solver in turn, or None if all lose it."""
+    for solver, option in SOLVERS:
+        raw = f"{name}_{shunt:.0e}_{solver}.raw"
+        try:
+            _ngspice(solve_deck(deck_text, raw, f"{option}.option rshunt={shunt:g}\n"), folder, raw[:-4])
+        except BenchError as error:
+            if "lost the DC operating point" not in str(error):
+                raise
+            print(f"{name}: the {solver} solver lost the point at {shunt:g} Ohm", file=sys.stderr, flush=True)
+            continue
+        return read_end_state(Path(folder) / raw)
+    return None
 
-    At each shunt the solvers are tried in turn until one keeps the point.
-    """
-    point = None
+
+def solve(deck_text, folder, name):
+    """The operating point of a deck, found with a shunt and carried up to 1e9 Ohm, or fail."""
     for shunt in SOLVE_SHUNTS:
-        step = deck_text if point is None else exact_nodeset(deck_text, point)
-        lost = []
-        for solver, option in SOLVERS:
-            raw = f"{name}_{shunt:.0e}_{solver}.raw"
-            try:
-                _ngspice(solve_deck(step, raw, f"{option}.option rshunt={shunt:g}\n"), folder, raw[:-4])
-            except BenchError as error:
-                if "lost the DC operating point" not in str(error):
-                    raise
-                print(f"{name}: the {solver} solver lost the point at {shunt:g} Ohm", file=sys.stderr, flush=True)
-                lost.append(str(error))
-                continue
-            point = read_end_state(Path(folder) / raw)
+        point = _solve_at(deck_text, folder, name, shunt)
+        if point is not None:
             break
-        else:
-            raise BenchError("; ".join(lost))
+    else:
+        raise BenchError(f"{name}: every solver lost the point at every shunt ({', '.join(f'{s:g}' for s in SOLVE_SHUNTS)} Ohm)")
+    for weaker in [value for value in RAISE_SHUNTS if value > shunt]:
+        raised = _solve_at(exact_nodeset(deck_text, point), folder, name, weaker)
+        if raised is not None:
+            point = raised
     return point
 
 

@@ -347,9 +347,10 @@ def test_run_starts_the_deck_from_the_presolved_point(tmp_path, monkeypatch):
                                                "*_op_*_sparse.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     bench.run(DECK, tmp_path, "deck", presolve=True)
     assert "pwl(0 0 1e-07 {vdd})" in (tmp_path / "deck_start.sp").read_text()
-    first = (tmp_path / "deck_op_1e+06_sparse.sp").read_text()
+    first = (tmp_path / "deck_op_1e+08_sparse.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9004605 v(outp)=-1.75" in first and ".option klu" not in first
-    assert ".option rshunt=1e+06" in first
+    assert ".option rshunt=1e+08" in first
+    assert not (tmp_path / "deck_op_1e+07_sparse.sp").exists()
     last = (tmp_path / "deck_op_1e+09_sparse.sp").read_text()
     assert ".nodeset v(xtop.vbn)=0.9 v(outp)=1.8" in last and ".option rshunt=1e+09" in last
     ran = (tmp_path / "deck.sp").read_text()
@@ -374,14 +375,16 @@ def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monke
     fake_ngspice_cases(tmp_path, monkeypatch, {"*_sparse.sp": f"echo '{LOST[0]}' >&2; exit 0",
                                                "*_klu.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
     assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
-    assert ".option klu\n.option rshunt=1e+06" in (tmp_path / "deck_op_1e+06_klu.sp").read_text()
+    assert ".option klu\n.option rshunt=1e+08" in (tmp_path / "deck_op_1e+08_klu.sp").read_text()
     assert ".option klu\n.option rshunt=1e+09" in (tmp_path / "deck_op_1e+09_klu.sp").read_text()
+    assert not (tmp_path / "deck_op_1e+07_klu.sp").exists()
 
 
 def test_solve_fails_when_every_solver_loses_the_point(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, LOST[0] + "\n")
-    with pytest.raises(bench.BenchError, match="lost the DC operating point"):
+    with pytest.raises(bench.BenchError, match="lost the point at every shunt"):
         bench.solve(DECK, tmp_path, "deck_op")
+    assert (tmp_path / "deck_op_1e+06_klu.sp").exists()
 
 
 def test_draw_control_echoes_every_probe():
@@ -401,3 +404,11 @@ def test_read_draw_fails_on_a_bad_log(log):
     with pytest.raises(bench.BenchError):
         bench.read_draw(log, "deck")
 
+
+
+def test_solve_goes_down_to_a_stronger_shunt_and_carries_the_point_up(tmp_path, monkeypatch):
+    fake_ngspice_cases(tmp_path, monkeypatch, {"*_1e+08_*.sp": f"echo '{LOST[0]}' >&2; exit 0",
+                                               "*_sparse.sp": "cp " + str(tmp_path / "op.txt") + " ${2%.sp}.raw"})
+    assert bench.solve(DECK, tmp_path, "deck_op") == {"xtop.vbn": 0.9, "outp": 1.8}
+    assert (tmp_path / "deck_op_1e+07_sparse.raw").exists() and (tmp_path / "deck_op_1e+09_sparse.raw").exists()
+    assert (tmp_path / "deck_op_1e+08_klu.sp").exists() and not (tmp_path / "deck_op_1e+06_sparse.sp").exists()

@@ -114,7 +114,7 @@ level shifters.
 | File | Contents |
 |---|---|
 | `ip/ota_unit.spice` | folded cascode: nmos pair on two tails with triode degeneration gated from a per-unit reference, pmos fold sources and cascodes, cascoded nmos sinks at a fixed fold current, DDA common-mode feedback (`doc/blocks/ota_unit.rst`) |
-| `ip/bias_gen.spice` | mirrors from iref, every line from a replica of what it protects, vcm from a replica of the window between the tails and the pmos cascode, V_R string at 50 µA, supply detector for bias_ok; string and slew assist off after done (`doc/blocks/bias_gen.rst`) |
+| `ip/bias_gen.spice` | mirrors from iref, every line from a replica of what it protects, vcm from a replica of the window between the tails and the pmos cascode, V_R string at 50 µA, supply detector for bias_ok; clamps on vbn and vbp and a vcm precharge for the start-up; string and slew assist off after done (`doc/blocks/bias_gen.rst`) |
 | `ip/tune_dac.spice` | I1 = iref × (25 + 2 code + half)/17, 29.4 µA + code × 2.35 µA, half-LSB cell on with done, idle cells switched off, master as one unit tail (`doc/blocks/tune_dac.rst`) |
 | `ip/strongarm.spice` | the comparator: three-stage preamplifier with its offset stored at the trip point, single-pair StrongARM, SR latch, level-down to 1.2 V, off after done |
 | `ip/level_up.spice` | 1.2 V to 3.3 V shifter |
@@ -129,3 +129,9 @@ The unit's budget at the four corners, its reviews and its open points are in
 `doc/blocks/ota_unit.rst`. Its figures come from `scripts/unit/budget.py` and
 `scripts/unit/cmfb.py`, runs of one unit on ideal or replica bias outside CI,
 which `make unit-budget` runs on `ip/ota_unit.spice` and `ip/bias_gen.spice`.
+
+A bench deck that needs an operating point is first started from 0 V, its
+point is solved from there, and the deck runs from a `.nodeset` of every net
+(`leapfrog/bench.py`). The node guesses that other decks use are in
+`leapfrog/levels.py`, which `make levels` writes from the start-up bench at
+the four corners; run it again after a change that moves the bias lines.
