@@ -400,7 +400,10 @@ Three times the simulation time with the folded build
    normal calibration by cal_sar on the calibration path (the ramp case's
    circuit, about 240 to 275 CPU seconds at tt) rather than from the
    search replayed on the whole top, which took about 800 CPU seconds each
-   in CI; at tt all three found code 18, the system bench's.
+   in CI; at tt all three found code 18, the system bench's. CI still took
+   53 minutes on 8 cores (spec 3135 s) against 45: the comparator bench's 16
+   draws ran last, behind the four gout runs of about 13 minutes each, whose
+   three case transients run on the whole top.
 
 A trial's operating point lost with the comparator running
    Each trial of the replayed search took its own operating point with the

@@ -31,40 +31,40 @@ figure in bold misses its limit; such rows stand in `signoff/pending`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Self-calibrated shape error, tt (function_tt) | system | ≤ 1 dB | 0.53 |  |  |  |
-| Self-calibrated shape error (function) | system | ≤ 1 dB | 0.53 | 0.38 | **37.79** | 0.40 |
-| Cut-off error after calibration (fc) | system | ±5 % | −0.44 | +0.11 | **−19.52** | +0.82 |
-| Cut-off error without the ADC load | system |  | +5.60 | +5.76 | −17.89 | +7.50 |
-| Calibrated code / cal_err | system | 1 to 62 | 21 / 0 | 17 / 0 | **63 / 1** | 7 / 0 |
-| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.44 | 1.58 | **62.32** | 1.12 |
-| DC gain | system |  | −0.30 dB | −0.19 dB | −37.79 dB | −0.12 dB |
-| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −45.4 | −41.3 | −65.5 | **−36.9** |
-| Bias-up and calibration after enable | system | ≤ 5 µs | 3.00 | 3.00 | 3.00 | 3.00 |
-| Supply power after done | system | ≤ 28 mW at tt | 27.21 | 21.28 | 51.80 | 17.38 |
-| CMFB phase margin, least node | cmfb | ≥ 45° | 69.4 | 73.9 | no figure | 53.9 |
-| Start-up of every loop | startup | ≤ 1 µs | 0.80 | **1.92** | 0.73 | 0.67 |
-| Unit peak current at 205 mV over I1 | unit | ≤ 0.5 | 0.23 | 0.28 | 0.10 | 0.37 |
-| Unit headroom, least device | unit | ≥ 0.1 V at ss | 0.027 | **0.059** | **−0.881** | 0.045 |
-| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | 0.17 | 0.10 | **107.87** | 0.09 |
-| Comparator trip point against +2 V_R, on the replica | comparator | ±2 mV | +0.73 | +0.91 | **+447.54** | +1.03 |
-| Comparator kick on the replica | comparator | ≤ 2 mV | 0.006 | 0.004 | **16.558** | 0.034 |
-| Comparator offset, 16 draws at tt (sigma) | comparator | ≤ 1 mV | 0.36 (16 draws) |  |  |  |
-| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | 0 (21 and 21) |  |  |  |
+| Self-calibrated shape error (function, function_tt) | system | ≤ 1 dB | 0.58 | 0.52 | 0.41 | 0.86 |
+| Cut-off error after calibration (fc) | system | ±5 % | −0.36 | +1.00 | −1.39 | +2.10 |
+| Cut-off error without the ADC load | system |  | +6.67 | +7.60 | +5.01 | +9.95 |
+| Calibrated code / cal_err | system | 1 to 62 | 18 / 0 | 19 / 0 | 41 / 0 | 8 / 0 |
+| Group delay ripple, fc/5 to 1.4 fc | system | ≤ 7 % | 1.43 | 1.13 | 1.06 | 2.29 |
+| DC gain | system |  | −0.07 dB | −0.08 dB | −0.10 dB | −0.08 dB |
+| THD, 5 MHz, 200 mV peak | system | ≤ −40 dBc | −47.5 | −45.6 | −55.0 | −42.7 |
+| Bias-up and calibration after enable | system | ≤ 5 µs | 3.80 | 3.80 | 3.80 | 3.80 |
+| Supply power after done | system | ≤ 28 mW at tt | 26.23 | 23.59 | 32.21 | 24.27 |
+| CMFB phase margin, least node | cmfb | ≥ 45° | 50.7 | 45.9 | **44.97** | 50.8 |
+| Start-up of every loop, from 0 V, from the rail and after a re-enable | startup | ≤ 1 µs | 0.93 | 0.82 | **1.13** | 0.82 |
+| Unit HD3 at 200 mV peak | unit | ≤ −50 dBc | −56.5 | −56.1 | −62.9 | −52.2 |
+| Unit headroom, least device | unit | ≥ 0.1 V | 0.225 | 0.181 | 0.123 | 0.183 |
+| Cut-off shift, replica output conductance doubled or halved (R6) | gout | ≤ 0.3 % | 0.07 | 0.05 | 0.07 | 0.05 |
+| Comparator trip point against +2 V_R, on the replica | comparator | ±2 mV | +0.81 | +0.65 | −0.03 | +1.22 |
+| Comparator kick on the replica | comparator | ≤ 2 mV | 0.003 | 0.005 | 0.002 | 0.011 |
+| Comparator offset, 16 draws at tt (sigma) | comparator | ≤ 1 mV | 0.43 (16 draws) |  |  |  |
+| Code difference, 10 µs vdd ramp with en high (R8) | ramp | ≤ 1, at tt | 0 (18 and 18) |  |  |  |
 
-The search replay on mismatch (bench `response`, 8 fixed-seed draws at tt)
-ends on codes 20 to 23: the cut-off lands −1.82% to +1.62% (limit ±5%), and
-the group delay ripple reaches **7.14%** in one draw (limit 7%), where the
-first comparator's draws had reached 6.99%. The new comparator's devices
-change the order in which the units are drawn, so these are eight new draws;
-the spread is the units' g mismatch (design review, R7). The untrimmed output
-offset spans the draws as before, and the replica's precharge lands 0.07% to
-0.34% from −2 V_R (0.1% is the aim). The logic bench and the Icarus reset test pass
-(0 failures, 0 unknown outputs). The model, the drawn unit and the logic's
-flow are not built yet; their rows stand in `signoff/pending`.
+cal_sar's calibration on mismatch (bench `response`, 8 fixed-seed draws at
+tt, each calibrated on the calibration path and measured on the whole circuit
+with the same draw) ends on codes 17 to 20: the cut-off lands −1.69% to
++2.90% (limit ±5%) and the group delay ripple reaches 3.61% in its worst draw
+(limit 7%). The untrimmed output offset spans −27.6 to +55.8 mV over the
+draws, and the replica's precharge lands up to 0.38% from −2 V_R (0.1% is the
+aim). The logic bench and the Icarus reset test pass (0 failures, 0 unknown
+outputs). The power row is judged at tt alone. The model, the drawn unit and
+the logic's flow are not built yet; their rows stand in `signoff/pending`.
 
-The whole run took 38 minutes on 8 cores (`spec`, 2256 s) with the stock
-ngspice build, with the benches sharing the cores. Each ngspice run prints its
-CPU seconds in the bench's log.
+The whole run took 53 minutes on 8 cores (`spec`, 3135 s) with the stock
+ngspice build, over the 45 minutes CI should take: the comparator bench's 16
+draws ran last, after the four gout runs of about 13 minutes each. Each ngspice
+run prints its CPU seconds in the bench's log. The two plots below are from
+the first form of the circuit and have not been made again for this one.
 
 ![Calibration at tt](doc/calibration_tt.png)
 
