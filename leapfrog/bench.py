@@ -106,13 +106,13 @@ def _ngspice(deck_text, folder, name):
     return text
 
 
-# The operating point is first reached the way the circuit reaches it: a
+# The operating point is first approached the way the circuit reaches it: a
 # transient from 0 V with the supplies ramped and every other source held at
-# its value at time zero. The deck then runs from a .nodeset of every net at
-# the end of that transient, and its own Newton solution must converge there
-# with no stepping. From node guesses alone the whole top lost the point
-# (the filter deck at tt and ff_cold, the unit bench at tt with its test unit,
-# the cmfb deck with KLU as well), while the start-ups from 0 V always reach it.
+# its value at time zero. Its end state seeds the solve below, and the deck's
+# own Newton solution must then converge with no failed stepping. From node
+# guesses alone the whole top lost the point (the filter deck at tt and
+# ff_cold, the unit bench at tt with its test unit, the cmfb deck with KLU as
+# well), while the start-ups from 0 V always reach it.
 PRESOLVE_RAMP = 0.1e-6
 PRESOLVE_END = 2.0e-6
 PRESOLVE_KEEP = 4e-9
