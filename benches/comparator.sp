@@ -91,6 +91,9 @@ let high = 0
 let middle = 0
 let below = 0
 let above = 0
+let vbelow = 1
+let vabove = -1
+let steps = 0
 let step = 0
 while const.trial >= 1
   let const.test = const.code + const.trial
@@ -123,6 +126,9 @@ while const.trial >= 1
   echo "trial $&const.test replica less taps $&atfire decision $&decision"
   if decision < 0.5
     let const.code = const.test
+    let const.vbelow = atfire
+  else
+    let const.vabove = atfire
   end
   let const.trial = floor(const.trial/2)
   destroy all
@@ -131,6 +137,11 @@ echo "search ended on code $&const.code"
 
 * bisect the bench current until the decision flips
 * Each step reads the replica against the taps when the latch clock rises.
+* The search's last trials at the code (below) and at the next code (above)
+* already bracket the trip, one code step wide. The bench current then only
+* has to span that step at the code, about 47 mV a uA at tt, so six steps
+* over 1.2 steps' worth at 40 mV a uA leave a bracket near 0.2 mV. At code 0
+* or 63 one side is missing, and ten steps over +-1.5 uA are run instead.
 let const.b0 = floor(const.code/1) - 2*floor(const.code/2)
 set bit0 = "$&const.b0"
 alterparam c0 = $bit0
@@ -154,8 +165,18 @@ let const.high = 1.5e-6
 let const.middle = 0
 let const.below = -1
 let const.above = 1
+let const.steps = 10
+if const.vbelow < 0.5
+  if const.vabove > -0.5
+    let const.low = 0
+    let const.high = 1.2*(const.vabove - const.vbelow)/40e3
+    let const.below = const.vbelow
+    let const.above = const.vabove
+    let const.steps = 6
+  end
+end
 let const.step = 0
-while const.step < 10
+while const.step < const.steps
   let const.middle = (const.low + const.high)/2
   set current = "$&const.middle"
   alterparam ik = $current
@@ -177,7 +198,7 @@ while const.step < 10
     let const.below = atfire
   end
   let const.step = const.step + 1
-  if const.step < 10
+  if const.step < const.steps
     destroy all
   end
 end

@@ -3,10 +3,12 @@
 unit's output conductance doubled and halved (design review R6).
 
 cal_sar's code comes from a calibration on the calibration path. One ngspice run
-then reads the output conductance of a test unit hung on the top's bias lines at
-that code, and runs one bit at that code three times: as drawn, with a
+on the same path (the top with its filter core replaced by the core's line
+loads) then reads the output conductance of a test unit hung on the path's bias
+lines at that code, and runs one bit at that code three times: as drawn, with a
 conductance across the replica's outputs equal to the unit's own (doubled), and
-with minus half of it (halved).
+with minus half of it (halved). The search sees the core only through its bias
+lines, so the path serves it as the whole top did, at a fraction of the time.
 The swing of the replica from integ's rising edge to the comparator's latch
 clock, which fires a few ns after strobe ends the window, sets the g at which
 the search stops, so each swing gives the cut-off shift the search would make.
@@ -47,8 +49,10 @@ def perturbed_replica(folder):
 
 def deck(corner, folder, code):
     replica = perturbed_replica(folder)
-    includes = bench.includes(corner, parents=("ip/filter_core.spice",)) + f"\n.include {replica}\n" \
-        + f".include {bench.ROOT / 'ip/molar_leapfrog.spice'}"
+    path = folder / system.PATH_LINES_FILE
+    if not path.exists():
+        raise bench.BenchError(f"gout: {path} is missing; the calibration path was not written")
+    includes = bench.includes(corner, parents=()) + f"\n.include {replica}\n.include {path}"
     half = corner["vdd"] / 2
     start = bench.bit_start(0)
     trials = []
@@ -67,11 +71,12 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner, bits=1, code=code, units=[("xtest", "tcm")])}
-{bench.top_instance("Vsig sig 0 dc 0")}
+{bench.search_sources(corner, bits=1, code=code)}
+{system.path_instance(lines=True)}
+{system.path_nodeset(corner)}
 
-* a test unit on the top's bias lines, inputs at vcm, outputs held around vcm
-XTEST tinp tinp toutp toutn tcm tcm xtop.vbp xtop.vbn xtop.vbs xtop.vbx xtop.vbnc xtop.vbpc xtop.vbpr xtop.vbrn vcm vdd 0 ota_unit
+* a test unit on the path's bias lines, inputs at vcm, outputs held around vcm
+XTEST tinp tinp toutp toutn tcm tcm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit
 Eci tinp 0 vcm 0 1
 Eco tco 0 vcm 0 1
 Vop toutp tco dc 0 ac {DRIVE_V} 0

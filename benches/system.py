@@ -133,11 +133,12 @@ wrdata {record} code0 code1 code2 code3 code4 code5 vrep vref v(en_b) v(l_done) 
 """
 
 
-def calibration_path(loads=None):
+def calibration_path(loads=None, lines=False):
     """The analog top of ip/molar_leapfrog.spice as subcircuit calibration_path, without its filter core.
 
     loads maps each bias line of the core to its capacitance to vss and to vdd,
-    which take the core's place. With loads None the lines become ports instead.
+    which take the core's place. With loads None, or with lines, the lines
+    become ports as well.
     """
     source = bench.ROOT / "ip/molar_leapfrog.spice"
     text = source.read_text()
@@ -159,8 +160,9 @@ def calibration_path(loads=None):
         raise bench.BenchError(f"{source}: the core's signal nodes are not top ports alone ({' '.join(used)})")
     ports = [port for port in ports if port not in signals]
 
-    if loads is None:
+    if loads is None or lines:
         ports += [line for line in CORE_LINES if line not in ports]
+    if loads is None:
         replacement = "* bias lines brought out in place of the filter core\n"
     else:
         replacement = f"""* filter core left out
@@ -388,13 +390,22 @@ def run_system():
         bench.figure(name, value)
 
 
+PATH_FILE = "calibration_path.spice"
+PATH_LINES_FILE = "calibration_path_lines.spice"
+
+
 def path_with_loads(corner, folder, name):
-    """The calibration path written into folder, with the line loads of the core read from one unit."""
+    """The calibration path written into folder, with the line loads of the core read from one unit.
+
+    A second file, PATH_LINES_FILE, holds the same path with its bias lines
+    brought out as ports as well, for a bench that hangs a test unit on them.
+    """
     loads = read_loads(bench.run(load_deck(corner), folder, "loads"))
     for line, (to_vss, to_vdd) in loads.items():
         print(f"{name}: {line} loaded with {to_vss * 1e12:.3f} pF to vss and {to_vdd * 1e12:.3f} pF to vdd",
               file=sys.stderr, flush=True)
-    path = folder / "calibration_path.spice"
+    (folder / PATH_LINES_FILE).write_text(calibration_path(loads, lines=True))
+    path = folder / PATH_FILE
     path.write_text(calibration_path(loads))
     return path
 

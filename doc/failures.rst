@@ -403,7 +403,15 @@ Three times the simulation time with the folded build
    in CI; at tt all three found code 18, the system bench's. CI still took
    53 minutes on 8 cores (spec 3135 s) against 45: the comparator bench's 16
    draws ran last, behind the four gout runs of about 13 minutes each, whose
-   three case transients run on the whole top.
+   three case transients ran on the whole top. The gout bench now runs its
+   cases on the calibration path with the core's line loads, which the
+   search sees as it sees the core (12.2 against 5.7 minutes at tt, the
+   cut-off shift 0.069% against 0.050%, the swing within 0.2 mV). The
+   comparator bench bisected its bench current in ten steps over +-1.5 uA
+   after the six trials of its search; the search's last trials at the code
+   and at the next one already bracket the trip within one code step, so six
+   steps over that step now give a bracket of 0.16 mV against 0.14 mV (4.85
+   against 3.25 minutes a run at tt, trip 0.81 against 0.71 mV).
 
 A trial's operating point lost with the comparator running
    Each trial of the replayed search took its own operating point with the

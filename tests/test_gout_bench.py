@@ -20,7 +20,13 @@ def test_replica_copy_has_one_perturbing_element(tmp_path):
     assert text.index("GPERT") < text.index(".ends replica")
 
 
+def test_deck_without_the_calibration_path_fails(tmp_path):
+    with pytest.raises(gout.bench.BenchError, match="calibration_path_lines.spice is missing"):
+        gout.deck(CORNER, tmp_path, 18)
+
+
 def test_deck_runs_each_case_once(tmp_path):
+    (tmp_path / gout.system.PATH_LINES_FILE).write_text("* path\n")
     text = gout.deck(CORNER, tmp_path, 18)
     assert text.count("alter @g.xtop.xrep.gpert[gain]") == len(gout.CASES)
     # the code pins are held at the given code, and no search runs
@@ -31,6 +37,11 @@ def test_deck_runs_each_case_once(tmp_path):
     # the copy with the element stands in for the replica
     assert "ip/replica.spice" not in text
     assert str(tmp_path / "replica_perturbed.spice") in text
+    # the calibration path with its lines brought out stands in for the top
+    assert f".include {tmp_path / 'calibration_path_lines.spice'}" in text
+    assert "filter_core" not in text and "molar_leapfrog" not in text
+    assert "vbnc vbpc vbpr vbrn calibration_path" in text
+    assert "vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit" in text
 
 
 def test_cases_double_and_halve():

@@ -43,6 +43,14 @@ def test_instance_matches_ports(lines):
     assert len(instance_nodes(system.path_instance(lines))) == len(subcircuit_ports(text))
 
 
+def test_loaded_path_with_lines_has_both():
+    text = system.calibration_path(LOADS, lines=True)
+    assert len(instance_nodes(system.path_instance(True))) == len(subcircuit_ports(text))
+    for line in system.CORE_LINES:
+        assert line in subcircuit_ports(text)
+        assert f"CL_{line} {line} vss " in text
+
+
 def test_path_keeps_the_rest_of_the_top():
     top = (ROOT / "ip" / "molar_leapfrog.spice").read_text()
     path = system.calibration_path(LOADS)

@@ -199,8 +199,11 @@ Every figure here is from the schematic, by the comparator bench
 calibration path of the top: the twelve level shifters, bias_gen, tune_dac, the
 replica with its unit and the comparator, with the logic pins driven through kit
 buffers. It replays the search for the code, MSB first, and then bisects a bench
-current into the replica outputs, from the window's start to the decision, in ten
-steps over ±1.5 uA. The trip point is the replica's differential voltage, less
+current into the replica outputs, from the window's start to the decision. The
+search's last trials at the code and at the next code bracket the trip within
+one code step, so six steps over 1.2 code steps' worth of current (at 40 mV a
+uA) follow, or ten steps over ±1.5 uA at code 0 or 63, where one side of that
+bracket is missing. The trip point is the replica's differential voltage, less
 the taps', when the latch clock rises, midway between the last steps on either
 side. The kick is the replica's largest move in the 10 ns after the latch fires,
 less the hold's slope.
