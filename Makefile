@@ -3,7 +3,7 @@
 CONFIG := signoff/leapfrog.toml
 CORNER ?= tt
 
-.PHONY: all system plots levels test clean
+.PHONY: all system plots test clean
 
 all: cosim
 
@@ -19,12 +19,6 @@ plots: cosim
 	signoff sim $(CONFIG) system --corner tt --out build/plots
 	python3 -m leapfrog.plots calibration build/plots/spec/system/tt/calibration.txt doc/calibration_tt.png --replica vrep
 	python3 -m leapfrog.plots response build/plots/spec/system/tt/response.txt doc/response_tt.png
-
-# Levels for the benches' .nodeset, from the start-up bench at the four corners
-# (the --out folder is emptied first, so no older run is read)
-levels: cosim
-	-signoff sim $(CONFIG) startup --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 --out build/levels
-	python3 scripts/levels.py build/levels
 
 # Everything CI runs
 test: cosim

@@ -67,7 +67,7 @@ alter @i.{where}.iinj_{line}[acmag]=0""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.held_sources(corner, code)}
+{bench.held_sources(code)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 .control
 set wr_singlescale

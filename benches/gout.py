@@ -71,9 +71,8 @@ echo "swing {case} $&v_open $&v_close\"""")
 {includes}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.search_sources(corner, bits=1, code=code)}
+{bench.search_sources(bits=1, code=code)}
 {system.path_instance(lines=True)}
-{system.path_nodeset(corner)}
 
 * a test unit on the path's bias lines, inputs at vcm, outputs held around vcm
 XTEST tinp tinp toutp toutn tcm tcm vbp vbn vbs vbx vbnc vbpc vbpr vbrn vcm vdd 0 ota_unit

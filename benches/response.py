@@ -26,7 +26,7 @@ def filter_deck(corner, code):
 {bench.top_instance()}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.held_sources(corner, code)}
+{bench.held_sources(code)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -39,18 +39,7 @@ SIGNALS = {
     "replica": "v(xtop.rep_p)-v(xtop.rep_n)",
     "replica_cm": "(v(xtop.rep_p)+v(xtop.rep_n))/2",
 }
-# levels written at the end of the run from 0 V, read by scripts/levels.py
-LEVEL_SIGNALS = {"lv_vcm": "v(vcm)", "lv_vr": "v(xtop.vrp2)-v(xtop.vrm2)",
-                 **{f"lv_{line}": f"v(xtop.{line})" for line in bench.BIAS_LINES},
-                 "lu_cm": f"v({bench.LEVEL_UNIT_CM})"}
 NODES = ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "n5p", "n5n", "n6p", "n6n", "n7p", "n7n"]
-
-
-def level_signals(unit_netlist):
-    """The start-up's levels with one unit's inner nets, each as a vector name and expression."""
-    signals = dict(LEVEL_SIGNALS)
-    signals.update({f"lu_{net}": f"v({bench.LEVEL_UNIT}.{net})" for net in bench.unit_inner_nets(unit_netlist)})
-    return signals
 
 
 def bias_on_wave(start):
@@ -78,9 +67,7 @@ def deck(corner, start):
         supplies = "Vdd vdd 0 {vdd}\nVdig vdd_dig 0 {vdd_dig}"
         nodes = [f"v(xtop.xcore.{node})={{vdd}}" for node in NODES] + ["v(outp)={vdd}", "v(outn)={vdd}"]
         initial = ".ic " + " ".join(nodes)
-    levels = level_signals(Path(corner["netlist"]).read_text()) if start == "zero" else {}
-    let_lines = "\n".join(f"let {name} = {expression}" for name, expression in {**SIGNALS, **levels}.items())
-    level_write = f"wrdata levels_{start}.txt {' '.join(levels)}" if levels else ""
+    let_lines = "\n".join(f"let {name} = {expression}" for name, expression in SIGNALS.items())
     return f"""startup from {start} at {corner['corner']}
 {bench.includes(corner)}
 {supplies}
@@ -93,7 +80,6 @@ set wr_vecnames
 tran 0.5n {record_end(start):g} 0 1n
 {let_lines}
 wrdata startup_{start}.txt {" ".join(SIGNALS)}
-{level_write}
 .endc
 .end
 """

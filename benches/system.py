@@ -196,13 +196,6 @@ def path_instance(lines=False):
 Iref vdd iref 20u"""
 
 
-def path_nodeset(corner):
-    """The latch state and the replica outputs at vcm, for a deck without the filter core."""
-    vcm = bench.VCM[corner["corner"]]
-    values = [("xtop.rep_p", f"{vcm:g}"), ("xtop.rep_n", f"{vcm:g}"), *bench.LATCH_STATE]
-    return ".nodeset " + " ".join(f"v({net})={value}" for net, value in values)
-
-
 def load_deck(corner):
     """One unit, wired as a loss unit, on buffered copies of the calibration path's bias lines.
 
@@ -223,7 +216,7 @@ Vdig vdd_dig 0 {{vdd_dig}}
 * logic held at mid code, replica idle
 {bench.logic_sources(bench.held_levels(LOAD_CODE, bias_on=1, half=0, pre=0, integ=0, strobe=0, az=1))}
 {path_instance(lines=True)}
-{path_nodeset(corner)}
+{bench.LATCH_HOLD}
 
 * unit as in the core's loss position
 {probes}
@@ -281,7 +274,7 @@ Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
 
 * logic held at the calibrated code
-{bench.held_sources(corner, code)}
+{bench.held_sources(code)}
 
 * differential input, 200 mV peak
 {bench.top_instance(f"Vsig sig 0 dc 0 ac 1 sin(0 0.2 {TONE})")}
@@ -400,7 +393,7 @@ def path_with_loads(corner, folder, name):
     A second file, PATH_LINES_FILE, holds the same path with its bias lines
     brought out as ports as well, for a bench that hangs a test unit on them.
     """
-    loads = read_loads(bench.run(load_deck(corner), folder, "loads"))
+    loads = read_loads(bench.run(load_deck(corner), folder, "loads", presolve=True))
     for line, (to_vss, to_vdd) in loads.items():
         print(f"{name}: {line} loaded with {to_vss * 1e12:.3f} pF to vss and {to_vdd * 1e12:.3f} pF to vdd",
               file=sys.stderr, flush=True)

@@ -84,7 +84,7 @@ op
 {bench.includes(corner)}
 Vdd vdd 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-{bench.held_sources(corner, code, units=[("xtest", "tcm")])}
+{bench.held_sources(code)}
 {bench.top_instance("Vsig sig 0 dc 0")}
 
 * hang the test unit on the top's bias lines

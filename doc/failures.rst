@@ -455,7 +455,10 @@ Operating points found from a start-up, not from guesses
    Ohm, each by the default solver and then KLU, then carried up a decade at
    a time to 1e9 Ohm, and then the deck itself at its own 1e10 Ohm from a
    ``.nodeset`` of every net at that point, where it converges at once.
-   Failed stepping in the deck itself still fails the bench. 1e8 Ohm served
+   Failed stepping in the deck itself still fails the bench. The guesses of
+   the entries above never reached a started deck, so they were dropped;
+   the line-load deck of the calibration path starts the same way, and only
+   the SR latch's ``.ic`` stays in the decks. 1e8 Ohm served
    most decks, but both solvers lost the response bench's filter there on
    one mismatch draw (found at 1e7 Ohm) and the cmfb deck at ff_cold. Every
    deck started at 1e6 Ohm instead failed in CI: at ss_cold the cmfb deck's

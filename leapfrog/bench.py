@@ -9,7 +9,6 @@ import sys
 import threading
 from pathlib import Path
 
-from leapfrog.levels import LEVELS
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -381,114 +380,11 @@ PRE_FROM = 1e-9   # pre rises just after the operating point
 TRIAL_STEP = 0.2e-9
 
 
-# Levels at each corner, read at the end of the start-up bench from 0 V at
-# code 32 and written by scripts/levels.py. They serve only as .nodeset
-# guesses, so a level a little off after a change still helps.
-VCM = {corner: levels["vcm"] for corner, levels in LEVELS.items()}
-
-# bias lines of the top and their meaning in LEVELS; vr is the V_R string's span from vrm2 to vrp2
-BIAS_LINES = ("vbn", "vbp", "vbs", "vbx", "vbpr", "vbrn", "vbnc", "vbpc")
-# the unit read for its inner levels: the first one of node 1, on the net cm1
-LEVEL_UNIT = "xtop.xcore.xu1i"
-LEVEL_UNIT_CM = "xtop.xcore.cm1"
-
-
-def unit_inner_nets(text):
-    """The nets inside ota_unit that are not its ports, in the order they appear."""
-    ports, body = subckt(text, "ota_unit")
-    nets = []
-    for line in body:
-        fields = line.lower().split()
-        if not fields[0].startswith("x"):
-            continue
-        for net in fields[1:]:
-            if "=" in net or net.startswith(("sg13_", "rhigh", "rppd", "cap_")):
-                break
-            if net not in ports and net not in nets:
-                nets.append(net)
-    return nets
-
-
-def unit_instances(parent_text, parent):
-    """(instance, common-mode net) of each ota_unit in a parent subcircuit."""
-    _, body = subckt(parent_text, parent)
-    found = []
-    for line in body:
-        fields = line.lower().split()
-        if fields[0].startswith("x") and "ota_unit" in fields:
-            nodes = fields[1:fields.index("ota_unit")]
-            if len(nodes) != 17 or nodes[4] != nodes[5]:
-                raise ValueError(f"{parent}: {fields[0]} is not an ota_unit with cmo on cmi")
-            found.append((fields[0], nodes[4]))
-    if not found:
-        raise ValueError(f"{parent} holds no ota_unit")
-    return found
-
-
-def unit_levels(corner, extra=(), unit_netlist=None):
-    """.nodeset pairs of every unit's inner nets and common-mode net at the corner's levels.
-
-    Every filter unit and the replica's unit get the inner levels of one
-    filter unit; extra names more units, as (instance path, cm net).
-    """
-    levels = LEVELS[corner["corner"]]["unit"]
-    text = Path(unit_netlist or ROOT / "ip/ota_unit.spice").read_text()
-    nets = [net for net in unit_inner_nets(text) if net in levels]
-    units = [(f"xtop.xcore.{name}", f"xtop.xcore.{cm}")
-             for name, cm in unit_instances((ROOT / "ip/filter_core.spice").read_text(), "filter_core")]
-    units += [(f"xtop.xrep.{name}", f"xtop.xrep.{cm}")
-              for name, cm in unit_instances((ROOT / "ip/replica.spice").read_text(), "replica")]
-    units += list(extra)
-    values, cms = [], []
-    for path, cm in units:
-        values += [(f"{path}.{net}", f"{levels[net]:.4g}") for net in nets]
-        if cm not in cms:
-            cms.append(cm)
-    values += [(cm, f"{levels['cm']:.4g}") for cm in cms]
-    return values
-
-
-# filter nodes and outputs, and the replica outputs, as seen from the bench
-SIGNAL_NETS = tuple(f"xtop.xcore.n{node}{side}" for node in range(1, 8) for side in "pn") \
-    + ("outp", "outn", "xtop.rep_p", "xtop.rep_n")
-
-# comparator latch reset: clock low, xp and xq precharged, SR latch cleared
-LATCH_STATE = (("xtop.xcmp.q1", "0"), ("xtop.xcmp.qb", "{vdd}"), ("xtop.xcmp.xp", "{vdd}"), ("xtop.xcmp.xq", "{vdd}"))
-
-
-def nodeset(corner, units=()):
-    """A .nodeset of every signal net at vcm, of the bias lines and units, and of the comparator's latch state.
-
-    Without it the whole top lost its DC operating point at ss_cold and
-    ff_cold, and a trial of the search at tt, although a solution exists: the
-    start-ups from 0 V and from the rail reach the same point. units names
-    further ota_unit instances of a bench, as (instance path, cm net).
-    """
-    if corner["corner"] not in LEVELS:
-        raise BenchError(f"no levels for corner {corner['corner']}")
-    levels = LEVELS[corner["corner"]]
-    vcm = levels["vcm"]
-    values = [(net, f"{vcm:g}") for net in SIGNAL_NETS] + list(LATCH_STATE)
-
-    # Set the bias lines and the V_R taps too: without them the trials at
-    # ss_cold found no operating point, and the solver's excursions took the
-    # string's resistors outside their model's range.
-    values += [(f"xtop.{line}", f"{levels['lines'][line]:g}") for line in BIAS_LINES]
-    values += [("vcm", f"{vcm:g}")]
-    values += [(f"xtop.{tap}", f"{vcm + share * levels['vr']:.4g}")
-               for tap, share in (("vrp2", 0.5), ("vrp1", 0.25), ("vrm1", -0.25), ("vrm2", -0.5))]
-
-    # Set every unit's inner nets as well: with the signal nets and lines
-    # alone, the filter deck at tt and the unit bench's deck with a test unit
-    # lost the operating point, and both converged with them.
-    values += unit_levels(corner, units)
-
-    # Hold the SR latch during a transient's operating point as well. gmin
-    # stepping clears a .nodeset, and with the latch at its balance point the
-    # search trials at ss_cold and ff_cold found no operating point at all.
-    held = [(net, value) for net, value in LATCH_STATE if net.endswith((".q1", ".qb"))]
-    return "\n".join([".nodeset " + " ".join(f"v({net})={value}" for net, value in values),
-                      ".ic " + " ".join(f"v({net})={value}" for net, value in held)])
+# comparator latch reset: clock low, SR latch cleared
+# A transient's operating point keeps the latch in this state. gmin stepping
+# clears a .nodeset, and with the latch at its balance point the search trials
+# at ss_cold and ff_cold found no operating point at all.
+LATCH_HOLD = ".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}"
 
 
 def logic_sources(waves):
@@ -550,13 +446,13 @@ def _levels(edges):
     return "pwl(" + " ".join(points) + ")"
 
 
-def held_sources(corner, code, units=()):
-    """Logic pins held as after done at a code (bias on, half-LSB on, replica idle), with the nodeset."""
+def held_sources(code):
+    """Logic pins held as after done at a code (bias on, half-LSB on, replica idle), with the latch held."""
     levels = held_levels(code, bias_on=1, half=1, pre=0, integ=0, strobe=0, az=1)
-    return "\n".join([logic_sources(levels), nodeset(corner, units)])
+    return "\n".join([logic_sources(levels), LATCH_HOLD])
 
 
-def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):
+def search_sources(bits=SEARCH_BITS, code=32):
     """Drivers of the logic pins for the settling phase and a run of bits, through kit buffers.
 
     The code pins are DC sources at code.
@@ -580,6 +476,6 @@ def search_sources(corner, bits=SEARCH_BITS, code=32, units=()):
         "az": _levels(az), "pre": _levels(pre), "integ": _levels(integ), "strobe": _levels(strobe),
     }
     waves.update({f"code{bit}": f"dc {{vdd_dig*{(code >> bit) & 1}}}" for bit in range(6)})
-    return "\n".join([logic_sources(waves), nodeset(corner, units)])
+    return "\n".join([logic_sources(waves), LATCH_HOLD])
 
 

@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -13,7 +12,6 @@ import pytest
 from leapfrog import bench
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNER = {"corner": "ff_cold"}
 
 SEARCH_LOG = """trial 32 precharge -0.2144 threshold 0.2140 comp 1.2
 trial 16 precharge -0.2143 threshold 0.2141 comp 6.7E-08
@@ -26,17 +24,23 @@ search ended on code 19
 
 
 def test_search_sources_start_at_code_32_with_half_high():
-    text = bench.search_sources(CORNER)
+    text = bench.search_sources()
     assert "V_code5 s_code5 0 dc {vdd_dig*1}" in text and "V_code4 s_code4 0 dc {vdd_dig*0}" in text
     assert "V_half s_half 0 pwl(0 {vdd_dig} 1e-09 {vdd_dig} 1.5e-09 0)" in text
 
 
 def test_search_sources_open_each_window_fourteen_cycles_into_its_bit():
-    integ = next(line for line in bench.search_sources(CORNER).splitlines() if line.startswith("V_integ"))
+    integ = next(line for line in bench.search_sources().splitlines() if line.startswith("V_integ"))
     rises = [bench.bit_start(index) + bench.BIT_PRE for index in range(bench.SEARCH_BITS)]
     for rise in rises:
         assert f"{rise:.6g} 0 {rise + bench.EDGE:.6g} {{vdd_dig}}" in integ
     assert abs(rises[1] - rises[0] - 17 * bench.PERIOD) < 1e-15
+
+
+def test_search_sources_hold_the_comparator_latch():
+    text = bench.search_sources()
+    assert not [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert text.splitlines().count(".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}") == 1
 
 
 def test_environment_needs_signoff(monkeypatch):
@@ -68,69 +72,6 @@ def test_durations_fails_on_a_bad_report(tmp_path, text):
 
 def test_durations_fails_on_a_missing_report(tmp_path):
     assert durations(tmp_path / "none.json").returncode == 1
-
-
-def test_search_sources_set_the_comparator_latch_and_replica():
-    text = bench.search_sources(CORNER)
-    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert len(nodeset) == 1
-    assert "v(xtop.xcmp.q1)=0" in nodeset[0] and "v(xtop.xcmp.qb)={vdd}" in nodeset[0]
-    assert f"v(xtop.rep_p)={bench.VCM['ff_cold']:g}" in nodeset[0]
-
-
-def test_nodeset_holds_every_filter_node_at_vcm():
-    line, held = bench.nodeset({"corner": "ss_cold"}).splitlines()
-    assert held == ".ic v(xtop.xcmp.q1)=0 v(xtop.xcmp.qb)={vdd}"
-    values = dict(item.split("=") for item in line.split()[1:])
-    nodes = [net for net in values if re.fullmatch(r"v\(xtop\.xcore\.n\d[pn]\)", net)]
-    assert len(nodes) == 14
-    levels = bench.LEVELS["ss_cold"]
-    assert values["v(xtop.vbn)"] == f"{levels['lines']['vbn']:g}"
-    assert float(values["v(xtop.vrp2)"]) == pytest.approx(levels["vcm"] + levels["vr"] / 2, abs=1e-3)
-    assert float(values["v(xtop.vrm2)"]) == pytest.approx(levels["vcm"] - levels["vr"] / 2, abs=1e-3)
-    for net in nodes + ["v(outp)", "v(outn)", "v(xtop.rep_p)", "v(xtop.rep_n)"]:
-        assert float(values[net]) == bench.VCM["ss_cold"]
-
-
-def test_nodeset_sets_every_unit_inside():
-    corner = {"corner": "ff_cold"}
-    line, _ = bench.nodeset(corner, units=[("xtest", "tcm")]).splitlines()
-    values = dict(item.split("=") for item in line.split()[1:])
-    inner = bench.unit_inner_nets((ROOT / "ip/ota_unit.spice").read_text())
-    assert {"f1", "f2", "s1", "s2", "vgr", "dump"} <= set(inner)
-    assert not {"inp", "outp", "cmo", "vbn", "vdd", "vss"} & set(inner)
-    unit = bench.LEVELS["ff_cold"]["unit"]
-    for path in ("xtop.xcore.xu1i", "xtop.xcore.xolc", "xtop.xrep.xu", "xtest"):
-        assert float(values[f"v({path}.f1)"]) == pytest.approx(unit["f1"], abs=1e-3)
-        assert float(values[f"v({path}.s2)"]) == pytest.approx(unit["s2"], abs=1e-3)
-    for cm in ("xtop.xcore.cm1", "xtop.xcore.cm7", "xtop.xcore.cmo", "xtop.xrep.cm", "tcm"):
-        assert float(values[f"v({cm})"]) == pytest.approx(unit["cm"], abs=1e-3)
-    # 24 filter units, the replica's and the test unit
-    assert sum(net.endswith(".f1)") for net in values) == 26
-    assert len(values) == len(set(values))
-
-
-def test_unit_instances_need_cmo_on_cmi():
-    text = ".subckt p a b\nXU a b c d e f g h i j k l m n o vdd vss ota_unit\n.ends p\n"
-    with pytest.raises(ValueError):
-        bench.unit_instances(text, "p")
-    with pytest.raises(ValueError):
-        bench.unit_instances(".subckt p a\nR1 a 0 1\n.ends p\n", "p")
-
-
-def test_nodeset_names_inner_nets_of_the_filter():
-    text = (ROOT / "ip/filter_core.spice").read_text()
-    header = next(line for line in text.splitlines() if line.startswith(".subckt filter_core"))
-    nets = {net for line in text.splitlines() if line.startswith("X") for net in line.split()[1:]}
-    for net in bench.SIGNAL_NETS:
-        if net.startswith("xtop.xcore."):
-            name = net.split(".")[-1]
-            assert name in nets and name not in header.split()
-
-
-def test_nodeset_needs_a_known_corner():
-    with pytest.raises(bench.BenchError):
-        bench.nodeset({"corner": "sf_hot"})
 
 
 # ngspice 45's notes as it loses the operating point, each on its own line
@@ -364,11 +305,11 @@ def test_run_fails_when_the_start_leaves_no_state(tmp_path, monkeypatch):
 
 
 def test_held_sources_hold_the_pins_as_after_done():
-    text = bench.held_sources({"corner": "tt"}, 18)
+    text = bench.held_sources(18)
     assert "V_code1 s_code1 0 {vdd_dig*1}" in text and "V_code0 s_code0 0 {vdd_dig*0}" in text
     assert "V_half s_half 0 {vdd_dig*1}" in text and "V_az s_az 0 {vdd_dig*1}" in text
     assert "V_pre s_pre 0 {vdd_dig*0}" in text and "V_bias_on s_bias_on 0 {vdd_dig*1}" in text
-    assert "pwl" not in text and text.count(".nodeset") == 1
+    assert "pwl" not in text and ".nodeset" not in text and text.count(".ic ") == 1
 
 
 def test_solve_tries_klu_when_the_default_solver_loses_the_point(tmp_path, monkeypatch):

@@ -71,4 +71,4 @@ def test_deck_holds_the_code_without_a_search():
     text = unit.deck(corner, [("xm1", "sg13_hv_nmos")], 41)
     assert "V_code0 s_code0 0 {vdd_dig*1}" in text and "V_code3 s_code3 0 {vdd_dig*1}" in text
     assert "V_code1 s_code1 0 {vdd_dig*0}" in text and "V_code5 s_code5 0 {vdd_dig*1}" in text
-    assert not [line for line in text.splitlines() if line.startswith(("tran", "stop"))] and "v(xtest.f1)=" in text
+    assert not [line for line in text.splitlines() if line.startswith(("tran", "stop"))]

@@ -132,6 +132,5 @@ which `make unit-budget` runs on `ip/ota_unit.spice` and `ip/bias_gen.spice`.
 
 A bench deck that needs an operating point is first started from 0 V, its
 point is solved from there, and the deck runs from a `.nodeset` of every net
-(`leapfrog/bench.py`). The node guesses that other decks use are in
-`leapfrog/levels.py`, which `make levels` writes from the start-up bench at
-the four corners; run it again after a change that moves the bias lines.
+(`leapfrog/bench.py`). Only the comparator's SR latch is held by `.ic`, so
+that a transient starts with the latch cleared.
