@@ -23,6 +23,10 @@ from benches import system  # noqa: E402
 from leapfrog import bench, measure  # noqa: E402
 
 NODES = ("cm1", "cm2", "cm3", "cm4", "cm5", "cm6", "cm7", "cmo")
+# each line's signal nets, as the bench sees them
+SIGNALS = {**{f"cm{node}": (f"xtop.xcore.n{node}p", f"xtop.xcore.n{node}n") for node in range(1, 8)},
+           "cmo": ("outp", "outn")}
+COMMON_MODE = re.compile(r"^common mode (\w+) (\S+)$", re.M)
 
 # Below about 100 kHz a node's common mode also couples through its neighbours'
 # inputs; with its own line open that slower loop can carry the phase to -180.
@@ -63,6 +67,9 @@ let i2 = -i(v.{where}.vinj_{line})
 wrdata i2_{line}.txt i2
 alter @i.{where}.iinj_{line}[acmag]=0""")
     body = "\n".join(runs)
+    levels = "\n".join(f"let cm_{line} = (v({positive})+v({negative}))/2-v(vcm)\n"
+                       f'echo "common mode {line} $&cm_{line}"'
+                       for line, (positive, negative) in SIGNALS.items())
     return f"""cmfb loops at {corner['corner']}
 {includes}
 Vdd vdd 0 {{vdd}}
@@ -72,18 +79,44 @@ Vdig vdd_dig 0 {{vdd_dig}}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* every node's common mode against vcm, with the loops closed
+op
+{levels}
+
 {body}
 .endc
 .end
 """
 
 
+def line_name(line):
+    return "out" if line == "cmo" else "node" + line[2:]
+
+
+def common_modes(log):
+    """Each line's common mode less vcm, in volts, from the deck's log, or fail."""
+    found = {}
+    for line, value in COMMON_MODE.findall(log):
+        if line in found:
+            raise bench.BenchError(f"cmfb: two common modes of {line} in the log")
+        try:
+            found[line] = float(value)
+        except ValueError as error:
+            raise bench.BenchError(f"cmfb: common mode of {line} unreadable ({error})") from error
+    missing = [line for line in NODES if line not in found]
+    if missing or not all(np.isfinite(value) for value in found.values()):
+        raise bench.BenchError(f"cmfb: no finite common mode of {', '.join(missing) or 'every line'} in the log")
+    return found
+
+
 def run_cmfb():
     corner = bench.environment()
     folder = corner["dir"]
     code = system.path_code(corner, folder, "cmfb")
-    bench.run(deck(corner, folder, code), folder, "cmfb", presolve=True)
+    log = bench.run(deck(corner, folder, code), folder, "cmfb", presolve=True)
     print(f"cmfb: loops opened at code {code}", file=sys.stderr)
+    levels = common_modes(log)
     margins = {}
     for line in NODES:
         frequency, v1 = measure.ac_response(measure.read_wrdata(folder / f"v1_{line}.txt"))
@@ -92,10 +125,12 @@ def run_cmfb():
             raise bench.BenchError(f"{line}: the two injection runs have different sweeps")
         margins[line] = measure.pm_deg(frequency, measure.injection_loop(v1, i2), start=LOCAL_FROM)
     for line, margin in margins.items():
-        name = "out" if line == "cmo" else "node" + line[2:]
-        bench.figure(f"pm_{name}_deg", margin)
+        bench.figure(f"pm_{line_name(line)}_deg", margin)
+    for line, level in levels.items():
+        bench.figure(f"cm_{line_name(line)}_mv", 1e3 * level)
     bench.figure("code", code)
     bench.figure("pm_min_deg", min(margins.values()))
+    bench.figure("cm_error_max_mv", 1e3 * max(abs(level) for level in levels.values()))
 
 
 if __name__ == "__main__":
