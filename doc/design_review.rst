@@ -720,3 +720,113 @@ the schematic (stock ngspice 45, one bench at one corner):
      - The ramp case at tt: 6 min of wall time (524 CPU s) against over 30,
        code 18 in both runs. The path gave code 18 at tt and 41 at ss_hot,
        the whole top's codes.
+The budget of the common-mode loop without the lag (the unit's page, the
+section of that name) was given with the specification and the plan to one
+reviewer who had no part in it. It ran the budget's working copy of the unit
+and today's cell with the ideal bias of ``make unit-budget``, node 1's and the
+output node's real units on their lines, 30 fixed-seed draws at ss_hot and at
+ff_cold, and transients from 0 V and from a 1 V common-mode error, in decks
+outside these files. It did not run the whole filter with every loop closed,
+bias_gen in the line and transient decks, resistor and plate mismatch, or
+extraction. The budget is not built: its fixes below are the points a
+restated budget must answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Nodes 1 and 2 with their real units, node 3 at vcm, powered from 0 V
+       at ss_cold: the two lines fall into a rail-to-rail limit cycle
+       (2.66 V peak to peak, still running at 10 us) with the real resistor
+       and plate, and with the ideal ones after a 1 us ramp. Removing either
+       the coupled bleed or the fixed MFX share stops it. Each line alone is
+       stable in AC (node 2: 72.6 degrees). Today's cell settles from the
+       same start in 0.41 us.
+     - critical
+     - Open. No AC margin shows this: the redesign needs a start-up run of
+       coupled lines, and the coupled bleed is dropped unless a restated
+       budget shows why it cannot lock.
+     - Transient of two coupled lines outside these files; the start-up
+       bench of the whole filter when the loop is built.
+   * - W2
+     - The proposed triode PMOS (0.3/30 um, gate on vss) measures 1.17 to
+       3.73 MOhm over the corners, and its 18 to 20 fF of channel sits on
+       MBL's gate. The plate's coupling falls from 0.93 to 0.43 to 0.53, the
+       mirror pole from 150 to 212 MHz to 71 to 95 MHz, and node 1's line
+       keeps 27.9 to 30.9 degrees (the output node 34.6 to 37.6) against 45.
+       At tt an ideal 2 MOhm gives 57.2 degrees and 19 fF added on the gate
+       33.5. Leakage at 125 C is 0.81 pA.
+     - high
+     - Open. The gate's capacitance, not the resistance, sets the loss; a
+       DC boost must not hang a capacitive divider on a mirror gate.
+     - Unit-level loop runs at the four corners outside these files.
+   * - W3
+     - One loss unit is not the worst case. With the ideal parts node 1's
+       real line crosses at 69 to 91 MHz (3.6 fc at the top) with 57.6 to
+       59.8 degrees, and a unit whose inputs sit on another node has 43.8
+       degrees at ss_hot on its 89 fF share. Node 1's DC gain at ss_hot is
+       44.45 dB, 8.0 dB over the loss unit (the budget took 6), the output
+       node 45.1 dB and node 7 56.6 dB; with 250 mV of swing node 1 falls to
+       40.3 dB.
+     - high
+     - The restated budget judges each line with its real units, and the
+       non-loss unit on its share, at every corner and with swing.
+     - Line decks of node 1 and the output node outside these files; the
+       cmfb bench on the whole filter.
+   * - W4
+     - The static common mode is set by other terms than the budget's. MD
+       carries 1.29 to 1.82 uA (not 0.9), MFC to MD is 14.0 to 18.5 (not
+       27), the DDA's transconductance into cmo is 16 to 22 uS (not 30). A
+       1% change moves the common mode by 2.2 to 3.0 mV for the DDA's tails,
+       1.7 to 2.3 mV for MBL, 1.4 to 1.5 mV for MFX, 0.7 mV for MFC and 0.5
+       to 0.7 mV for MD. MD at MFC's length widens the corner spread to
+       -61.3 to -0.2 mV. On bias_gen the working copy gives -35.5 to -2.3 mV
+       and 34.2 dB at ss_hot. The bench's 1e10 Ohm shunt on MBL's gate
+       itself adds 2.4 to 2.9 mV.
+     - high
+     - Open. At about 0.27 V per unit of relative current error, 5 mV asks
+       the currents to balance within about 1.8% over corners and
+       mismatch (an estimate), which this DDA's gain does not give.
+     - Unit-level runs outside these files; the cmfb bench now prints every
+       node's common mode (-17.1 mV at tt, -37.5 mV at ff_cold on today's
+       cell).
+   * - W5
+     - With 250 mV on each output the common mode moves by a further -17.7,
+       -21.7, +1.6 and -58.8 mV (tt, ss_cold, ss_hot, ff_cold), -105 mV in
+       all at ff_cold, and the DC loop gain falls by 4 to 7 dB, because the
+       DDA's pairs switch fully. This holds for today's cell too.
+     - high
+     - Open. The DDA must stay linear over the outputs' swing.
+     - Unit-level runs of today's cell outside these files.
+   * - W6
+     - Mismatch: at ss_hot the common mode has 11.0 mV sigma over 30 draws
+       (worst +21.4 mV; 14.9 mV sigma with swing), at ff_cold 12.3 mV
+       (worst -76.4 mV, -173.6 mV with swing). MBL alone gives 10.4 mV
+       sigma, MD with MFC 4.4 mV and the DDA's tails 3.7 mV.
+     - high
+     - Open. The largest current ratio of the loop must be the best matched.
+     - 30 fixed-seed draws of the working copy outside these files.
+   * - W7
+     - On 2.09 pF from a 1 V common-mode error, 5 mV takes 459 to 1033 ns
+       with the budget's ideal parts, 199 to 925 ns with the real ones and
+       213 to 641 ns on today's cell (the budget estimated 0.4 us). From
+       +1 V the common mode undershoots by up to 1.2 V, because the plate
+       pulls MBL's gate 0.33 V low.
+     - medium
+     - Open, with W1.
+     - Transients of one line at the four corners outside these files.
+   * - W8
+     - No failing case in headroom or power: MFX and MFC keep 0.175 V or
+       more on bias_gen; the least device at ss_hot is MPC1 at 0.111 V, which
+       3 sigma of W6 would take under 0.1 V. The unit draws 315.1 uA at tt
+       against 317.7 uA today. The unit-level loop script read the crossover
+       at the last point above unity, up to 12% low.
+     - low
+     - The script now interpolates the crossing on log scales.
+     - ``tests/test_unit_budget.py``.

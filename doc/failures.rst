@@ -523,3 +523,16 @@ Start-up past 1 us with the folded unit
    node 7 stalls at 0.35 V, and the node swings carry vcm from 1.04 to
    1.85 V through the 52 DDA gates on it. The fix belongs to the
    common-mode loop without its lag network.
+
+A common-mode loop without the lag that locks into a limit cycle
+   The first budget for a loop without the lag on cmo gave MFC a third of
+   the fold, with the rest fixed on vbx, and coupled the bleed MBL's gate to
+   cmo by a 20 fF plate over a 5 MOhm bias resistor, so that the DC gain
+   rose by about 10 dB below 1.6 MHz. Each line was stable alone, but its
+   review powered nodes 1 and 2 together at ss_cold and they fell into a
+   rail-to-rail limit cycle; the real triode resistor's channel on MBL's
+   gate also took node 1's margin to 28 to 31 degrees, and the static common
+   mode missed 5 mV by up to 47 mV. The cause is a DC boost built from a
+   capacitive divider on a mirror gate, judged on one line in AC. The
+   budget is not built; a restated one must be shown on coupled lines in a
+   start-up run (design review, W1 to W8).

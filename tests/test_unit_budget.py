@@ -153,6 +153,7 @@ def test_cmfb_deck_closes_the_product_unit_through_the_injection():
 
 def test_cmfb_crossover_reads_the_first_unity_crossing():
     frequency = [1e6, 1e7, 1e8]
-    assert cmfb.crossover("tt", frequency, [10, 2, 0.5]) == 1e7
+    assert cmfb.crossover("tt", frequency, [10, 2, 0.5]) == pytest.approx(10 ** 7.5)
+    assert cmfb.crossover("tt", frequency, [10, 0.1, 0.05]) == pytest.approx(1e6 * 10 ** 0.5)
     with pytest.raises(RuntimeError):
         cmfb.crossover("tt", frequency, [0.9, 0.5, 0.2])

@@ -104,7 +104,11 @@ def crossover(corner, frequency, gain):
     crossing = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if not crossing.size:
         raise RuntimeError(f"{corner}: the cmfb loop has no unity crossing")
-    return frequency[crossing[0]]
+
+    # interpolate on log scales between the points either side
+    at = crossing[0]
+    share = np.log(magnitude[at]) / (np.log(magnitude[at]) - np.log(magnitude[at + 1]))
+    return float(frequency[at] * (frequency[at + 1] / frequency[at]) ** share)
 
 
 def injection(folder, voltage_file, current_file):
