@@ -61,9 +61,11 @@ outputs). The power row is judged at tt alone. The model, the drawn unit and
 the logic's flow are not built yet; their rows stand in `signoff/pending`.
 
 The whole run took 53 minutes on 8 cores (`spec`, 3135 s) with the stock
-ngspice build, over the 45 minutes CI should take: the comparator bench's 16
-draws ran last, after the four gout runs of about 13 minutes each. Each ngspice
-run prints its CPU seconds in the bench's log. The two plots below are from
+ngspice build. With the gout bench's cases moved onto the calibration path and
+the comparator's bisection held to the search's last code step, CI on a clean
+clone took 42 minutes (`spec`, 2485 s), SIGNOFF OPEN with only the items of
+`signoff/pending` failing. Each ngspice run prints its CPU seconds in the
+bench's log. The two plots below are from
 the first form of the circuit and have not been made again for this one.
 
 ![Calibration at tt](doc/calibration_tt.png)
