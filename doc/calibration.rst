@@ -6,7 +6,10 @@ replica's integrating capacitor C_R and by the period T of the 40 MHz clock.
 At enable, cal_sar searches for the DAC code at which one replica unit,
 integrating V_R onto C_R for exactly one period, just reaches the comparator's
 threshold. Every unit of the filter shares the replica's tail current, so the
-filter then has tau_k = (C_k/C_R) * T/4.
+filter then has tau_k = (C_k/C_R) * T/4. The code is held from done until the
+next enable, so the cut-off follows the die temperature from then on. The
+cut-off rows hold at the temperature of the last calibration. Take en low and
+then high again after the die temperature has changed.
 
 Sequence
 --------
@@ -25,27 +28,27 @@ near 2.4 V, so en must stay low until vdd has reached 3.0 V.
    * - 0 to 1
      - reset release, two synchroniser flip-flops
      - code 32, all else low
-   * - 2 to 41
+   * - 2 to 49
      - bias-up; from cycle 3 the replica idles in unity feedback
      - bias_on, pre, az from cycle 3
-   * - 42 + 13 j + 0 to 5
+   * - 50 + 17 j + 0 to 9
      - bit 5 - j: DAC settles at the trial code, the replica's offset is
        stored on its series input capacitors
      - trial code, pre, az
-   * - 42 + 13 j + 6 to 9
+   * - 50 + 17 j + 10 to 13
      - replica precharged to -2 V_R
      - trial code, pre
-   * - 42 + 13 j + 10
+   * - 50 + 17 j + 14
      - integration of V_R opens on the rising edge of integ
      - integ
-   * - 42 + 13 j + 11
+   * - 50 + 17 j + 15
      - the rising edge of strobe closes the window inside the replica; the
        comparator's latch fires 5 to 10 ns later
      - integ, strobe
-   * - 42 + 13 j + 12
+   * - 50 + 17 j + 16
      - the decision is stored at the clock edge that ends the cycle
      - trial code
-   * - 120
+   * - 152
      - done, with the half-LSB cell on; the replica idles in unity feedback
      - code, done, half, cal_err, az
 
@@ -77,8 +80,8 @@ are switched to the string taps vcm - 0.1 V and vcm + 0.1 V, that is -2 V_R
 differential with V_R = 100 mV (50 mV a string segment at 50 uA). In the window
 the outer plates see +V_R, and the output swings by 2 g V_R T / C_R. The replica
 then holds its output while the comparator decides whether it passed +2 V_R.
-The decision settles where C_R/(2g) = T/4, so with C_R = 1.75 pF (total, per
-side) the calibrated g is 0.14 mS. C_R's capacitor is 1.75 pF less the
+The decision settles where C_R/(2g) = T/4, so with C_R = 1.5 pF (total, per
+side) the calibrated g is 2 C_R/T = 0.12 mS. C_R's capacitor is 1.5 pF less the
 physical loads on each output (the unit's output, the comparator's input, the
 switches and the wire) and less the share that the series capacitors lose. No
 part of it is read from a search.
@@ -86,11 +89,11 @@ part of it is read from a search.
 The precharge gates release their channel charge onto C_R when the window
 opens, which would move the start of the swing by 2 to 3.5 mV. Dummy gates of
 three quarters of their size, clocked in antiphase on each output, take it back
-to within 0.5 mV. The precharge itself lands within 0.05% to 0.31% of -2 V_R
-over eight draws at tt: the replica unit's common-mode loop pulls its outputs
-toward its own common mode against the precharge gates, and the gates'
-resistance differs at vcm - 0.1 V and vcm + 0.1 V. Half of that error reaches
-the cut-off.
+to within 0.5 mV. The precharge itself lands -0.04% to +0.38% from -2 V_R
+over eight draws at tt (bench response on the schematic, the worst of the six
+windows in each draw): the replica unit's common-mode loop pulls its outputs toward its own
+common mode against the precharge gates, and the gates' resistance differs at
+vcm - 0.1 V and vcm + 0.1 V. Half of that error reaches the cut-off.
 
-The DAC gives I1 = 40 uA + code * 4 uA, from 40 to 292 uA, plus 2 uA once the
-half-LSB cell is on. At tt the search ends on code 21 (I1 near 124 uA).
+The DAC's law and range are given on the tune_dac page. At tt the search ends
+on code 18, as the table of results gives.

@@ -36,7 +36,7 @@ Sequence
      - Replica pair gates
      - Stored nodes
      - Latch
-   * - offset storage (``az`` high, 6 cycles)
+   * - offset storage (``az`` high, 10 cycles)
      - on the taps, as the reference pair
      - second-stage inputs at the first stage's output mean, latch inputs at
        the third stage's output mean

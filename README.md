@@ -26,8 +26,12 @@ clk, en ─▶ cal_sar ─▶ level_up ×12 ─▶ code[5:0], half, pre, integ, 
 Every figure below comes from `signoff run signoff/leapfrog.toml`, run by
 `.ci/run` in a clean clone with the stock ngspice 45 build, on the schematic
 (no layout is drawn yet), with the bench named in the second column. Cut-off,
-ripple and shape are measured after the circuit has calibrated itself. A
-figure in bold misses its limit; such rows stand in `signoff/pending`.
+ripple and shape are measured after the circuit has calibrated itself. The
+cut-off is the frequency scale fc at which g Hd(j f/fc), the specification's
+target response with a free real gain g, best fits the complex response from
+DC to 1.4 times the nominal 25 MHz in least squares. A fit of the magnitude
+alone gives a different fc. A figure in bold misses its limit; such rows stand
+in `signoff/pending`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -100,7 +104,7 @@ scipy, matplotlib and pytest (`requirements.txt`).
 | outp, outn | out | vcm common mode | signal to the ADC, 1 pF load per side |
 | vcm | out | 1.5 to 2.3 V | common-mode reference, tracks the pair's Vgs over code and corner |
 | iref | in | 20 µA | reference current into the IP |
-| en | in | 1.2 V | enable; must stay low until vdd has reached 3.0 V. Taking en low and then high again re-tunes the filter |
+| en | in | 1.2 V | enable; must stay low until vdd has reached 3.0 V. Taking en low and then high again re-tunes the filter. The code is held from done until the next enable, so the cut-off follows the die temperature from then on. The cut-off rows hold at the temperature of the last calibration. Take en low and then high again after the die temperature has changed |
 | clk | in | 1.2 V | 40 MHz calibration clock; the cut-off scales with its period |
 | done, cal_err, code[5:0] | out | 1.2 V | calibration finished, code at either end, calibrated code |
 | vdd, vdd_dig, vss | supply | 3.3 V, 1.2 V, 0 V | analog, logic and shifter low side, ground |
