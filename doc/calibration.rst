@@ -91,9 +91,10 @@ opens, which would move the start of the swing by 2 to 3.5 mV. Dummy gates of
 three quarters of their size, clocked in antiphase on each output, take it back
 to within 0.5 mV. The precharge itself lands -0.04% to +0.38% from -2 V_R
 over eight draws at tt (bench response on the schematic, the worst of the six
-windows in each draw): the replica unit's common-mode loop pulls its outputs toward its own
-common mode against the precharge gates, and the gates' resistance differs at
-vcm - 0.1 V and vcm + 0.1 V. Half of that error reaches the cut-off.
+windows in each draw): the replica unit's common-mode loop pulls its outputs
+toward its own common mode against the precharge gates, and the gates'
+resistance differs at vcm - 0.1 V and vcm + 0.1 V. Half of that error reaches
+the cut-off.
 
 The DAC's law and range are given on the tune_dac page. At tt the search ends
 on code 18, as the table of results gives.
